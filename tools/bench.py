@@ -1,0 +1,95 @@
+"""Shared parts of the command benches: the run's conditions, kit standard cells, ngspice runs."""
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|no such command|"
+                    r"Unable to open|Too (few|many) parameters|could not find a valid modelname|"
+                    r"singular matrix|gmin stepping failed|source stepping failed", re.M)
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b", re.M)
+FAILED = re.compile(r"^\s*(?:\.?meas\w*\s+\w+\s+)?(\w+)\s*(?:=\s*failed|.*\bfailed!)", re.M | re.I)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+class Run:
+    """The conditions that sign-off gives a command bench, and its folder."""
+
+    def __init__(self):
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
+                   if not os.environ.get(name)]
+        if missing:
+            raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
+        self.header = Path(os.environ["SIGNOFF_HEADER"])
+        self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        self.folder = Path(os.environ["SIGNOFF_DIR"])
+        self.corner = os.environ["SIGNOFF_CORNER"]
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.vcore = float(os.environ.get("SIGNOFF_VCORE", self.vdd))
+        self.vpgm = float(os.environ.get("SIGNOFF_VPGM", 4.6))
+        self.temp = float(os.environ.get("SIGNOFF_TEMP", 27))
+        self.seed = os.environ.get("SIGNOFF_SEED", "")
+
+    def cells(self):
+        return self.netlist.read_text()
+
+    def simulate(self, name, body, minutes=20):
+        """Runs one deck (header added here) and returns {name: value} of its printed lines."""
+        deck = self.folder / f"{name}.sp"
+        log = self.folder / f"{name}.log"
+        deck.write_text(f"* {name}, {self.corner}\n.include \"{self.header}\"\n{body}\n.end\n")
+        try:
+            done = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.folder, capture_output=True, text=True,
+                                  timeout=minutes * 60)
+        except subprocess.TimeoutExpired:
+            raise BenchError(f"{name}: ngspice ran over {minutes} minutes") from None
+        text = done.stdout + done.stderr
+        log.write_text(text)
+        return parse(text, name, done.returncode)
+
+
+def parse(text, name="run", returncode=0):
+    """{lower-case name: value} of the 'name = number' lines; any error or failed measure raises."""
+    if returncode != 0:
+        raise BenchError(f"{name}: ngspice exited {returncode}")
+    if found := ERRORS.search(text):
+        raise BenchError(f"{name}: ngspice: {found.group(0).strip()}")
+    if failed := FAILED.findall(text):
+        raise BenchError(f"{name}: measure {failed[0]} failed")
+    values = {}
+    for key, number in VALUE.findall(text):
+        values[key.lower()] = float(number)
+    if not values:
+        raise BenchError(f"{name}: ngspice printed no figure")
+    return values
+
+
+def kit_cells(*names):
+    """The kit's standard-cell subcircuits, read from the PDK at run time."""
+    text = (Path(os.environ["PDK_ROOT"]) / KIT_CELLS).read_text()
+    parts = []
+    for name in names:
+        found = re.search(rf"(?ms)^\.subckt {re.escape(name)} .*?^\.ends", text)
+        if not found:
+            raise BenchError(f"the kit has no {name}")
+        parts.append(found.group(0))
+    return "\n".join(parts) + "\n"
+
+
+def project_file(path):
+    return (ROOT / path).read_text()
+
+
+def report(values):
+    """Prints figures as sign-off reads them; a figure that is not a finite number is an error."""
+    for key, value in values.items():
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise BenchError(f"figure {key} is {value}")
+        print(f"{key} = {value:.6g}")
