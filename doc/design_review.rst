@@ -1,0 +1,106 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the requirements and the
+plan. Each fault they could show with a concrete case is listed below with its severity, the
+fix taken into the plan, and the bench or run of this project that covers it. A later review of
+the plan added the cases R12 and R13. Where the covering part is not built yet, the entry says
+which part will cover it, and the part stands on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - The PVR trip follows the res_high_po reference, whose corner spread and temperature
+       coefficient alone move a 10 kOhm reference from 8.3 to 11.7 kOhm at the crossings.
+     - erodes pvr_trip
+     - Nominal 9.9 kOhm, the centre of the window in logarithm. Leg asymmetry held under 2%.
+     - trip bench at the five corners (pvr_trip). The crossing run is a make target not built yet.
+   * - R2
+     - The reference leg is no replica of the bitline: MR works as a source follower, the SL
+       pull-down is on BL only, and REF had two drains against eight.
+     - erodes read_trip, pvr_trip, read_trip_3sigma
+     - MR and its replica are 8 um by 2 um. Each reference cell carries a copy of the SL
+       pull-down as its select switch and a replica of the program device. REF has six dummy
+       drains and a copy of the bitline wire.
+     - trip bench at the five corners and with 30 mismatch samples at tt (read_trip_3sigma).
+   * - R3
+     - At slow and 1.62 V a leg at 0.5 VDD sits below the NMOS threshold, and the comparator
+       takes about 0.5 us.
+     - breaks read_access
+     - NMOS-input comparator only, with the leg at the trip at 0.65 VDD or more at slow.
+     - trip bench prints read_leg_fraction and pvr_leg_fraction at every corner. access bench.
+   * - R4
+     - A one-cycle strobe leaves no time at slow, and a D latch passes the comparator's reset
+       level, so one bit value reads right even when the comparator never decides.
+     - erodes read_pattern, verify_pattern; can fake read_access
+     - Five-cycle read with SAEN high for two cycles, a set-reset latch on the comparator
+       outputs behind equal inverters, DOUT captured in cycle 4.
+     - macro bench (every column reads 0 after 1 and 1 after 0), access bench (both edges),
+       trip bench (latch preset against the expected value).
+   * - R5
+     - At ss and 85 C the drops of the program path leave a 150 Ohm link 0.587 of VPGM, and a
+       low link fails at 80 Ohm in series.
+     - breaks program_selected
+     - Link of 250 to 300 Ohm (2.7 um2), series resistance of 70 Ohm at most at ss and 85 C.
+     - program bench at slow for -40, 27 and 85 C with the link swept.
+   * - R6
+     - A fast SL edge couples through the fuse node of an unselected cell, so its link sees more
+       than 50 mV on the edge.
+     - risk to program_unselected
+     - Slew-limited SL pull-up, and the figure is the peak over the whole pulse.
+     - program bench.
+   * - R7
+     - Level shifters are bare latches while VCORE is absent, and may wake with a word line and
+       a source line on together at wafer test.
+     - breaks startup_quiet; risk of unintended blows
+     - A VCORE-absent detector in each output domain forces every shifter to its safe state.
+     - startup bench, every ramp order, latches preset by .ic to their unsafe state.
+   * - R8
+     - With VCORE first and VDD late, the load ends before VDD is up, and all 128 bits are
+       wrong with no sign.
+     - breaks main_function_tt and read_pattern
+     - VDD_OK output; the sequencer waits for it and restarts the load when it falls.
+     - macro bench (VCORE first, VDD ramped late), the sequencer's own Icarus bench. The VDD
+       dip during row 3 on transistors is not built yet.
+   * - R9
+     - A tester reset at wafer test raises PWSW_EN while the pad is at 4.6 V and VDD at
+       1.62 V, and the switch conducts from the pad into VDD.
+     - risk to the product
+     - Interlock that holds the switch open while VPGM exceeds VDD by 0.5 V and raises VPGM_HI;
+       the sequencer keeps PWSW_EN low while it is high.
+     - switch bench in both states with the pad driven at 4.6 V.
+   * - R10
+     - In the extracted column a blown link cannot be found, because every cell's link has the
+       same name and the fuse nodes are not labelled.
+     - blind spot on read_access
+     - FN0 to FN7, SL, BL and REF labelled; the replacement fails unless exactly one device
+       matches; cells are made unique in schematic copies.
+     - tests/test_blown.py (known netlist, no match, two matches, garbled input). The extracted
+       form comes with the column layout.
+   * - R11
+     - Sign-off runs over the CI aim of 30 minutes.
+     - breaks the CI aim
+     - Trip search as one .dc sweep and two confirming transients; two macro runs a corner
+       with 1 us program pulses.
+     - CI wall time printed by .ci/run.
+   * - R12
+     - The VDD_OK detector can rise at about 1.45 V, below the 1.62 V to which reads are
+       budgeted, so a slow ramp or a dip can load wrong trim that nothing reloads.
+     - breaks read_pattern on a slow supply ramp
+     - The sequencer starts every load, restarts included, only while a chip power-good input
+       (vdd_good) is also high; it guarantees VDD of 1.62 V or more.
+     - the sequencer's Icarus bench (slow ramp with VDD_OK early, dip). The transistor-level
+       slow ramp is not built yet.
+   * - R13
+     - Charge left on VPGM after a power-down at 3.6 V keeps the interlock set at the next
+       power-up at 1.8 V, so the load never starts.
+     - breaks main_function at power-up after a high-supply power-down
+     - A weak discharge of VPGM to VSS while VPGM_HI is high and PGM is low.
+     - startup bench, power-up with VPGM precharged to 3.6 V.

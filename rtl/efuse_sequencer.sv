@@ -1,0 +1,302 @@
+module efuse_sequencer (
+  input  logic         clk,
+  input  logic         rst_n,
+
+  // macro status
+  input  logic         vdd_ok,
+  input  logic         vdd_good,
+  input  logic         vpgm_hi,
+  input  logic [15:0]  dout,
+
+  // macro controls
+  output logic         pwsw_en,
+  output logic         pre,
+  output logic         rd,
+  output logic         bl_loadb,
+  output logic         saen,
+  output logic         pvr,
+  output logic         pgm,
+  output logic         din,
+  output logic [2:0]   ra,
+  output logic [3:0]   ca,
+
+  // test port
+  input  logic         test_pvr_read,
+  input  logic [2:0]   test_row,
+  input  logic [3:0]   test_col,
+  input  logic         test_din,
+  input  logic         test_pgm_en,
+  input  logic         test_pgm,
+  output logic [15:0]  test_data,
+
+  // shadow registers
+  output logic [127:0] trim,
+  output logic         ready,
+  output logic         busy
+);
+
+  localparam logic [2:0] WAIT_POWER = 3'd0;
+  localparam logic [2:0] SETTLE     = 3'd1;
+  localparam logic [2:0] LOAD       = 3'd2;
+  localparam logic [2:0] IDLE       = 3'd3;
+  localparam logic [2:0] VERIFY     = 3'd4;
+  localparam logic [2:0] PROGRAM    = 3'd5;
+
+  localparam logic [5:0] SETTLE_CYCLES = 6'd40;
+
+  // reset release
+  logic [1:0] reset_sync;
+  logic       reset_n;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) reset_sync <= 2'b00;
+    else        reset_sync <= {reset_sync[0], 1'b1};
+
+  assign reset_n = reset_sync[1];
+
+  // input synchronisers
+  logic [5:0] sync_first, sync_second;
+  logic       vdd_ok_s, vdd_good_s, vpgm_hi_s, request_s, pgm_en_s, pgm_s;
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      sync_first  <= '0;
+      sync_second <= '0;
+    end else begin
+      sync_first  <= {vdd_ok, vdd_good, vpgm_hi, test_pvr_read, test_pgm_en, test_pgm};
+      sync_second <= sync_first;
+    end
+
+  assign {vdd_ok_s, vdd_good_s, vpgm_hi_s, request_s, pgm_en_s, pgm_s} = sync_second;
+
+  logic power_ok;
+  assign power_ok = vdd_ok_s & vdd_good_s & ~vpgm_hi_s;
+
+  // state
+  logic [2:0]  state, state_next;
+  logic [5:0]  count, count_next;
+  logic [2:0]  row, cycle, row_next, cycle_next;
+  logic        request_last, pending, pending_next;
+  logic        switch_on, switch_next;
+  logic        ready_next, busy_next;
+  logic        pre_next, rd_next, bl_loadb_next, saen_next, pvr_next;
+  logic        pgm_next, din_next;
+  logic [2:0]  ra_next;
+  logic [3:0]  ca_next;
+  logic        capture_row, capture_test;
+
+  // a read keeps its row in count[5:3] and its cycle in count[2:0]
+  assign row   = count[5:3];
+  assign cycle = count[2:0];
+
+  // {pre, rd, bl_loadb, saen} in each read cycle, precharge outside 0 to 4
+  function automatic logic [3:0] read_controls(input logic [2:0] step);
+    case (step)
+      3'd0:       read_controls = 4'b0010;
+      3'd1, 3'd4: read_controls = 4'b0100;
+      3'd2, 3'd3: read_controls = 4'b0101;
+      default:    read_controls = 4'b1010;
+    endcase
+  endfunction
+
+  always_comb begin
+    state_next  = state;
+    count_next  = count;
+    switch_next = switch_on;
+    ready_next  = ready & power_ok;
+    {pre_next, rd_next, bl_loadb_next, saen_next} = 4'b1010;
+    pvr_next     = 1'b0;
+    pgm_next     = 1'b0;
+    din_next     = 1'b0;
+    ca_next      = 4'd0;
+    ra_next      = ra;
+    capture_row  = 1'b0;
+    capture_test = 1'b0;
+    row_next     = row;
+    cycle_next   = cycle;
+    pending_next = pending | (request_s & ~request_last);
+
+    case (state)
+      WAIT_POWER: begin
+        switch_next = 1'b0;
+        if (pgm_en_s) begin
+          state_next = PROGRAM;
+          ra_next    = test_row;
+          ca_next    = test_col;
+          din_next   = test_din;
+        end else if (pending) begin
+          state_next   = VERIFY;
+          count_next   = 6'd0;
+          pending_next = 1'b0;
+          ra_next      = test_row;
+          pvr_next     = 1'b1;
+          {pre_next, rd_next, bl_loadb_next, saen_next} = read_controls(3'd0);
+        end else if (power_ok) begin
+          state_next  = SETTLE;
+          count_next  = 6'd0;
+          switch_next = 1'b1;
+        end
+      end
+
+      SETTLE: begin
+        if (!power_ok || pgm_en_s) begin
+          state_next  = WAIT_POWER;
+          switch_next = 1'b0;
+          ready_next  = 1'b0;
+        end else if (count == SETTLE_CYCLES - 6'd1) begin
+          count_next = 6'd0;
+          if (ready) begin
+            state_next = IDLE;
+          end else begin
+            state_next = LOAD;
+            ra_next    = 3'd0;
+            {pre_next, rd_next, bl_loadb_next, saen_next} = read_controls(3'd0);
+          end
+        end else begin
+          count_next = count + 6'd1;
+        end
+      end
+
+      LOAD: begin
+        if (!power_ok || pgm_en_s) begin
+          state_next  = WAIT_POWER;
+          switch_next = 1'b0;
+          ready_next  = 1'b0;
+        end else if (cycle == 3'd4 && row == 3'd7) begin
+          capture_row = 1'b1;
+          state_next  = IDLE;
+          ready_next  = 1'b1;
+          count_next  = 6'd0;
+        end else begin
+          capture_row = cycle == 3'd4;
+          row_next    = cycle == 3'd5 ? row + 3'd1 : row;
+          cycle_next  = cycle == 3'd5 ? 3'd0 : cycle + 3'd1;
+          count_next  = {row_next, cycle_next};
+          ra_next     = row_next;
+          {pre_next, rd_next, bl_loadb_next, saen_next} = read_controls(cycle_next);
+        end
+      end
+
+      IDLE: begin
+        if (!power_ok) begin
+          state_next  = WAIT_POWER;
+          switch_next = 1'b0;
+        end else if (pgm_en_s) begin
+          state_next  = PROGRAM;
+          switch_next = 1'b0;
+          ra_next     = test_row;
+          ca_next     = test_col;
+          din_next    = test_din;
+        end else if (pending) begin
+          state_next   = VERIFY;
+          count_next   = 6'd0;
+          pending_next = 1'b0;
+          ra_next      = test_row;
+          pvr_next     = 1'b1;
+          {pre_next, rd_next, bl_loadb_next, saen_next} = read_controls(3'd0);
+        end
+      end
+
+      // the test read runs to its end whatever the supplies do, because it may be asked for while the load waits
+      VERIFY: begin
+        switch_next = switch_on & power_ok;
+        if (cycle == 3'd4) begin
+          capture_test = 1'b1;
+          count_next   = 6'd0;
+          state_next   = ready_next ? IDLE : WAIT_POWER;
+        end else begin
+          cycle_next = cycle + 3'd1;
+          count_next = {3'd0, cycle_next};
+          pvr_next   = 1'b1;
+          {pre_next, rd_next, bl_loadb_next, saen_next} = read_controls(cycle_next);
+        end
+      end
+
+      // address and data follow the test port only while no pulse is asked for or running,
+      // so they lead pgm by one cycle and outlast it by one
+      PROGRAM: begin
+        switch_next = 1'b0;
+        if (!pgm_s && !pgm) begin
+          ra_next  = test_row;
+          ca_next  = test_col;
+          din_next = test_din;
+        end else begin
+          ca_next  = ca;
+          din_next = din;
+        end
+        pgm_next = pgm_s & pgm_en_s;
+        if (!pgm_en_s && !pgm_s && !pgm) begin
+          count_next = 6'd0;
+          ca_next    = 4'd0;
+          din_next   = 1'b0;
+          if (ready_next) begin
+            state_next  = SETTLE;
+            switch_next = 1'b1;
+          end else begin
+            state_next = WAIT_POWER;
+          end
+        end
+      end
+
+      default: begin
+        state_next  = WAIT_POWER;
+        switch_next = 1'b0;
+        ready_next  = 1'b0;
+      end
+    endcase
+
+    busy_next = pending_next || state_next == SETTLE || state_next == LOAD || state_next == VERIFY;
+  end
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      state        <= WAIT_POWER;
+      count        <= 6'd0;
+      request_last <= 1'b0;
+      pending      <= 1'b0;
+      switch_on    <= 1'b0;
+      ready        <= 1'b0;
+      busy         <= 1'b0;
+      pre          <= 1'b1;
+      rd           <= 1'b0;
+      bl_loadb     <= 1'b1;
+      saen         <= 1'b0;
+      pvr          <= 1'b0;
+      pgm          <= 1'b0;
+      din          <= 1'b0;
+      ra           <= 3'd0;
+      ca           <= 4'd0;
+    end else begin
+      state        <= state_next;
+      count        <= count_next;
+      request_last <= request_s;
+      pending      <= pending_next;
+      switch_on    <= switch_next;
+      ready        <= ready_next;
+      busy         <= busy_next;
+      pre          <= pre_next;
+      rd           <= rd_next;
+      bl_loadb     <= bl_loadb_next;
+      saen         <= saen_next;
+      pvr          <= pvr_next;
+      pgm          <= pgm_next;
+      din          <= din_next;
+      ra           <= ra_next;
+      ca           <= ca_next;
+    end
+
+  // captured data
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      trim      <= '0;
+      test_data <= '0;
+    end else begin
+      if (capture_row) trim[row*16 +: 16] <= dout;
+      if (capture_test) test_data <= dout;
+    end
+
+  // vpgm_hi and test_pgm_en open the switch without waiting for the synchronisers,
+  // so the pad never meets VDD through it
+  assign pwsw_en = switch_on & ~vpgm_hi & ~test_pgm_en;
+
+endmodule
