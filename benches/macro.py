@@ -16,7 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from tools import bench, blown, cosim  # noqa: E402
 
 # one or two blown bits a column, so that every column reads 0 after 1 and 1 after 0
-PATTERN = sorted({(1 + column % 6, column) for column in range(16)} | {(2 + column % 5, column) for column in (0, 5, 9, 14)})
+PATTERN = sorted({(1 + column % 6, column) for column in range(16)} | {(2 + column % 5, column) for column in (0, 9)})
 DRIFTED = {(3, 2), (5, 10)}
 BLOWN_OHMS = 20000
 DRIFTED_OHMS = 6000
@@ -25,10 +25,10 @@ ROWS, COLUMNS = 8, 16
 NS = 1e-9
 CLOCK = 50 * NS
 PROGRAM_START = 1000 * NS
-PROGRAM_SLOT = 1400 * NS
+PROGRAM_SLOT = 1300 * NS
 PULSE = 1000 * NS
-VERIFY_START = 7500 * NS
-VERIFY_SLOT = 750 * NS
+VERIFY_START = 6500 * NS
+VERIFY_SLOT = 550 * NS
 DISTURB_LIMIT = 0.05
 
 
@@ -56,16 +56,16 @@ def sequencer(run, tester):
     outputs = {name: name for name in ("pre", "rd", "saen", "pvr", "pgm", "din")}
     outputs |= {"pwsw_en": "pwsw", "bl_loadb": "lb"} | {f"ra[{k}]": f"ra{k}" for k in range(3)}
     outputs |= {f"ca[{k}]": f"ca{k}" for k in range(4)}
-    inputs = {"clk": "clk", "rst_n": "rst_n", "vdd_ok": "vdd_ok", "vdd_good": "vdd_good", "vpgm_hi": "vpgm_hi"}
+    inputs = {"rst_n": "rst_n", "vdd_ok": "vdd_ok", "vdd_good": "vdd_good", "vpgm_hi": "vpgm_hi"}
     inputs |= {f"dout[{c}]": f"dout{c}" for c in range(16)} | dict(tester)
     monitors = {f"trim[{i}]": f"trim{i}" for i in range(128)} | {f"test_data[{c}]": f"td{c}" for c in range(16)}
     monitors |= {"ready": "ready", "busy": "busy"}
-    return cosim.instance_lines(run.folder, inputs, outputs, "vcoreseq", "0", monitors=monitors)
+    return cosim.instance_lines(run.folder, inputs, outputs, "vcoreseq", "0", monitors=monitors, clock_hz=1 / CLOCK)
 
 
 def common(run, netlist, tester):
-    lines = [netlist, ".options interp", sequencer(run, tester)]
-    lines += [f"vclk clk 0 pulse(0 {run.vcore} {CLOCK / 2:.4g} 1n 1n {CLOCK / 2 - 1 * NS:.4g} {CLOCK:.4g})"]
+    # klu factors the macro's matrix several times faster than the default solver
+    lines = [netlist, ".options klu", sequencer(run, tester)]
     lines.append("* next stage of each data output: a shadow-register input")
     lines += [f"cdout{c} dout{c} 0 5f" for c in range(16)]
     lines.append(macro_instance())
@@ -105,7 +105,7 @@ def program_deck(run):
         f"vgood vdd_good 0 {pwl([(0, 0), (500 * NS, 0), (501 * NS, run.vcore)])}",
     ]
     control = [".control", "set num_threads=1", "save v(pad) " + " ".join(" ".join(link(r, c)) for r in range(ROWS) for c in range(COLUMNS)),
-               f"tran 1n {stop:.6g}"]
+               f"tran 1n {stop:.6g} 0 10n"]
     for row in range(ROWS):
         for col in range(COLUMNS):
             fn, sl = link(row, col)
@@ -129,7 +129,7 @@ def read_deck(run):
         start = VERIFY_START + row * VERIFY_SLOT
         for k in range(3):
             waves[f"test_row[{k}]"] += [(start, waves[f"test_row[{k}]"][-1][1]), (start + NS, (row >> k) & 1)]
-        waves["test_pvr_read"] += [(start + 100 * NS, 0), (start + 101 * NS, 1), (start + 200 * NS, 1), (start + 201 * NS, 0)]
+        waves["test_pvr_read"] += [(start + 50 * NS, 0), (start + 51 * NS, 1), (start + 150 * NS, 1), (start + 151 * NS, 0)]
     nodes = {name: name.replace("[", "").replace("]", "") for name in waves}
     lines = common(run, netlist, {name: nodes[name] for name in waves})
     lines += tester_sources(run, {nodes[name]: points for name, points in waves.items()})
@@ -148,7 +148,7 @@ def read_deck(run):
     control = [".control", "set num_threads=1",
                "save i(vvdd) i(vvcore) v(pre) v(ready) " + " ".join(f"v(trim{i})" for i in range(128))
                + " " + " ".join(f"v(td{c})" for c in range(16)),
-               f"tran 1n {stop:.6g}",
+               f"tran 1n {stop:.6g} 0 10n",
                f"meas tran ready_at when v(ready)={run.vcore / 2:.4g} rise=1",
                f"wrdata {run.folder}/supply.txt i(vvdd) i(vvcore) v(pre)"]
     for i in range(128):

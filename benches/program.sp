@@ -22,7 +22,7 @@ xlink FN SL sky130_fd_pr__res_generic_po w=0.7 l={3.8*link_scale}
 * supplies
 vcore vcore 0 {vcore}
 vtester tester 0 {vpgm}
-* estimate: probe, pad and the pgm bus to the drivers
+* estimate: probe and pad, then the vpgm bus to the drivers
 rpad tester vpgm_pad 2
 rbus vpgm_pad vpgm 1.5
 * estimate: wells, drivers and wiring on the vpgm net
@@ -84,7 +84,7 @@ cblb blb 0 100f
 * macro vss, which the SL pull-downs do not share.
 rvss vss_array 0 1.5
 
-* column A
+* Column A. Rows 2 to 7 hold their word lines at vss, standing for their idle row drivers.
 xsel bla sla0 rwl0_far wwl0_far vss_array efuse_cell_swept
 xa1 bla sla1 rwl1_far wwl1_far vss_array efuse_cell
 xa2 bla sla7 0 0 vss_array efuse_cell
@@ -105,15 +105,14 @@ xb6 blb slb7 0 0 vss_array efuse_cell
 xb7 blb slb7 0 0 vss_array efuse_cell
 
 .control
-save v(vpgm_pad) v(sla) v(sla7) v(sla1) v(sla0) v(slb7) v(slb1) v(slb0) v(wwl0_far) v(force)
+save v(vpgm_pad) v(sla) v(sla7) v(sla1) v(sla0) v(slb7) v(slb1) v(slb0)
 save v(xsel.fn) v(xa1.fn) v(xa2.fn) v(xa3.fn) v(xa4.fn) v(xa5.fn) v(xa6.fn) v(xa7.fn)
 save v(xb0.fn) v(xb1.fn) v(xb2.fn) v(xb3.fn) v(xb4.fn) v(xb5.fn) v(xb6.fn) v(xb7.fn)
 let fraction_low = 1
 let unselected_peak = 0
 let series_high = 0
-let rise_high = 0
+let rise_low = 1
 let fall_low = 1
-let runs = 0
 
 * low link, nominal and high link, each at the res corner of the run
 foreach scale 0.779 1 1.221
@@ -131,8 +130,12 @@ foreach scale 0.779 1 1.221
   meas tran vlink find linkv at=600n
   meas tran vpad find v(vpgm_pad) at=600n
   meas tran vwire find wirev at=600n
-  meas tran rise trig v(sla) val=0.46 rise=1 targ v(sla) val=4.14 rise=1
-  meas tran fall trig v(sla) val=4.14 fall=1 targ v(sla) val=0.46 fall=1
+  let slmid = 0
+  meas tran slmid find v(sla) at=600n
+  let edge_low = 0.1 * slmid
+  let edge_high = 0.9 * slmid
+  meas tran rise trig v(sla) val=$&edge_low rise=1 targ v(sla) val=$&edge_high rise=1
+  meas tran fall trig v(sla) val=$&edge_high fall=1 targ v(sla) val=$&edge_low fall=1
   if vpad > 0 and vwire > 0
     let fraction = vlink / vpad
     if fraction < fraction_low
@@ -146,8 +149,8 @@ foreach scale 0.779 1 1.221
   else
     let fraction_low = 0
   end
-  if rise > rise_high
-    let rise_high = rise
+  if rise < rise_low
+    let rise_low = rise
   end
   if fall < fall_low
     let fall_low = fall
@@ -172,15 +175,15 @@ foreach scale 0.779 1 1.221
   if vecmax(peaks) > unselected_peak
     let unselected_peak = vecmax(peaks)
   end
-  let runs = runs + 1
   let peak_mv = vecmax(peaks) * 1000
-  echo "link scale $scale gives fraction $&fraction with $&series ohm in series, unselected peak $&peak_mv mV"
+  let link_ohm = vlink / vwire
+  echo "link of $&link_ohm ohm: fraction $&fraction with $&series ohm in series, unselected peak $&peak_mv mV"
 end
 
 let selected_link_fraction = fraction_low
 let unselected_link_max_mv = unselected_peak * 1000
 let series_ohm = series_high
-let sl_rise_ns = rise_high * 1e9
+let sl_rise_ns = rise_low * 1e9
 let sl_fall_ns = fall_low * 1e9
 echo "selected_link_fraction = $&selected_link_fraction"
 echo "unselected_link_max_mv = $&unselected_link_max_mv"

@@ -11,5 +11,5 @@ xmp FNR VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=70 l=0.5 nf=10 ad=10.15 as=12
 xref FNR SLR VSS sky130_fd_pr__res_high_po w=1 l={rlength}
 
 * select, a copy of the sl pull-down so that both legs see the same switch
-xsel SLR SEL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 nf=4 ad=5.22 as=6.96 pd=36.9 ps=46.48
+xsel SLR SEL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=14 l=0.5 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
 .ends efuse_refcell

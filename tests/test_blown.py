@@ -89,3 +89,15 @@ def test_cell_with_no_link_fails():
 def test_garbled_netlist_fails(garble):
     with pytest.raises(blown.NetlistError):
         blown.blow_macro(garble(SMALL), {(0, 0): 20000}, top="efuse128")
+
+
+def test_identical_second_definition_is_kept_once():
+    cell = SMALL[SMALL.index(".subckt efuse_cell"):SMALL.index(".ends efuse_cell") + len(".ends efuse_cell")]
+    text = blown.blow_macro(SMALL + cell + "\n", {(0, 0): 20000}, top="efuse128")
+    assert "rlink_blown FN SL 20000" in subckt(text, "efuse_cell_r0_c0")
+
+
+def test_different_second_definition_fails():
+    other = ".subckt efuse_cell BL SL RWL WWL VSS\nxlink BL SL sky130_fd_pr__res_generic_po w=1 l=1\n.ends efuse_cell\n"
+    with pytest.raises(blown.NetlistError, match="defined twice"):
+        blown.blow_macro(SMALL + other, {(0, 0): 20000}, top="efuse128")

@@ -48,8 +48,11 @@ def subcircuits(lines):
             if start is None:
                 raise NetlistError(f".ends without .subckt at line {index + 1}")
             if name.lower() in found:
-                raise NetlistError(f"{name} is defined twice")
-            found[name.lower()] = (start, index, ports)
+                first, last, _ = found[name.lower()]
+                if [line.strip().lower() for line in lines[first:last + 1]] != [line.strip().lower() for line in lines[start:index + 1]]:
+                    raise NetlistError(f"{name} is defined twice, in different ways")
+            else:
+                found[name.lower()] = (start, index, ports)
             start = None
     if start is not None:
         raise NetlistError(f".subckt {name} has no .ends")

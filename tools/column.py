@@ -12,7 +12,7 @@ EDGE = 1e-9
 
 
 def netlist(run, rows=None):
-    text = run.cells() + bench.project_file("circuits/control_shifters.spice") + bench.project_file("circuits/efuse_column.spice")
+    text = run.cells() + bench.project_file("circuits/efuse_column.spice")
     return blown.blow_column(text, rows if rows is not None else {0: "{rx}"})
 
 
