@@ -56,16 +56,17 @@ def sequencer(run, tester):
     outputs = {name: name for name in ("pre", "rd", "saen", "pvr", "pgm", "din")}
     outputs |= {"pwsw_en": "pwsw", "bl_loadb": "lb"} | {f"ra[{k}]": f"ra{k}" for k in range(3)}
     outputs |= {f"ca[{k}]": f"ca{k}" for k in range(4)}
-    inputs = {"rst_n": "rst_n", "vdd_ok": "vdd_ok", "vdd_good": "vdd_good", "vpgm_hi": "vpgm_hi"}
+    inputs = {"clk": "clk", "rst_n": "rst_n", "vdd_ok": "vdd_ok", "vdd_good": "vdd_good", "vpgm_hi": "vpgm_hi"}
     inputs |= {f"dout[{c}]": f"dout{c}" for c in range(16)} | dict(tester)
     monitors = {f"trim[{i}]": f"trim{i}" for i in range(128)} | {f"test_data[{c}]": f"td{c}" for c in range(16)}
     monitors |= {"ready": "ready", "busy": "busy"}
-    return cosim.instance_lines(run.folder, inputs, outputs, "vcoreseq", "0", monitors=monitors, clock_hz=1 / CLOCK)
+    return cosim.instance_lines(run.folder, inputs, outputs, "vcoreseq", "0", monitors=monitors)
 
 
 def common(run, netlist, tester):
     # klu factors the macro's matrix several times faster than the default solver
     lines = [netlist, ".options klu", sequencer(run, tester)]
+    lines += [f"vclk clk 0 pulse(0 {run.vcore} {CLOCK / 2:.4g} 1n 1n {CLOCK / 2 - 1 * NS:.4g} {CLOCK:.4g})"]
     lines.append("* next stage of each data output: a shadow-register input")
     lines += [f"cdout{c} dout{c} 0 5f" for c in range(16)]
     lines.append(macro_instance())
@@ -109,7 +110,7 @@ def program_deck(run):
     for row in range(ROWS):
         for col in range(COLUMNS):
             fn, sl = link(row, col)
-            control.append(f"let link_{row}_{col} = {fn} - {sl}")
+            control.append(f"let link_{row}_{col} = abs({sl} - {fn})")
             control.append(f"meas tran peak_{row}_{col} max link_{row}_{col} from={800 * NS:.4g} to={stop:.6g}")
     for index, (row, col) in enumerate(PATTERN):
         middle = PROGRAM_START + index * PROGRAM_SLOT + 150 * NS + PULSE / 2
@@ -231,8 +232,8 @@ def figures(run, program, read):
 
 def main():
     run = bench.Run()
-    program = run.simulate("macro_program", program_deck(run), minutes=20)
-    read = run.simulate("macro_read", read_deck(run), minutes=20)
+    program = run.simulate("macro_program", program_deck(run), minutes=50)
+    read = run.simulate("macro_read", read_deck(run), minutes=50)
     bench.report(figures(run, program, read))
     print((run.folder / "shadow.txt").read_text(), file=sys.stderr)
 

@@ -5,8 +5,10 @@
 
 .param vdd=1.8 vcore=1.8 vpgm=4.6
 
-* ramp starts of each run (a start of 1 s means never), final vdd, and the vpgm left by a power-down
+* ramp starts of each run (a start of 1 s means never), final vdd, the vpgm left by a power-down,
+* and the preset of the level shifters
 .param tvdd=0.5u tvcore=3.5u tpad=6.5u tclose=1n tenable=1 vddend={vdd} vtrap=0 cvpgm=1p
+.param lsa=0.4 lsbp=0
 
 * supplies with 2 us ramps
 vvdd vdd 0 pwl(0 0 {tvdd} 0 {tvdd+2u} {vddend})
@@ -54,47 +56,49 @@ xl15 d15 0 0 vcore vcore q15 sky130_fd_sc_hd__buf_2
 xlok vdd_ok 0 0 vcore vcore qok sky130_fd_sc_hd__buf_2
 xlhi vpgm_hi 0 0 vcore vcore qhi sky130_fd_sc_hd__buf_2
 
-* Every level shifter starts in its unsafe state (word lines and sl on, PRE and BL_LOADB low),
-* and the power switch with its gate low, so the forcing must win as the supplies come up.
-.ic v(xmacro.xrow0.xreadshift.a)=0.4 v(xmacro.xrow0.xreadshift.b)=0
-.ic v(xmacro.xrow1.xreadshift.a)=0.4 v(xmacro.xrow1.xreadshift.b)=0
-.ic v(xmacro.xrow2.xreadshift.a)=0.4 v(xmacro.xrow2.xreadshift.b)=0
-.ic v(xmacro.xrow3.xreadshift.a)=0.4 v(xmacro.xrow3.xreadshift.b)=0
-.ic v(xmacro.xrow4.xreadshift.a)=0.4 v(xmacro.xrow4.xreadshift.b)=0
-.ic v(xmacro.xrow5.xreadshift.a)=0.4 v(xmacro.xrow5.xreadshift.b)=0
-.ic v(xmacro.xrow6.xreadshift.a)=0.4 v(xmacro.xrow6.xreadshift.b)=0
-.ic v(xmacro.xrow7.xreadshift.a)=0.4 v(xmacro.xrow7.xreadshift.b)=0
-.ic v(xmacro.xrowref.xreadshift.a)=0.4 v(xmacro.xrowref.xreadshift.b)=0
-.ic v(xmacro.xrow0.xprogshift.a)=0.4 v(xmacro.xrow0.xprogshift.b)=0
-.ic v(xmacro.xrow1.xprogshift.a)=0.4 v(xmacro.xrow1.xprogshift.b)=0
-.ic v(xmacro.xrow2.xprogshift.a)=0.4 v(xmacro.xrow2.xprogshift.b)=0
-.ic v(xmacro.xrow3.xprogshift.a)=0.4 v(xmacro.xrow3.xprogshift.b)=0
-.ic v(xmacro.xrow4.xprogshift.a)=0.4 v(xmacro.xrow4.xprogshift.b)=0
-.ic v(xmacro.xrow5.xprogshift.a)=0.4 v(xmacro.xrow5.xprogshift.b)=0
-.ic v(xmacro.xrow6.xprogshift.a)=0.4 v(xmacro.xrow6.xprogshift.b)=0
-.ic v(xmacro.xrow7.xprogshift.a)=0.4 v(xmacro.xrow7.xprogshift.b)=0
-.ic v(xmacro.xrowref.xprogshift.a)=0.4 v(xmacro.xrowref.xprogshift.b)=0
-.ic v(xmacro.xcol0.xsl.xshift.a)=0.4 v(xmacro.xcol0.xsl.xshift.b)=0
-.ic v(xmacro.xcol1.xsl.xshift.a)=0.4 v(xmacro.xcol1.xsl.xshift.b)=0
-.ic v(xmacro.xcol2.xsl.xshift.a)=0.4 v(xmacro.xcol2.xsl.xshift.b)=0
-.ic v(xmacro.xcol3.xsl.xshift.a)=0.4 v(xmacro.xcol3.xsl.xshift.b)=0
-.ic v(xmacro.xcol4.xsl.xshift.a)=0.4 v(xmacro.xcol4.xsl.xshift.b)=0
-.ic v(xmacro.xcol5.xsl.xshift.a)=0.4 v(xmacro.xcol5.xsl.xshift.b)=0
-.ic v(xmacro.xcol6.xsl.xshift.a)=0.4 v(xmacro.xcol6.xsl.xshift.b)=0
-.ic v(xmacro.xcol7.xsl.xshift.a)=0.4 v(xmacro.xcol7.xsl.xshift.b)=0
-.ic v(xmacro.xcol8.xsl.xshift.a)=0.4 v(xmacro.xcol8.xsl.xshift.b)=0
-.ic v(xmacro.xcol9.xsl.xshift.a)=0.4 v(xmacro.xcol9.xsl.xshift.b)=0
-.ic v(xmacro.xcol10.xsl.xshift.a)=0.4 v(xmacro.xcol10.xsl.xshift.b)=0
-.ic v(xmacro.xcol11.xsl.xshift.a)=0.4 v(xmacro.xcol11.xsl.xshift.b)=0
-.ic v(xmacro.xcol12.xsl.xshift.a)=0.4 v(xmacro.xcol12.xsl.xshift.b)=0
-.ic v(xmacro.xcol13.xsl.xshift.a)=0.4 v(xmacro.xcol13.xsl.xshift.b)=0
-.ic v(xmacro.xcol14.xsl.xshift.a)=0.4 v(xmacro.xcol14.xsl.xshift.b)=0
-.ic v(xmacro.xcol15.xsl.xshift.a)=0.4 v(xmacro.xcol15.xsl.xshift.b)=0
-.ic v(xmacro.xctl.xlspre.a)=0.4 v(xmacro.xctl.xlspre.b)=0
-.ic v(xmacro.xctl.xlslb.a)=0.4 v(xmacro.xctl.xlslb.b)=0
-.ic v(xmacro.xctl.xlspvr.a)=0.4 v(xmacro.xctl.xlspvr.b)=0
-.ic v(xmacro.xctl.xlssaen.a)=0.4 v(xmacro.xctl.xlssaen.b)=0
-.ic v(xmacro.xswitch.gate_in)=0 v(xmacro.xswitch.fine_on_hi)=0 v(xmacro.xswitch.fine_off_hi)=0.4
+* In the ramp runs every level shifter starts in its unsafe state (word lines and sl on, PRE and
+* BL_LOADB low), so the forcing must win as the supplies come up. The power switch has no latch
+* on its gate; the enable of its fine interlock starts off. In the trapped-charge run the vpgm
+* shifters start in the state that the last power-down left.
+.ic v(xmacro.xrow0.xreadshift.a)={lsa} v(xmacro.xrow0.xreadshift.b)={lsbp}
+.ic v(xmacro.xrow1.xreadshift.a)={lsa} v(xmacro.xrow1.xreadshift.b)={lsbp}
+.ic v(xmacro.xrow2.xreadshift.a)={lsa} v(xmacro.xrow2.xreadshift.b)={lsbp}
+.ic v(xmacro.xrow3.xreadshift.a)={lsa} v(xmacro.xrow3.xreadshift.b)={lsbp}
+.ic v(xmacro.xrow4.xreadshift.a)={lsa} v(xmacro.xrow4.xreadshift.b)={lsbp}
+.ic v(xmacro.xrow5.xreadshift.a)={lsa} v(xmacro.xrow5.xreadshift.b)={lsbp}
+.ic v(xmacro.xrow6.xreadshift.a)={lsa} v(xmacro.xrow6.xreadshift.b)={lsbp}
+.ic v(xmacro.xrow7.xreadshift.a)={lsa} v(xmacro.xrow7.xreadshift.b)={lsbp}
+.ic v(xmacro.xrowref.xreadshift.a)={lsa} v(xmacro.xrowref.xreadshift.b)={lsbp}
+.ic v(xmacro.xrow0.xprogshift.a)={lsa} v(xmacro.xrow0.xprogshift.b)={lsbp}
+.ic v(xmacro.xrow1.xprogshift.a)={lsa} v(xmacro.xrow1.xprogshift.b)={lsbp}
+.ic v(xmacro.xrow2.xprogshift.a)={lsa} v(xmacro.xrow2.xprogshift.b)={lsbp}
+.ic v(xmacro.xrow3.xprogshift.a)={lsa} v(xmacro.xrow3.xprogshift.b)={lsbp}
+.ic v(xmacro.xrow4.xprogshift.a)={lsa} v(xmacro.xrow4.xprogshift.b)={lsbp}
+.ic v(xmacro.xrow5.xprogshift.a)={lsa} v(xmacro.xrow5.xprogshift.b)={lsbp}
+.ic v(xmacro.xrow6.xprogshift.a)={lsa} v(xmacro.xrow6.xprogshift.b)={lsbp}
+.ic v(xmacro.xrow7.xprogshift.a)={lsa} v(xmacro.xrow7.xprogshift.b)={lsbp}
+.ic v(xmacro.xrowref.xprogshift.a)={lsa} v(xmacro.xrowref.xprogshift.b)={lsbp}
+.ic v(xmacro.xcol0.xsl.xshift.a)={lsa} v(xmacro.xcol0.xsl.xshift.b)={lsbp}
+.ic v(xmacro.xcol1.xsl.xshift.a)={lsa} v(xmacro.xcol1.xsl.xshift.b)={lsbp}
+.ic v(xmacro.xcol2.xsl.xshift.a)={lsa} v(xmacro.xcol2.xsl.xshift.b)={lsbp}
+.ic v(xmacro.xcol3.xsl.xshift.a)={lsa} v(xmacro.xcol3.xsl.xshift.b)={lsbp}
+.ic v(xmacro.xcol4.xsl.xshift.a)={lsa} v(xmacro.xcol4.xsl.xshift.b)={lsbp}
+.ic v(xmacro.xcol5.xsl.xshift.a)={lsa} v(xmacro.xcol5.xsl.xshift.b)={lsbp}
+.ic v(xmacro.xcol6.xsl.xshift.a)={lsa} v(xmacro.xcol6.xsl.xshift.b)={lsbp}
+.ic v(xmacro.xcol7.xsl.xshift.a)={lsa} v(xmacro.xcol7.xsl.xshift.b)={lsbp}
+.ic v(xmacro.xcol8.xsl.xshift.a)={lsa} v(xmacro.xcol8.xsl.xshift.b)={lsbp}
+.ic v(xmacro.xcol9.xsl.xshift.a)={lsa} v(xmacro.xcol9.xsl.xshift.b)={lsbp}
+.ic v(xmacro.xcol10.xsl.xshift.a)={lsa} v(xmacro.xcol10.xsl.xshift.b)={lsbp}
+.ic v(xmacro.xcol11.xsl.xshift.a)={lsa} v(xmacro.xcol11.xsl.xshift.b)={lsbp}
+.ic v(xmacro.xcol12.xsl.xshift.a)={lsa} v(xmacro.xcol12.xsl.xshift.b)={lsbp}
+.ic v(xmacro.xcol13.xsl.xshift.a)={lsa} v(xmacro.xcol13.xsl.xshift.b)={lsbp}
+.ic v(xmacro.xcol14.xsl.xshift.a)={lsa} v(xmacro.xcol14.xsl.xshift.b)={lsbp}
+.ic v(xmacro.xcol15.xsl.xshift.a)={lsa} v(xmacro.xcol15.xsl.xshift.b)={lsbp}
+.ic v(xmacro.xctl.xlspre.a)={lsa} v(xmacro.xctl.xlspre.b)=0
+.ic v(xmacro.xctl.xlslb.a)={lsa} v(xmacro.xctl.xlslb.b)=0
+.ic v(xmacro.xctl.xlspvr.a)={lsa} v(xmacro.xctl.xlspvr.b)=0
+.ic v(xmacro.xctl.xlssaen.a)={lsa} v(xmacro.xctl.xlssaen.b)=0
+.ic v(xmacro.xswitch.fine_on_hi)=0 v(xmacro.xswitch.fine_off_hi)={lsa+lsbp}
 .ic v(vpgm)={vtrap}
 
 .control
@@ -106,8 +110,9 @@ foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   end
 end
 
-* the six orders of vdd, vcore and the pad, 3 us apart
-let link_peak = 0
+* the six orders of vdd, vcore and the pad, 3 us apart; each run is a new plot, so the running
+* peak is carried in a variable
+set link_peak = 0
 foreach order 1 2 3 4 5 6
   if $order eq 1
     alterparam tvdd=0.5u
@@ -141,16 +146,18 @@ foreach order 1 2 3 4 5 6
   end
   reset
   tran 10n 10u 0 200n
+  let peak = $link_peak
   foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     foreach row 0 1 2 3 4 5 6 7
       let across = vecmax(abs(v(xmacro.xcol{$column}.xcell{$row}.fn) - v(xmacro.xcol{$column}.sl{$row})))
-      let link_peak = link_peak + (across gt link_peak) * (across - link_peak)
+      let peak = peak + (across gt peak) * (across - peak)
     end
   end
+  set link_peak = "$&peak"
   meas tran hi_order find v(vpgm_hi) at=9.9u
   echo "order $order: vpgm_hi $&hi_order"
 end
-let link_peak_mv = link_peak * 1000
+let link_peak_mv = $link_peak * 1000
 echo "link_peak_mv = $&link_peak_mv"
 
 * power-up with the pad open; PWSW_EN rises once both supplies are up, vpgm is read 3 us later
@@ -165,6 +172,8 @@ meas tran open_vpgm find v(vpgm) at=7u
 meas tran open_vdd find v(vdd) at=7u
 meas tran open_ok find v(vdd_ok) at=6.9u
 let open_error = abs(open_vpgm - open_vdd)
+set open_error = "$&open_error"
+set open_ok = "$&open_ok"
 
 * vpgm left at 3.6 v by a power-down at 3.6 v, vdd back at 1.62 v, sequencer in reset until 30 us
 alterparam tvcore=0.1u
@@ -173,15 +182,18 @@ alterparam vddend=1.62
 alterparam vtrap=3.6
 alterparam cvpgm=20p
 alterparam tenable=30u
+alterparam lsa=0
+alterparam lsbp=3.6
 reset
 tran 10n 33u 0 200n
-meas tran trap_release when v(vpgm_hi)=0.8 fall=1
+meas tran trap_release when v(vpgm_hi)=0.8 fall=last
 meas tran trap_vpgm find v(vpgm) at=33u
 meas tran trap_vdd find v(vdd) at=33u
 let trapped_release_us = trap_release * 1e6
 let trap_error = abs(trap_vpgm - trap_vdd)
+let open_error = $open_error
 let fallback_error_mv = 1000 * ((open_error gt trap_error) * open_error + (open_error le trap_error) * trap_error)
-let vdd_ok_v = open_ok
+let vdd_ok_v = $open_ok
 echo "fallback_error_mv = $&fallback_error_mv"
 echo "trapped_release_us = $&trapped_release_us"
 echo "vdd_ok_v = $&vdd_ok_v"

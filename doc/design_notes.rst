@@ -31,6 +31,9 @@ trip is about eleven times the unblown link.
 Design failures
 ---------------
 
+Sense amplifier
+~~~~~~~~~~~~~~~
+
 Comparator offset from the reference wiring
     With two reference cells on REF and eight cells on BL, the comparator decided one with BL
     up to 9 mV below REF at fast. The kickback of the input pair settles through the leg's
@@ -46,3 +49,36 @@ Latch state biased the comparator
     value with BL 4 mV past REF (2% of the read trip at tt). The trip bench found it because
     it presets the latch against the expected result. Both comparator outputs now drive equal
     inverters, and the set-reset latch is built of NOR gates behind them.
+
+Program path
+~~~~~~~~~~~~
+
+The final sizes are given in the program path reference, section Level shifter onwards.
+
+WWL edge
+    With a 12 um WWL pull-up the word line rose in 3 ns, and the unselected cell on the same row
+    saw 27 mV through the gate-drain capacitance of its MP at tt. The WWL driver was cut to 4 um
+    and 2 um, and the peak fell to the static 15 mV.
+
+Series resistance
+    With the planned 240 um pull-up the program path measured 72 Ohm at ss and 85 C, because MP
+    is 36 Ohm and not 25 Ohm at that point. The pull-up was widened to 300 um (66 Ohm).
+
+Pad ramp with VCORE absent
+    The low side of the shifter latch floated with both input pull-downs off, the output buffers
+    on node A coupled it up with VHI, and the detector released SENSE late because the long
+    pull-up stack trails the ramp. At fs and -40 C, with a 1 us ramp, WWL, RWL and SL reached
+    about 2 V and the addressed link saw 0.6 V. The outputs were moved to node B, keepers were
+    added, B's pull-down was put behind a switch that FORCE opens, and the first inverter of the
+    detector was skewed. Tying the stack bodies to their own sources was tried first and made
+    SENSE slower, because of the well capacitance, so it was dropped.
+
+Shoot-through at the end of the pulse
+    The SL pull-down came on about 45 ns before the pull-up was off. The GP sense inverter now
+    gates the rise of GN. That made the SL fall 4.8 ns at -40 C, so the GN pull-up became two
+    0.42/20 um devices in series (7.1 ns or more).
+
+SL pull-down at 85 C
+    At 11 um it was about 400 Ohm at ss and -40 C but about 580 Ohm at ss and 85 C, so it was
+    widened to 14 um.
+

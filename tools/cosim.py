@@ -21,7 +21,7 @@ raises ``FileNotFoundError`` for a missing RTL file and ``CompileError`` when
 iverilog fails.
 
 ``instance_lines(rundir, inputs, outputs, vcore_node, vss_node, monitors=None,
-vcore="vcore", name="seq", strong=None, clock_hz=None)`` returns the SPICE text to paste into
+vcore="vcore", name="seq", strong=None)`` returns the SPICE text to paste into
 a deck.  Port bits are named as in the RTL (``clk``, ``dout[3]``, ``trim[17]``)
 and map to analog nodes of the deck.
 
@@ -33,8 +33,6 @@ and map to analog nodes of the deck.
   ``vcore_node`` and ``vss_node``: sky130_fd_sc_hd__buf_4 for the bits in
   ``strong`` (by default ca, din and pgm, which reach all sixteen columns) and
   sky130_fd_sc_hd__buf_2 for the others.
-* ``clock_hz``, in place of an analog ``clk`` input, makes the clock a digital
-  oscillator (d_osc) of that frequency inside the event-driven part.
 * ``monitors`` are outputs that only the bench reads (trim, ready, busy,
   test_data).  They leave through a dac_bridge alone.
 
@@ -154,8 +152,7 @@ def _bracket(nodes, indent="+ "):
     return "[" + f"\n{indent}".join(rows) + "]"
 
 
-def instance_lines(rundir, inputs, outputs, vcore_node, vss_node, monitors=None, vcore="vcore", name="seq", strong=None,
-                   clock_hz=None):
+def instance_lines(rundir, inputs, outputs, vcore_node, vss_node, monitors=None, vcore="vcore", name="seq", strong=None):
     """SPICE lines for the sequencer with its bridges and buffers (see the module's docstring)."""
     rundir = Path(rundir).resolve()
     design = rundir / DESIGN
@@ -173,10 +170,8 @@ def instance_lines(rundir, inputs, outputs, vcore_node, vss_node, monitors=None,
     both = sorted(set(outputs) & set(monitors))
     if both:
         raise ValueError(f"listed as output and as monitor: {', '.join(both)}")
-    if clock_hz is not None and "clk" in inputs:
-        raise ValueError("clk is either an analog input or made here from clock_hz, not both")
     for required in ("clk", "rst_n"):
-        if required not in inputs and not (required == "clk" and clock_hz):
+        if required not in inputs:
             raise ValueError(f"the input {required} must be connected")
     if isinstance(vcore, (int, float)):
         vcore = repr(float(vcore))
@@ -191,15 +186,7 @@ def instance_lines(rundir, inputs, outputs, vcore_node, vss_node, monitors=None,
              f".model {name}_pulldown d_pulldown",
              f"a{name}_low {tie} {name}_pulldown"]
 
-    if clock_hz:
-        # the clock reaches only the sequencer, so it stays digital: an analog clock would put four
-        # breakpoints a period into the solution of the whole macro
-        lines += [f"v{name}_clkctl {name}_clkctl 0 0.5", f"a{name}_clock {name}_clkctl {digital['clk']} {name}_osc",
-                  f".model {name}_osc d_osc cntl_array=[0 1] freq_array=[{clock_hz:g} {clock_hz:g}] duty_cycle=0.5"
-                  " init_phase=180 rise_delay=1e-10 fall_delay=1e-10"]
-        inputs = dict(inputs) | {"clk": None}
-
-    listed = [bit for bit in input_bits if bit in inputs and inputs[bit] is not None]
+    listed = [bit for bit in input_bits if bit in inputs]
     lines.append(f"a{name}_in {_bracket([inputs[b] for b in listed])}\n+ {_bracket([digital[b] for b in listed])} {name}_adc")
 
     nodes_in = [digital[b] if b in inputs else tie for b in input_bits]
