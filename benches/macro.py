@@ -27,7 +27,7 @@ CLOCK = 50 * NS
 PROGRAM_START = 1000 * NS
 PROGRAM_SLOT = 1300 * NS
 PULSE = 1000 * NS
-VERIFY_START = 6500 * NS
+VERIFY_START = 7000 * NS
 VERIFY_SLOT = 550 * NS
 DISTURB_LIMIT = 0.05
 
@@ -190,7 +190,8 @@ def row_read_current(run, path, ready_at):
 
 
 def figures(run, program, read):
-    vpgm = run.vpgm
+    if read["ready_at"] > VERIFY_START - 200 * NS:
+        raise bench.BenchError(f"ready rose at {read['ready_at'] * 1e6:.3f} us, after the shadow registers are sampled")
     pattern = set(PATTERN)
     write_errors = 0
     fractions = []
