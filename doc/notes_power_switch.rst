@@ -135,6 +135,35 @@ fs      8.9e-6            8.9e-6             2e-5             1.62            49
 The contention column is the peak current into VDD while the interlock opens a switch that was
 on when the pad rose. It lasts about 2 us.
 
+Startup bench (benches/startup.sp, the whole macro), run with signoff sim at each corner in 230
+to 290 s of CPU. It ramps VDD, VCORE and the pad (4.6 V through 10 Ohm) in all six orders with
+every level shifter preset to its unsafe state, then powers up with the pad open and raises
+PWSW_EN, then starts with 3.6 V left on 20 pF of VPGM and VDD rising to 1.62 V. The release time
+counts from the start of that run, whose VDD ramp ends at 2.5 us.
+
+======  ============  =================  ==================
+Corner  link_peak_mv  fallback_error_mv  trapped_release_us
+======  ============  =================  ==================
+tt      0.22          0.45               11.0
+slow    0.33          0.76               14.3
+fast    0.11          0.006              9.1
+sf      0.10          0.022              16.8
+fs      130           0.28               17.2
+======  ============  =================  ==================
+
+At fs the link figure misses its limit of 50 mV in the order pad, VDD, VCORE. The power switch
+stays open throughout. The preset shifters of the SL and row drivers hold SL at up to 2.35 V and
+a WWL at up to 1.5 V until the vcore-absent detector of the VPGM domain takes over, which it does
+only once the pad has reached about 2.3 V.
+
+Crossings
+---------
+
+The switch bench was also run at ss, -40 C with VDD at 3.6 V, and at ff, 85 C with VDD at
+1.62 V and VCORE at 1.98 V (signoff sim with --at vdd). At ff both figures stay under 0.001 uA.
+At ss and -40 C with VDD at 3.6 V the program state and the reset order hold (0.0003 uA), but a
+pad applied while the switch is on leaves it on, with 29 mA into VDD (see Limits).
+
 Design failures
 ---------------
 
@@ -169,11 +198,12 @@ Enable floated with VCORE absent
 
 Gate input lagged a supply edge
     The weak pull-up could not keep the gate input at N3 during a 2 us pad or VDD ramp, and the
-    gate buffer briefly turned the switch on (18 mA). The accumulation capacitor to N3 fixed it.
+    gate buffer briefly turned the switch on (about 25 mA into VDD with the pad first). The
+    accumulation capacitor to N3 fixed it.
 
 VDD_OK too slow at ss and -40 C
-    A stack of 4/4 devices put the trip at 1.0 to 1.46 V but left VDD_OK low for over 60 us
-    after VDD settled at 1.62 V at slow, because the stack carried tens of pA there. Wider
+    A stack of 4/4 devices put the trip at 1.0 to 1.46 V but left VDD_OK still low 19 us after
+    VDD settled at 1.62 V at slow and fs, because the stack carried tens of pA there. Wider
     20/1 devices settle within 4 us and lower the trip by about 0.1 V.
 
 Limits
