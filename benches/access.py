@@ -46,8 +46,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (bench.BenchError, blown.NetlistError) as error:
-        print(f"access bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.main(main, "access", (blown.NetlistError,))

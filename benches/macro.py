@@ -27,7 +27,7 @@ CLOCK = 50 * NS
 PROGRAM_START = 1000 * NS
 PROGRAM_SLOT = 1300 * NS
 PULSE = 1000 * NS
-VERIFY_START = 7000 * NS
+VERIFY_START = 10500 * NS
 VERIFY_SLOT = 550 * NS
 DISTURB_LIMIT = 0.05
 
@@ -240,8 +240,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (bench.BenchError, blown.NetlistError, cosim.CompileError) as error:
-        print(f"macro bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.main(main, "macro", (blown.NetlistError, cosim.CompileError))

@@ -95,8 +95,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (bench.BenchError, blown.NetlistError) as error:
-        print(f"trip bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.main(main, "trip", (blown.NetlistError,))

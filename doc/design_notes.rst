@@ -82,3 +82,59 @@ SL pull-down at 85 C
     At 11 um it was about 400 Ohm at ss and -40 C but about 580 Ohm at ss and 85 C, so it was
     widened to 14 um.
 
+Power switch
+~~~~~~~~~~~~
+
+The final circuit is described in the power switch reference.
+
+N3 sagged under the fine interlock
+    The first fine interlock drew its mirror current from N3. While VPGM lies within a
+    threshold of VDD neither well device conducts, N3 fell to 0.95 V at slow, and the
+    interlock reported VPGM high with VPGM below VDD. The comparator now draws from VPGM only,
+    and nothing with a standing current hangs on N3.
+
+Interlock output low level was the tail node
+    The pair's output can fall only to the common source, which sits one gate voltage below
+    VPGM. Read by VCORE logic it looked high whenever VPGM was above about 2 V, so the
+    interlock tripped at VPGM 2.7 V with VDD at 3.6 V. A ratioed inverter on VPGM now reads the
+    output against VPGM.
+
+Reset path through the pair
+    Resetting the first stage to VSS when the fine interlock was off opened a path from VPGM
+    through the VPGM-side device and, backwards, the VDD-side device, 14 uA at fast in the
+    idle fallback state. The reset now holds the second stage high from VPGM, through a small
+    level shifter of the enable.
+
+Latched gate shifter woke on
+    With a cross-coupled shifter and a VCORE-absent detector on N3, the detector's starved
+    pull-up lost the race to the latch while VDD ramped, and the switch conducted 3 mA into a
+    grounded pad. The latch was replaced by the ratioed shifter above, whose off state needs
+    no detector.
+
+Enable floated with VCORE absent
+    SWITCH_ON, a VCORE gate output, floated up to 0.6 V by coupling when the pad rose with
+    VCORE absent. That was enough for the pull-down to beat the weak pull-up, and 55 mA flowed
+    from the pad into an unpowered VDD. The pull-down now has a series device gated by VCORE.
+
+Gate input lagged a supply edge
+    The weak pull-up could not keep the gate input at N3 during a 2 us pad or VDD ramp, and the
+    gate buffer briefly turned the switch on (about 25 mA into VDD with the pad first). The
+    accumulation capacitor to N3 fixed it.
+
+VDD_OK too slow at ss and -40 C
+    A stack of 4/4 devices put the trip at 1.0 to 1.46 V but left VDD_OK still low 19 us after
+    VDD settled at 1.62 V at slow and fs, because the stack carried tens of pA there. Wider
+    20/1 devices settle within 4 us and lower the trip by about 0.1 V.
+
+Open failures
+~~~~~~~~~~~~~
+
+Links disturbed by a pad-first power-up at fs
+    In the startup bench at fs (-40 C) with the pad ramped first, then VDD, then VCORE, the
+    level shifters of the SL and row drivers start in their unsafe state (preset by .ic) and
+    hold SL at up to 2.35 V and one WWL at up to 1.5 V until the VCORE-absent detector of the
+    VPGM domain takes over, which happens only once the pad has reached about 2.3 V. The
+    largest link voltage is 130 mV against the 50 mV limit. At tt the same order reaches WWL
+    1.3 V and SL 0.55 V and stays within the limit. The cause is the late take-over of the
+    detector at low VPGM and cold, not the power switch, which stays open throughout. It is
+    not fixed yet, and the row stands on the pending list.

@@ -4,6 +4,7 @@ import math
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -93,3 +94,12 @@ def report(values):
         if not isinstance(value, (int, float)) or not math.isfinite(value):
             raise BenchError(f"figure {key} is {value}")
         print(f"{key} = {value:.6g}")
+
+
+def main(function, name, errors=()):
+    """Runs a command bench; a failed simulation or a bad netlist ends it with exit code 1."""
+    try:
+        function()
+    except (BenchError, *errors) as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
