@@ -126,6 +126,22 @@ VDD_OK too slow at ss and -40 C
     VDD settled at 1.62 V at slow and fs, because the stack carried tens of pA there. Wider
     20/1 devices settle within 4 us and lower the trip by about 0.1 V.
 
+Macro bench
+~~~~~~~~~~~
+
+Shadow registers sampled before the load ended
+    The macro bench first sampled the shadow registers and started its PVR reads 7 us into
+    the power-up run. At slow and fs the VDD_OK detector settles up to 4 us after VDD, so the
+    load ended at 7.5 us and 8.4 us, and the bench stopped with an error. The PVR reads now
+    start at 10.5 us, and the bench fails outright if ready rises within 0.2 us of sampling.
+
+Digital sequencer clock broke the co-simulation
+    A digital oscillator in place of the analog clock cut the transient time by about 30%,
+    but ngspice rejected time steps after Icarus had advanced, and the Icarus bridge reported
+    time reversal. The clock is analog again, reaching the sequencer through its adc_bridge.
+    KLU, which factors the macro's matrix about six times faster than the default solver,
+    was kept.
+
 Open failures
 ~~~~~~~~~~~~~
 

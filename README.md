@@ -33,13 +33,14 @@ All figures below are on the schematic netlists with estimated wire loads, from 
 configuration signoff/efuse128.toml. Rows not yet met stand in signoff/pending with their
 reasons.
 
-Figures from `signoff run signoff/efuse128.toml` at commit 11d5215 (run on the schematic
-netlists). Where a row runs at several corners, the worst value and its corner are given.
+Figures from `signoff run signoff/efuse128.toml` in .ci/run on a clean clone at commit fd62193
+(schematic netlists). Where a row runs at several corners, the worst value and its corner are
+given.
 
 | Row | Limit | Result | Corner | Status |
 |---|---|---|---|---|
 | main_function_tt (macro.read_errors) | 0 bits | 0 | tt | met |
-| write_pattern, read_pattern, verify_pattern, drifted_link_read | 0 bits | 0 | tt, fast, sf | met there; slow and fs ran out of the bench's window (see below) |
+| write_pattern, read_pattern, verify_pattern, drifted_link_read | 0 bits | 0 | all five | met |
 | pvr_trip | 8 to 12 kOhm | 8.81 to 10.83 | fast, slow | met |
 | read_trip | 2 to 5 kOhm | 2.85 to 3.51 | fast, slow | met |
 | read_trip_over_link | 5 or more | 10.95 | slow | met |
@@ -47,7 +48,7 @@ netlists). Where a row runs at several corners, the worst value and its corner a
 | program_selected | 0.6 or more | 0.809 | slow, 85 C | met |
 | program_unselected | under 50 mV | 16.3 mV | slow, -40 C | met |
 | standby_current | under 1 uA | 0.209 uA | fast | met |
-| switch_cross_program | under 1 uA | 0.00016 uA | slow | met |
+| switch_cross_program | under 1 uA | 0.00018 uA | fast | met |
 | switch_cross_fallback | under 1 uA | 0.00040 uA | fast | met |
 | read_supply | under 15 mA | 2.80 mA | tt | met |
 | unblown_link_current | under 2 mA | 0.543 mA | fast | met |
@@ -56,13 +57,13 @@ netlists). Where a row runs at several corners, the worst value and its corner a
 | read_access | under 200 ns | 51.4 ns on the schematic column | slow (signoff sim) | pending: the row holds the extracted column |
 | model_agreement, logic_bench, logic_reset, flow rows | | not built | | pending |
 
-In that run the macro bench at slow and fs sampled the shadow registers before the sequencer
-had finished its load (VDD_OK settles up to 4 us after VDD at -40 C), so it stopped with an
-error rather than count bits. The bench now starts its PVR reads at 10.5 us; the CI run gives
-those two corners.
+The selected link saw at least 0.81 of the pad voltage in every program pulse of the macro
+bench (fast). The shadow registers were loaded 6.2 us (tt) to 8.4 us (fs) after the start of
+the power-up, and the supply current of a row read was at most 10.3 mA (fast; the row is judged
+at tt). The whole CI run took 29 minutes on eight cores.
 
 A macro run takes about 14 minutes for programming and 15 minutes for the power-up load and
-PVR reads at tt on one core, well over the 8 minutes a corner of the plan.
+PVR reads on one core, well over the 8 minutes a corner of the plan.
 
 ## Use
 
