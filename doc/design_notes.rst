@@ -142,6 +142,12 @@ Digital sequencer clock broke the co-simulation
     KLU, which factors the macro's matrix about six times faster than the default solver,
     was kept.
 
+Sequencer path in a folder with capitals
+    In a clean clone under a folder name with capitals the macro bench stopped: ngspice lowers
+    the case of the path in sim_args, and Icarus could not open the compiled sequencer. The
+    deck now names it relative to the run folder, and the co-simulation test runs in a folder
+    with capitals.
+
 Open failures
 ~~~~~~~~~~~~~
 

@@ -66,6 +66,8 @@ def test_bad_connections(tmp_path):
 
 
 def test_load_in_ngspice(tmp_path):
+    # a folder with capitals, since ngspice lowers the case of the path it hands to Icarus
+    tmp_path = tmp_path / "RunFolder"
     cosim.compile(tmp_path)
     inputs = {"clk": "clk", "rst_n": "rst_n", "vdd_ok": "vcore", "vdd_good": "vcore", "vpgm_hi": "vss"}
     inputs.update({f"dout[{i}]": f"dout{i}" for i in range(16)})

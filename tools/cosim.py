@@ -36,6 +36,9 @@ and map to analog nodes of the deck.
 * ``monitors`` are outputs that only the bench reads (trim, ready, busy,
   test_data).  They leave through a dac_bridge alone.
 
+ngspice must run in ``rundir``: the compiled design is named relative to it,
+because ngspice lowers the case of the path in sim_args.
+
 The text also includes the two buffer cells, copied from the kit's
 sky130_fd_sc_hd.spice into ``rundir``.  The deck must load the kit's device
 models and define ``vcore`` unless a number is given.  One sequencer can be
@@ -180,7 +183,8 @@ def instance_lines(rundir, inputs, outputs, vcore_node, vss_node, monitors=None,
     tie = f"{name}_d_low"
     lines = [f"* sequencer {name}: {WRAPPER} in Icarus through d_cosim, made by tools/cosim.py",
              f".include {_cells(rundir)}",
-             f".model {name}_vlog d_cosim simulation=\"ivlng\" sim_args=[\"{design}\"]",
+             # ngspice lowers the case of sim_args, so the design is named from the folder ngspice runs in
+             f".model {name}_vlog d_cosim simulation=\"ivlng\" sim_args=[\"./{DESIGN}\"]",
              f".model {name}_adc adc_bridge in_low={{{vcore}/2}} in_high={{{vcore}/2}}",
              f".model {name}_dac dac_bridge out_low=0 out_high={{{vcore}}}",
              f".model {name}_pulldown d_pulldown",
