@@ -1,14 +1,17 @@
 #!/usr/bin/env python3
 """The whole macro with its sequencer: programming, the power-up load, and a PVR read of every row.
 
-Two runs. The first programs the pattern into the virgin macro with 1 us pulses from the 4.6 V
-pad and records the voltage of every link. The second takes a copy of the netlist in which the
-pattern's links are 20 kOhm resistors (two of them drifted to 6 kOhm), powers it up with the pad
-open, lets the sequencer load the shadow registers in read mode, and then asks it for a PVR read
-of each row through its test port.
+Two runs, side by side. The first programs the pattern into the virgin macro with 250 ns pulses
+from the 4.6 V pad and records the voltage of every link; the program bench covers the length of
+the pulse. The second takes a copy of the netlist in which the pattern's links are 20 kOhm
+resistors (two of them drifted to 6 kOhm) and powers it up as at wafer test: the pad is driven
+while VDD comes up and a PVR read of row 0 is asked for, then the pad is released, the sequencer
+loads the shadow registers in read mode, answers the waiting read, and reads rows 1 to 7 in PVR
+mode through its test port.
 """
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -25,10 +28,16 @@ ROWS, COLUMNS = 8, 16
 NS = 1e-9
 CLOCK = 50 * NS
 PROGRAM_START = 1000 * NS
-PROGRAM_SLOT = 1300 * NS
-PULSE = 1000 * NS
-VERIFY_START = 10500 * NS
-VERIFY_SLOT = 550 * NS
+PROGRAM_SLOT = 550 * NS
+PULSE = 250 * NS
+PULSE_DELAY = 100 * NS
+# wafer-test power-up: the pad is driven, a verify is asked for, then the pad is released
+PAD_UP = 1000 * NS
+HELD_REQUEST = 1800 * NS
+PAD_DOWN = 2600 * NS
+RELAY_OPEN = 2900 * NS
+VERIFY_START = 9600 * NS
+VERIFY_SLOT = 500 * NS
 DISTURB_LIMIT = 0.05
 
 
@@ -59,7 +68,7 @@ def sequencer(run, tester):
     inputs = {"clk": "clk", "rst_n": "rst_n", "vdd_ok": "vdd_ok", "vdd_good": "vdd_good", "vpgm_hi": "vpgm_hi"}
     inputs |= {f"dout[{c}]": f"dout{c}" for c in range(16)} | dict(tester)
     monitors = {f"trim[{i}]": f"trim{i}" for i in range(128)} | {f"test_data[{c}]": f"td{c}" for c in range(16)}
-    monitors |= {"ready": "ready", "busy": "busy"}
+    monitors |= {"ready": "ready", "busy": "busy", "test_valid": "tvalid"}
     return cosim.instance_lines(run.folder, inputs, outputs, "vcoreseq", "0", monitors=monitors)
 
 
@@ -89,8 +98,8 @@ def program_deck(run):
         for k in range(4):
             waves[f"test_col[{k}]"] += [(start, waves[f"test_col[{k}]"][-1][1]), (start + NS, (col >> k) & 1)]
         waves["test_din"] += [(start, waves["test_din"][-1][1]), (start + NS, 1)]
-        waves["test_pgm"] += [(start + 150 * NS, 0), (start + 151 * NS, 1), (start + 150 * NS + PULSE, 1),
-                              (start + 151 * NS + PULSE, 0)]
+        rise = start + PULSE_DELAY
+        waves["test_pgm"] += [(rise, 0), (rise + NS, 1), (rise + PULSE, 1), (rise + PULSE + NS, 0)]
     nodes = {name: name.replace("[", "").replace("]", "") for name in waves}
     lines = common(run, netlist, {name: nodes[name] for name in waves})
     lines += tester_sources(run, {nodes[name]: points for name, points in waves.items()})
@@ -113,7 +122,8 @@ def program_deck(run):
             control.append(f"let link_{row}_{col} = abs({sl} - {fn})")
             control.append(f"meas tran peak_{row}_{col} max link_{row}_{col} from={800 * NS:.4g} to={stop:.6g}")
     for index, (row, col) in enumerate(PATTERN):
-        middle = PROGRAM_START + index * PROGRAM_SLOT + 150 * NS + PULSE / 2
+        # the sequencer's pgm follows test_pgm two to three cycles late
+        middle = PROGRAM_START + index * PROGRAM_SLOT + PULSE_DELAY + 2.5 * CLOCK + PULSE / 2
         control.append(f"meas tran sel_{row}_{col} find link_{row}_{col} at={middle:.6g}")
         control.append(f"meas tran pad_{row}_{col} find v(pad) at={middle:.6g}")
     control.append(".endc")
@@ -124,41 +134,60 @@ def read_deck(run):
     bits = {bit: (DRIFTED_OHMS if bit in DRIFTED else BLOWN_OHMS) for bit in PATTERN}
     netlist = blown.blow_macro(run.cells() + bench.project_file("circuits/efuse_column.spice")
                                + bench.project_file("circuits/efuse128.spice"), bits)
-    waves = {"test_pgm_en": [(0, 0)], "test_pgm": [(0, 0)], "test_din": [(0, 0)], "test_pvr_read": [(0, 0)]}
+    waves = {"test_pgm_en": [(0, 0)], "test_pgm": [(0, 0)], "test_din": [(0, 0)]}
     waves |= {f"test_row[{k}]": [(0, 0)] for k in range(3)} | {f"test_col[{k}]": [(0, 0)] for k in range(4)}
-    for row in range(ROWS):
-        start = VERIFY_START + row * VERIFY_SLOT
+    waves["test_pvr_read"] = [(0, 0), (HELD_REQUEST, 0), (HELD_REQUEST + NS, 1), (HELD_REQUEST + 100 * NS, 1),
+                              (HELD_REQUEST + 101 * NS, 0)]
+    for row in range(1, ROWS):
+        start = VERIFY_START + (row - 1) * VERIFY_SLOT
         for k in range(3):
             waves[f"test_row[{k}]"] += [(start, waves[f"test_row[{k}]"][-1][1]), (start + NS, (row >> k) & 1)]
         waves["test_pvr_read"] += [(start + 50 * NS, 0), (start + 51 * NS, 1), (start + 150 * NS, 1), (start + 151 * NS, 0)]
     nodes = {name: name.replace("[", "").replace("]", "") for name in waves}
     lines = common(run, netlist, {name: nodes[name] for name in waves})
     lines += tester_sources(run, {nodes[name]: points for name, points in waves.items()})
-    stop = VERIFY_START + ROWS * VERIFY_SLOT + 100 * NS
+    stop = VERIFY_START + (ROWS - 1) * VERIFY_SLOT + 100 * NS
+    ramp = 200 * NS
     lines += [
         "vvcore vcore 0 pwl(0 0 100n {vcore})",
         "vvcoreseq vcoreseq 0 pwl(0 0 100n {vcore})",
         "* vdd after vcore, over 1 us; the chip's power-good follows once vdd is in range",
         "vvdd vdd 0 pwl(0 0 300n 0 1300n {vdd})",
-        "* pad open after packaging: its bond-pad capacitance only",
+        "* tester at the pad through its own 2 ohm: driven to 4.6 v, back to 0 v, then disconnected",
+        f"vtester tester 0 {pwl([(0, 0), (PAD_UP, 0), (PAD_UP + ramp, run.vpgm), (PAD_DOWN, run.vpgm), (PAD_DOWN + ramp, 0)])}",
+        "srelay tester pad relay_on 0 relay",
+        f"vrelay relay_on 0 {pwl([(0, 1), (RELAY_OPEN, 1), (RELAY_OPEN + 10 * NS, 0)])}",
+        ".model relay sw vt=0.5 vh=0.1 ron=2 roff=1e12",
+        "* bond-pad capacitance, left alone once the relay opens",
         "cpad pad 0 1p",
         f"vrst rst_n 0 {pwl([(0, 0), (200 * NS, 0), (201 * NS, run.vcore)])}",
         f"vgood vdd_good 0 {pwl([(0, 0), (1500 * NS, 0), (1501 * NS, run.vcore)])}",
     ]
-    before = VERIFY_START - 100 * NS
+    # Every latch starts against the PVR answer of row 0, so a verify answered before the pad is
+    # released, when the comparators cannot decide, reads wrong.
+    for col in range(COLUMNS):
+        held = 0 if (0, col) in PATTERN else 1
+        lines.append(f".ic v(xmacro.xcol{col}.xsa.q)={held * run.vdd:.4g} v(xmacro.xcol{col}.xsa.qb)={(1 - held) * run.vdd:.4g}")
+    half = run.vcore / 2
     control = [".control", "set num_threads=1",
-               "save i(vvdd) i(vvcore) v(pre) v(ready) " + " ".join(f"v(trim{i})" for i in range(128))
+               "save i(vvdd) i(vvcore) v(pre) v(ready) v(tvalid) v(pad) " + " ".join(f"v(trim{i})" for i in range(128))
                + " " + " ".join(f"v(td{c})" for c in range(16)),
                f"tran 1n {stop:.6g} 0 10n",
-               f"meas tran ready_at when v(ready)={run.vcore / 2:.4g} rise=1",
-               f"wrdata {run.folder}/supply.txt i(vvdd) i(vvcore) v(pre)"]
+               f"meas tran ready_at when v(ready)={half:.4g} rise=1",
+               f"meas tran held_valid_max max v(tvalid) from={HELD_REQUEST:.6g} to={PAD_DOWN:.6g}",
+               f"meas tran held_pad_min min v(pad) from={HELD_REQUEST:.6g} to={PAD_DOWN:.6g}",
+               f"wrdata {run.folder}/supply.txt i(vvdd) i(vvcore) v(pre)",
+               f"wrdata {run.folder}/valid.txt v(tvalid)",
+               "let ready_late = ready_at + 20n"]
     for i in range(128):
-        control.append(f"meas tran trim_before_{i} find v(trim{i}) at={before:.6g}")
+        control.append(f"meas tran trim_before_{i} find v(trim{i}) at=$&ready_late")
         control.append(f"meas tran trim_after_{i} find v(trim{i}) at={stop - 10 * NS:.6g}")
+    # each verify is sampled where the sequencer marks its answer valid
     for row in range(ROWS):
-        sample = VERIFY_START + (row + 1) * VERIFY_SLOT - 20 * NS
+        control.append(f"meas tran valid_{row} when v(tvalid)={half:.4g} rise={row + 1}")
+        control.append(f"let sample_{row} = valid_{row} + 5n")
         for col in range(COLUMNS):
-            control.append(f"meas tran verify_{row}_{col} find v(td{col}) at={sample:.6g}")
+            control.append(f"meas tran verify_{row}_{col} find v(td{col}) at=$&sample_{row}")
     control.append(".endc")
     return "\n".join(lines + control)
 
@@ -189,9 +218,23 @@ def row_read_current(run, path, ready_at):
     return max(averages) * 1e3
 
 
+def answers(run, path):
+    """Times at which test_valid rises, from a wrdata file of it."""
+    rows = [line.split() for line in path.read_text().split("\n") if line.strip()]
+    if not rows or any(len(row) != 2 for row in rows):
+        raise bench.BenchError(f"{path} is not two columns of wrdata")
+    level = [float(value) > run.vcore / 2 for _, value in rows]
+    return [float(rows[i][0]) for i in range(1, len(rows)) if level[i] and not level[i - 1]]
+
+
 def figures(run, program, read):
-    if read["ready_at"] > VERIFY_START - 200 * NS:
-        raise bench.BenchError(f"ready rose at {read['ready_at'] * 1e6:.3f} us, after the shadow registers are sampled")
+    if read["ready_at"] > VERIFY_START - 600 * NS:
+        raise bench.BenchError(f"ready rose at {read['ready_at'] * 1e6:.3f} us, too late for the verify schedule")
+    if read["held_pad_min"] < 0.9 * run.vpgm:
+        raise bench.BenchError(f"the pad fell to {read['held_pad_min']:.3f} V while the held verify waited")
+    rises = answers(run, run.folder / "valid.txt")
+    if len(rises) != ROWS:
+        raise bench.BenchError(f"test_valid rose {len(rises)} times for {ROWS} verify requests")
     pattern = set(PATTERN)
     write_errors = 0
     fractions = []
@@ -227,15 +270,18 @@ def figures(run, program, read):
         "column:  " + " ".join(f"{c:<2}" for c in range(COLUMNS)) + "\n" + "\n".join(table) + "\n")
     return {"write_errors": write_errors, "selected_fraction_min": min(fractions), "read_errors": read_errors,
             "drift_errors": drift_errors, "verify_errors": verify_errors, "shadow_changed_by_pvr": unchanged_errors,
+            "pad_verify_answers": int(read["held_valid_max"] > half),
+            "held_verify_us": (rises[0] - RELAY_OPEN) * 1e6,
             "ready_us": read["ready_at"] * 1e6,
             "read_idd_ma": row_read_current(run, run.folder / "supply.txt", read["ready_at"])}
 
 
 def main():
     run = bench.Run()
-    program = run.simulate("macro_program", program_deck(run), minutes=50)
-    read = run.simulate("macro_read", read_deck(run), minutes=50)
-    bench.report(figures(run, program, read))
+    decks = {"macro_program": program_deck(run), "macro_read": read_deck(run)}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        done = {name: pool.submit(run.simulate, name, deck, 40) for name, deck in decks.items()}
+    bench.report(figures(run, done["macro_program"].result(), done["macro_read"].result()))
     print((run.folder / "shadow.txt").read_text(), file=sys.stderr)
 
 

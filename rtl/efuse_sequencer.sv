@@ -28,6 +28,7 @@ module efuse_sequencer (
   input  logic         test_pgm_en,
   input  logic         test_pgm,
   output logic [15:0]  test_data,
+  output logic         test_valid,
 
   // shadow registers
   output logic [127:0] trim,
@@ -116,22 +117,17 @@ module efuse_sequencer (
     cycle_next   = cycle;
     pending_next = pending | (request_s & ~request_last);
 
-    case (state)
+    if (pgm_en_s && (state == WAIT_POWER || state == IDLE)) begin
+      state_next  = PROGRAM;
+      switch_next = 1'b0;
+      ra_next     = test_row;
+      ca_next     = test_col;
+      din_next    = test_din;
+    end else case (state)
+      // a verify waits here with the request held: the switch is open and the pad may be driven
       WAIT_POWER: begin
         switch_next = 1'b0;
-        if (pgm_en_s) begin
-          state_next = PROGRAM;
-          ra_next    = test_row;
-          ca_next    = test_col;
-          din_next   = test_din;
-        end else if (pending) begin
-          state_next   = VERIFY;
-          count_next   = 6'd0;
-          pending_next = 1'b0;
-          ra_next      = test_row;
-          pvr_next     = 1'b1;
-          {pre_next, rd_next, bl_loadb_next, saen_next} = read_controls(3'd0);
-        end else if (power_ok) begin
+        if (power_ok) begin
           state_next  = SETTLE;
           count_next  = 6'd0;
           switch_next = 1'b1;
@@ -181,12 +177,6 @@ module efuse_sequencer (
         if (!power_ok) begin
           state_next  = WAIT_POWER;
           switch_next = 1'b0;
-        end else if (pgm_en_s) begin
-          state_next  = PROGRAM;
-          switch_next = 1'b0;
-          ra_next     = test_row;
-          ca_next     = test_col;
-          din_next    = test_din;
         end else if (pending) begin
           state_next   = VERIFY;
           count_next   = 6'd0;
@@ -197,13 +187,18 @@ module efuse_sequencer (
         end
       end
 
-      // the test read runs to its end whatever the supplies do, because it may be asked for while the load waits
+      // A verify stopped by a supply or the pad is read again from the start once the switch has
+      // settled, so test_data never takes a strobe that could not decide.
       VERIFY: begin
-        switch_next = switch_on & power_ok;
-        if (cycle == 3'd4) begin
+        if (!power_ok || pgm_en_s) begin
+          state_next   = WAIT_POWER;
+          switch_next  = 1'b0;
+          count_next   = 6'd0;
+          pending_next = 1'b1;
+        end else if (cycle == 3'd4) begin
           capture_test = 1'b1;
           count_next   = 6'd0;
-          state_next   = ready_next ? IDLE : WAIT_POWER;
+          state_next   = IDLE;
         end else begin
           cycle_next = cycle + 3'd1;
           count_next = {3'd0, cycle_next};
@@ -286,13 +281,17 @@ module efuse_sequencer (
     end
 
   // captured data
+  // test_valid falls with every new request and rises with its answer
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
-      trim      <= '0;
-      test_data <= '0;
+      trim       <= '0;
+      test_data  <= '0;
+      test_valid <= 1'b0;
     end else begin
       if (capture_row) trim[row*16 +: 16] <= dout;
       if (capture_test) test_data <= dout;
+      if (request_s & ~request_last) test_valid <= 1'b0;
+      else if (capture_test && !pending) test_valid <= 1'b1;
     end
 
   // vpgm_hi and test_pgm_en open the switch without waiting for the synchronisers,

@@ -15,6 +15,7 @@ module efuse_sequencer_tb;
   logic [2:0]   test_row = 3'd0;
   logic [3:0]   test_col = 4'd0;
   logic [15:0]  test_data;
+  logic         test_valid;
   logic [127:0] trim;
   logic         ready, busy;
 
@@ -45,9 +46,12 @@ module efuse_sequencer_tb;
 
   assign dout = model_dout;
 
-  // the latches only resolve when the strobe comes inside a proper read
+  // The latches resolve only when the strobe comes inside a proper read with the switch on. With
+  // the switch open the word lines sit at the pad's level, the comparator never decides, and the
+  // latches keep what they held.
   always @(posedge saen) begin
-    if (rd && !bl_loadb && !pre) #60 model_dout = pvr ? verify_pattern[ra] : read_pattern[ra];
+    if (rd && !bl_loadb && !pre && pwsw_en) #60 model_dout = pvr ? verify_pattern[ra] : read_pattern[ra];
+    else if (!pwsw_en) model_dout = model_dout;
     else model_dout = 16'hxxxx;
   end
 
@@ -105,7 +109,7 @@ module efuse_sequencer_tb;
 
       // static rules
       if ((pgm && (rd || pwsw_en)) || (saen && (!rd || bl_loadb || pre)) || (rd && pre) ||
-          unknown({pwsw_en, pre, rd, bl_loadb, saen, pvr, pgm, din, ra, ca, ready, busy})) begin
+          unknown({pwsw_en, pre, rd, bl_loadb, saen, pvr, pgm, din, ra, ca, ready, busy, test_valid})) begin
         protocol_violations++;
         $display("PROTOCOL at %t: pgm %b rd %b pre %b saen %b bl_loadb %b pwsw_en %b",
                  $time, pgm, rd, pre, saen, bl_loadb, pwsw_en);
@@ -136,9 +140,13 @@ module efuse_sequencer_tb;
         if (read_step == 4 && (read_pvr ? test_data : trim[16 * read_row +: 16]) !== row_before)
           report_read("captured before the end of cycle 4");
         if (read_step == 5) begin
-          if (read_pvr) begin
+          if (read_pvr && allow_abort && test_valid !== 1'b1) begin
+            // stopped on its capture edge, so nothing was captured
+            aborted_reads++;
+          end else if (read_pvr) begin
             verifies_done++;
             if (test_data !== verify_pattern[read_row]) report_read("test_data wrong");
+            if (test_valid !== 1'b1) report_read("test_valid low after the verify");
           end else begin
             reads_done++;
             if (trim[16 * read_row +: 16] !== read_pattern[read_row]) report_read("trim row wrong");
@@ -192,7 +200,7 @@ module efuse_sequencer_tb;
     check(pwsw_en === 1'b0 && pre === 1'b1 && bl_loadb === 1'b1 && rd === 1'b0 && saen === 1'b0 &&
           pvr === 1'b0 && pgm === 1'b0 && din === 1'b0 && ra === 3'd0 && ca === 4'd0 && ready === 1'b0,
           {"reset values ", when});
-    check(!unknown({pwsw_en, pre, rd, bl_loadb, saen, pvr, pgm, din, ra, ca, test_data, trim, ready, busy}),
+    check(!unknown({pwsw_en, pre, rd, bl_loadb, saen, pvr, pgm, din, ra, ca, test_data, test_valid, trim, ready, busy}),
           {"no unknown output ", when});
   endtask
 
@@ -217,7 +225,7 @@ module efuse_sequencer_tb;
   endtask
 
   logic [127:0] trim_before, expected;
-  int           count_before;
+  int           count_before, stopped_before;
 
   initial begin
     $timeformat(-9, 1, " ns", 0);
@@ -227,7 +235,7 @@ module efuse_sequencer_tb;
     // reset values
     #10;
     idle_outputs("during reset");
-    check(trim === '0 && test_data === '0 && busy === 1'b0, "shadow and test registers cleared in reset");
+    check(trim === '0 && test_data === '0 && test_valid === 1'b0 && busy === 1'b0, "shadow and test registers cleared in reset");
     #(3.3 * PERIOD) rst_n = 1'b1;
     repeat (10) @(posedge clk);
     #2;
@@ -262,9 +270,9 @@ module efuse_sequencer_tb;
     trim_before = trim;
     pvr_request(3'd5, PERIOD);
     `WAIT_UNTIL(busy, 6)
-    check(busy === 1'b1, "busy after a pvr request");
+    check(busy === 1'b1 && test_valid === 1'b0, "busy and test_valid low after a pvr request");
     `WAIT_UNTIL(!busy, 20)
-    check(verifies_done == 1 && test_data === verify_pattern[5], "pvr read of row 5 on test_data");
+    check(verifies_done == 1 && test_data === verify_pattern[5] && test_valid === 1'b1, "pvr read of row 5 on test_data");
     check(trim === trim_before && ready === 1'b1, "pvr read leaves trim alone");
 
     // pvr read, level request gives one read
@@ -310,13 +318,20 @@ module efuse_sequencer_tb;
     program_pulse(3'd1, 4'd15, 1'b1);
     set_patterns(16'h3c96);
     test_pgm_en = 1'b0;
+    count_before = verifies_done;
+    pvr_request(3'd1, PERIOD);
     repeat (60) @(posedge clk);
     #2;
     check(pwsw_en === 1'b0 && trim === trim_before, "no load while the pad is driven");
+    check(verifies_done == count_before && busy === 1'b1 && test_valid === 1'b0 && pre === 1'b1,
+          "verify held while the pad is driven");
     count_before = reads_done;
     vpgm_hi = 1'b0;
     `WAIT_UNTIL(ready, 200)
     check(ready === 1'b1 && reads_done == count_before + 8 && trim === read_image(), "reload after the pad is released");
+    `WAIT_UNTIL(test_valid, 20)
+    check(test_valid === 1'b1 && test_data === verify_pattern[1] && settle_cycles >= 40,
+          "held verify served once the pad is released and the switch has settled");
 
     // vdd_ok falls during row 3
     trim_before = trim;
@@ -344,30 +359,39 @@ module efuse_sequencer_tb;
     vdd_good = 1'b0;
     #(5 * PERIOD) vdd_good = 1'b1;
     `WAIT_UNTIL(read_step == 2 && read_row == 5, 200)
+    count_before = verifies_done;
     pvr_request(3'd7, PERIOD);
     vpgm_hi = 1'b1;
     #1;
     check(pwsw_en === 1'b0, "vpgm_hi mid-load drops pwsw_en at once");
-    check(busy === 1'b1 && verifies_done == 3, "pvr request is held while the load runs");
-    `WAIT_UNTIL(verifies_done == 4, 40)
-    check(verifies_done == 4 && test_data === verify_pattern[7], "waiting pvr read served while the load is stopped");
+    check(busy === 1'b1 && verifies_done == count_before, "pvr request is held while the load runs");
+    repeat (40) @(posedge clk);
+    #2;
+    check(verifies_done == count_before && busy === 1'b1 && test_valid === 1'b0, "pvr request held while the load is stopped");
     vpgm_hi = 1'b0;
     `WAIT_UNTIL(ready, 200)
     check(ready === 1'b1 && trim === read_image(), "load completes after vpgm_hi falls");
+    `WAIT_UNTIL(test_valid, 20)
+    check(verifies_done == count_before + 1 && test_data === verify_pattern[7], "held pvr read served after the load");
 
     // vdd_ok falls during a pvr read
     count_before = verifies_done;
+    stopped_before = aborted_reads;
     pvr_request(3'd6, PERIOD);
     `WAIT_UNTIL(rd, 10)
     vdd_ok = 1'b0;
     repeat (3) @(posedge clk);
     #2;
     check(pwsw_en === 1'b0 && ready === 1'b0, "pwsw_en and ready fall during a pvr read");
-    `WAIT_UNTIL(verifies_done == count_before + 1, 10)
-    check(verifies_done == count_before + 1 && test_data === verify_pattern[6], "pvr read runs to its end");
+    repeat (10) @(posedge clk);
+    #2;
+    check(verifies_done == count_before && aborted_reads == stopped_before + 1 && test_valid === 1'b0 && busy === 1'b1,
+          $sformatf("pvr read stopped and held when vdd_ok falls (%0d stopped reads)", aborted_reads));
     vdd_ok = 1'b1;
     `WAIT_UNTIL(ready, 200)
-    check(ready === 1'b1 && trim === read_image(), "load after the pvr read");
+    check(ready === 1'b1 && trim === read_image(), "load after the stopped pvr read");
+    `WAIT_UNTIL(test_valid, 20)
+    check(verifies_done == count_before + 1 && test_data === verify_pattern[6], "stopped pvr read served again");
 
     // reset in operation
     #(0.3 * PERIOD) rst_n = 1'b0;

@@ -16,7 +16,7 @@ MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combine
 
 def test_port_order():
     inputs, outputs = cosim.bits()
-    assert len(inputs) == 32 and len(outputs) == 161
+    assert len(inputs) == 32 and len(outputs) == 162
     assert inputs[:6] == ["clk", "rst_n", "vdd_ok", "vdd_good", "vpgm_hi", "dout[15]"]
     assert inputs.index("dout[15]") + 15 == inputs.index("dout[0]")
     assert outputs.index("trim[127]") + 127 == outputs.index("trim[0]")
