@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Read access of one column: a blown bit after a virgin one, then a virgin bit after the blown one.
 
-Access is timed from RWL of the addressed row at half swing to DOUT at half of VCORE.
+The reads follow the sequencer, six cycles a row with a precharge cycle between rows. Access is
+timed from RWL of the addressed row at half swing, at the column, to DOUT at half of VCORE.
 """
 
 import sys
@@ -12,37 +13,52 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from tools import bench, blown, column  # noqa: E402
 
 BLOWN_OHMS = 20000
-READ = 5 * column.CYCLE
+ROW = column.ROW_CYCLES * column.CYCLE
+# rows read: 1 (virgin), 0 (blown), 1 again
+ROWS = (1, 0, 1)
+EXPECTED = (0, 1, 0)
 
 
 def deck(run):
-    starts = [column.CYCLE + index * READ for index in range(3)]
-    # row 1 (virgin), row 0 (blown), row 1 again
-    select = [(0, 1), (starts[1], 1), (starts[1] + column.EDGE, 0), (starts[2], 0), (starts[2] + column.EDGE, 1)]
+    starts = [column.CYCLE + index * ROW for index in range(len(ROWS))]
+    select = [(0, ROWS[0])]
+    for start, row in zip(starts[1:], ROWS[1:]):
+        select += [(start, select[-1][1]), (start + column.EDGE, row)]
     lines = column.drive_chain(run, 0, select, starts, rows={0: BLOWN_OHMS})
+    wordline = {row: column.far_end(f"rwl{row}") for row in set(ROWS)}
     half, core = run.vdd / 2, run.vcore / 2
-    stop = starts[2] + READ + 20e-9
-    lines += [".control", "set num_threads=1", "save v(rwl0) v(rwl1) v(dout)", f"tran 0.1n {stop:.4g}",
-              f"meas tran rise_start when v(rwl0)={half:.4g} rise=1",
-              f"meas tran rise_end when v(dout)={core:.4g} rise=1 from={starts[1]:.4g}",
-              f"meas tran fall_start when v(rwl1)={half:.4g} rise=2",
-              f"meas tran fall_end when v(dout)={core:.4g} fall=1 from={starts[2]:.4g}",
-              f"meas tran first_read find v(dout) at={starts[1] - 2e-9:.4g}",
-              f"meas tran second_read find v(dout) at={starts[2] - 2e-9:.4g}",
-              f"meas tran third_read find v(dout) at={stop - 22e-9:.4g}",
-              ".endc"]
+    captures = [start + column.READ_CYCLES * column.CYCLE for start in starts]
+    stop = captures[-1] + 20e-9
+    saved = " ".join(sorted({f"v({node})" for node in wordline.values()}))
+    lines += [".control", "set num_threads=1", f"save v(dout) v(xcol.bl) v(xcol.ref) {saved}", f"tran 0.1n {stop:.4g}"]
+    for index, (start, row) in enumerate(zip(starts, ROWS)):
+        edge = "rise" if EXPECTED[index] else "fall"
+        lines += [f"meas tran start{index} when v({wordline[row]})={half:.4g} rise=1 from={start:.4g}",
+                  f"meas tran read{index} find v(dout) at={captures[index] - 5e-9:.4g}",
+                  f"meas tran bl_start{index} find v(xcol.bl) at={start:.4g}",
+                  f"meas tran ref_start{index} find v(xcol.ref) at={start:.4g}"]
+        if index:
+            lines.append(f"meas tran end{index} when v(dout)={core:.4g} {edge}=1 from={start:.4g}")
+    lines.append(".endc")
     return "\n".join(lines)
+
+
+def figures(run, values):
+    read = tuple(int(values[f"read{index}"] > run.vcore / 2) for index in range(len(ROWS)))
+    if read != EXPECTED:
+        raise bench.BenchError(f"the column read {list(read)} for rows {list(ROWS)}, not {list(EXPECTED)}")
+    # both legs must start each read from the precharge, so no read can lean on the one before
+    residue = max(abs(values[f"{leg}_start{index}"]) for leg in ("bl", "ref") for index in range(len(ROWS)))
+    if residue > 0.05 * run.vdd:
+        raise bench.BenchError(f"a leg starts a read at {residue:.3f} V, not at VSS")
+    rise = (values["end1"] - values["start1"]) * 1e9
+    fall = (values["end2"] - values["start2"]) * 1e9
+    return {"access_rise_ns": rise, "access_fall_ns": fall, "access_ns": max(rise, fall), "leg_start_mv": residue * 1e3}
 
 
 def main():
     run = bench.Run()
-    values = run.simulate("access", deck(run))
-    read = [int(values[name] > run.vcore / 2) for name in ("first_read", "second_read", "third_read")]
-    if read != [0, 1, 0]:
-        raise bench.BenchError(f"the column read {read} for virgin, blown, virgin")
-    rise = (values["rise_end"] - values["rise_start"]) * 1e9
-    fall = (values["fall_end"] - values["fall_start"]) * 1e9
-    bench.report({"access_rise_ns": rise, "access_fall_ns": fall, "access_ns": max(rise, fall)})
+    bench.report(figures(run, run.simulate("access", deck(run))))
 
 
 if __name__ == "__main__":

@@ -16,10 +16,10 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tools import bench, blown, cosim  # noqa: E402
+from tools import bench, blown, column, cosim  # noqa: E402
 
 # one or two blown bits a column, so that every column reads 0 after 1 and 1 after 0
-PATTERN = sorted({(1 + column % 6, column) for column in range(16)} | {(2 + column % 5, column) for column in (0, 9)})
+PATTERN = sorted({(1 + col % 6, col) for col in range(16)} | {(2 + col % 5, col) for col in (0, 9)})
 DRIFTED = {(3, 2), (5, 10)}
 BLOWN_OHMS = 20000
 DRIFTED_OHMS = 6000
@@ -33,16 +33,20 @@ PULSE = 250 * NS
 PULSE_DELAY = 100 * NS
 # wafer-test power-up: the pad is driven, a verify is asked for, then the pad is released
 PAD_UP = 1000 * NS
-HELD_REQUEST = 1800 * NS
-PAD_DOWN = 2600 * NS
-RELAY_OPEN = 2900 * NS
-VERIFY_START = 9600 * NS
+HELD_REQUEST = 1500 * NS
+PAD_DOWN = 2300 * NS
+RELAY_OPEN = 2600 * NS
+VERIFY_START = 11200 * NS
 VERIFY_SLOT = 500 * NS
 DISTURB_LIMIT = 0.05
 
 
-def link(row, col):
-    return f"v(xmacro.xcol{col}.xcell{row}.fn)", f"v(xmacro.xcol{col}.sl{row})"
+def column_net(run, col, *path):
+    return column.inner(run.cells(), f"xmacro.xcol{col}", *path)
+
+
+def link(run, row, col):
+    return f"v({column_net(run, col, f'xcell{row}', 'fn')})", f"v({column_net(run, col, 'sl')})"
 
 
 def pwl(points):
@@ -72,6 +76,12 @@ def sequencer(run, tester):
     return cosim.instance_lines(run.folder, inputs, outputs, "vcoreseq", "0", monitors=monitors)
 
 
+def macro_netlist(run):
+    cells = run.cells()
+    drawn = "" if column.drawn(cells) else bench.project_file("circuits/efuse_column.spice")
+    return cells + drawn + bench.project_file("circuits/efuse128.spice")
+
+
 def common(run, netlist, tester):
     # klu factors the macro's matrix several times faster than the default solver
     lines = [netlist, ".options klu", sequencer(run, tester)]
@@ -88,7 +98,7 @@ def tester_sources(run, waves):
 
 
 def program_deck(run):
-    netlist = run.cells() + bench.project_file("circuits/efuse_column.spice") + bench.project_file("circuits/efuse128.spice")
+    netlist = macro_netlist(run)
     waves = {"test_pgm_en": step(800 * NS, 0, 1), "test_pvr_read": [(0, 0)], "test_din": [(0, 0)],
              "test_pgm": [(0, 0)]} | {f"test_row[{k}]": [(0, 0)] for k in range(3)} | {f"test_col[{k}]": [(0, 0)] for k in range(4)}
     for index, (row, col) in enumerate(PATTERN):
@@ -114,11 +124,11 @@ def program_deck(run):
         f"vrst rst_n 0 {pwl([(0, 0), (500 * NS, 0), (501 * NS, run.vcore)])}",
         f"vgood vdd_good 0 {pwl([(0, 0), (500 * NS, 0), (501 * NS, run.vcore)])}",
     ]
-    control = [".control", "set num_threads=1", "save v(pad) " + " ".join(" ".join(link(r, c)) for r in range(ROWS) for c in range(COLUMNS)),
+    control = [".control", "set num_threads=1", "save v(pad) " + " ".join(" ".join(link(run, r, c)) for r in range(ROWS) for c in range(COLUMNS)),
                f"tran 1n {stop:.6g} 0 10n"]
     for row in range(ROWS):
         for col in range(COLUMNS):
-            fn, sl = link(row, col)
+            fn, sl = link(run, row, col)
             control.append(f"let link_{row}_{col} = abs({sl} - {fn})")
             control.append(f"meas tran peak_{row}_{col} max link_{row}_{col} from={800 * NS:.4g} to={stop:.6g}")
     for index, (row, col) in enumerate(PATTERN):
@@ -132,8 +142,7 @@ def program_deck(run):
 
 def read_deck(run):
     bits = {bit: (DRIFTED_OHMS if bit in DRIFTED else BLOWN_OHMS) for bit in PATTERN}
-    netlist = blown.blow_macro(run.cells() + bench.project_file("circuits/efuse_column.spice")
-                               + bench.project_file("circuits/efuse128.spice"), bits)
+    netlist = blown.blow_macro(macro_netlist(run), bits)
     waves = {"test_pgm_en": [(0, 0)], "test_pgm": [(0, 0)], "test_din": [(0, 0)]}
     waves |= {f"test_row[{k}]": [(0, 0)] for k in range(3)} | {f"test_col[{k}]": [(0, 0)] for k in range(4)}
     waves["test_pvr_read"] = [(0, 0), (HELD_REQUEST, 0), (HELD_REQUEST + NS, 1), (HELD_REQUEST + 100 * NS, 1),
@@ -167,7 +176,8 @@ def read_deck(run):
     # released, when the comparators cannot decide, reads wrong.
     for col in range(COLUMNS):
         held = 0 if (0, col) in PATTERN else 1
-        lines.append(f".ic v(xmacro.xcol{col}.xsa.q)={held * run.vdd:.4g} v(xmacro.xcol{col}.xsa.qb)={(1 - held) * run.vdd:.4g}")
+        lines.append(f".ic v({column_net(run, col, 'xsa', 'q')})={held * run.vdd:.4g} "
+                     f"v({column_net(run, col, 'xsa', 'qb')})={(1 - held) * run.vdd:.4g}")
     half = run.vcore / 2
     control = [".control", "set num_threads=1",
                "save i(vvdd) i(vvcore) v(pre) v(ready) v(tvalid) v(pad) " + " ".join(f"v(trim{i})" for i in range(128))

@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 """Trip resistance of one column in read and program-verify-read mode.
 
-The link of row 0 is a bench resistor. A .dc sweep of that resistor brackets the point where BL
-crosses REF; transient reads through the real drive chain then confirm the decision on both sides,
-and move the trip where the comparator disagrees with the static crossing.
+The link of row 0 is a bench resistor. A .dc sweep of that resistor finds where BL crosses REF,
+which only brackets the search. The trip is the resistance at which the transient read through
+the real drive chain turns DOUT from 0 to 1, found by bisection to 0.5%.
 """
 
+import math
 import sys
 from pathlib import Path
 
@@ -14,18 +15,30 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from tools import bench, blown, column  # noqa: E402
 
 MODES = {"read": 0, "pvr": 1}
-NEAR = [0.98, 1.02]
-WIDE = [0.7, 0.8, 0.9, 0.95, 1.05, 1.1, 1.25, 1.4]
-READ_END = 6 * column.CYCLE
+READ_START = 10e-9
+STROBE = READ_START + 2 * column.CYCLE
+STROBE_END = READ_START + 4 * column.CYCLE
+CAPTURE = READ_START + column.READ_CYCLES * column.CYCLE
+FIRST_BRACKET = 1.01
+RESOLUTION = 1.005
+FARTHEST = 2.0
+# a decided comparator has one output within this share of VDD from each rail
+DECIDED = 0.2
 
 
 def dc_deck(run):
-    lines = [column.netlist(run), ".param rx=3000", column.supplies()]
+    text = column.netlist(run)
+    lines = [text, ".param rx=3000", column.supplies()]
     lines += [f"vrwl{r} rwl{r} 0 {{vdd*{1 if r == 0 else 0}}}" for r in range(8)]
     lines += [f"vwwl{r} wwl{r} 0 0" for r in range(8)]
-    lines += ["vrwlr rwlr 0 {vdd}", "vforce forcep 0 0", "vpre pre 0 0", "vlb lb 0 0", "vpvr pvr 0 0",
-              "vpvrb pvrb 0 {vdd}", "vsaen saen 0 0"]
-    lines.append(column.instance(["pre", "lb", "pvr", "pvrb", "saen"]))
+    lines += ["vrwlrp rwlrp 0 0", "vrwlrr rwlrr 0 {vdd}", "vforce forcep 0 0", "vpre pre 0 0", "vlb lb 0 0",
+              "vpvr pvr 0 0", "vpvrb pvrb 0 {vdd}", "vsaen saen 0 0"]
+    connections = {f"RWL{r}": f"rwl{r}" for r in range(8)} | {f"WWL{r}": f"wwl{r}" for r in range(8)}
+    connections |= {"RWLR_PVR": "rwlrp", "RWLR_READ": "rwlrr", "CA0": "0", "CA1": "0", "CA2": "0", "CA3": "0",
+                    "DIN": "0", "PGM": "0", "FORCE": "forcep", "PRE": "pre", "BL_LOADB": "lb", "PVR": "pvr",
+                    "PVRB": "pvrb", "SAEN": "saen", "DOUT": "dout", "VDD": "vdd", "VCORE": "vcore", "VPGM": "vpgm",
+                    "VSS": "0"}
+    lines.append(column.instance(text, connections))
     lines.append("xdoutload dout 0 0 vcore vcore doutbuf sky130_fd_sc_hd__buf_2")
     lines.append("* a lone virgin cell, for the unblown link resistance at this corner")
     lines += ["xlinkcell lbl lsl vdd 0 0 efuse_cell", "vlbl lbl 0 0.2", "vlsl lsl 0 0"]
@@ -34,6 +47,7 @@ def dc_deck(run):
                "let rlink = v(xlinkcell.fn)/i(vlsl)", "print rlink"]
     for mode, pvr in MODES.items():
         control += [f"alter vpvr dc={pvr * run.vdd}", f"alter vpvrb dc={(1 - pvr) * run.vdd}",
+                    f"alter vrwlrp dc={pvr * run.vdd}", f"alter vrwlrr dc={(1 - pvr) * run.vdd}",
                     "dc r.xcol.xcell0.rlink_blown 500 30000 25",
                     f"meas dc {mode}_dc_trip when v(xcol.bl)=v(xcol.ref) cross=1",
                     f"meas dc {mode}_leg_v find v(xcol.ref) when v(xcol.bl)=v(xcol.ref) cross=1"]
@@ -41,40 +55,114 @@ def dc_deck(run):
     return "\n".join(lines + control)
 
 
-def decisions(run, mode, trip, steps):
-    """DOUT (0 or 1) at each step of the trip, each from its own transient with the latch preset.
-
-    The latch is preset against the static prediction, so a comparator that never decides reads wrong.
-    """
-    lines = column.drive_chain(run, MODES[mode], [(0, 0)], [column.CYCLE])
-    lines += [".param preset=0", ".ic v(xcol.xsa.q)={preset*vdd} v(xcol.xsa.qb)={(1-preset)*vdd}",
-              ".control", "set num_threads=1", "save v(dout)"]
-    for index, step in enumerate(steps):
-        lines += [f"alterparam rx={trip * step:.6g}", f"alterparam preset={1 if step < 1 else 0}", "reset",
-                  f"tran 0.2n {READ_END + 20e-9:.4g}", f"meas tran dout{index} find v(dout) at={READ_END - 5e-9:.4g}"]
+def decide_deck(run, mode, static, resistances):
+    """One transient read for each resistance, with the latch preset against the static prediction."""
+    lines = column.drive_chain(run, MODES[mode], [(0, 0)], [READ_START])
+    cells = run.cells()
+    q, qb, outm, outp = (column.inner(cells, "xcol", "xsa", net) for net in ("q", "qb", "outm", "outp"))
+    lines += [".param preset=0", f".ic v({q})={{preset*vdd}} v({qb})={{(1-preset)*vdd}}",
+              ".control", "set num_threads=1",
+              f"save v(dout) v({outm}) v({outp}) v(xcol.bl) v(xcol.ref)"]
+    for index, ohms in enumerate(resistances):
+        lines += [f"alterparam rx={ohms:.6g}", f"alterparam preset={1 if ohms < static else 0}", "reset",
+                  f"tran 0.2n {CAPTURE:.4g}",
+                  f"meas tran dout{index} find v(dout) at={CAPTURE - 5e-9:.4g}",
+                  f"meas tran outm{index} find v({outm}) at={STROBE_END - 1e-9:.4g}",
+                  f"meas tran outp{index} find v({outp}) at={STROBE_END - 1e-9:.4g}",
+                  f"meas tran bl_before{index} find v(xcol.bl) at={STROBE:.4g}",
+                  f"meas tran ref_before{index} find v(xcol.ref) at={STROBE:.4g}"]
     lines.append(".endc")
-    values = run.simulate(f"{mode}_confirm", "\n".join(lines))
-    return [1 if values[f"dout{index}"] > run.vcore / 2 else 0 for index in range(len(steps))]
+    return "\n".join(lines)
 
 
-def confirmed_trip(run, mode, trip):
-    """The static trip where the two transients beside it agree with it, else the transients' own bracket."""
-    if decisions(run, mode, trip, NEAR) == [0, 1]:
-        return trip
-    found = decisions(run, mode, trip, WIDE)
-    if found != sorted(found) or found[0] != 0 or found[-1] != 1:
-        raise bench.BenchError(f"{mode}: DOUT at {WIDE} of the static trip {trip:.0f} ohm reads {found}")
-    first_one = found.index(1)
-    return trip * (WIDE[first_one - 1] * WIDE[first_one]) ** 0.5
+class Reader:
+    """DOUT of transient reads, checked against the comparator that set it, or None where it stayed undecided."""
+
+    def __init__(self, run, mode, static):
+        self.run, self.mode, self.static = run, mode, static
+        self.reads = []
+
+    def __call__(self, resistances):
+        name = f"{self.mode}_read{len(self.reads)}"
+        return self.judge(self.run.simulate(name, decide_deck(self.run, self.mode, self.static, resistances)),
+                          resistances)
+
+    def judge(self, values, resistances):
+        bits = []
+        for index, ohms in enumerate(resistances):
+            dout = values[f"dout{index}"] > self.run.vcore / 2
+            minus, plus = (values[f"{side}{index}"] / self.run.vdd for side in ("outm", "outp"))
+            if min(minus, plus) > DECIDED or max(minus, plus) < 1 - DECIDED:
+                apart = (values[f"bl_before{index}"] - values[f"ref_before{index}"]) * 1e3
+                bits.append(None)
+                self.reads.append((ohms, f"undecided, legs {apart:.2f} mV apart"))
+                continue
+            # outm falls to set the latch, which drives DOUT high
+            if dout != (minus < plus):
+                raise bench.BenchError(f"{self.mode}: DOUT disagrees with the comparator at {ohms:.0f} ohm")
+            bits.append(int(dout))
+            self.reads.append((ohms, int(dout)))
+        return bits
+
+
+def search(decide, static, first=FIRST_BRACKET, resolution=RESOLUTION, farthest=FARTHEST):
+    """Resistance where DOUT turns from 0 to 1, to within resolution, as the geometric middle of its bracket.
+
+    decide takes a list of resistances and returns DOUT for each, or None where the comparator
+    stayed undecided. The static trip only places the first bracket, which widens on the side that
+    DOUT says until it holds the transient trip.
+    """
+    half = math.sqrt(resolution)
+
+    def balanced(ohms):
+        """An undecided read is the trip once the reads half the resolution either side decide each way."""
+        either_side = decide([ohms / half, ohms * half])
+        if either_side != [0, 1]:
+            raise bench.BenchError(f"the comparator stays undecided at {ohms:.0f} ohm and reads {either_side} "
+                                   f"at {ohms / half:.0f} and {ohms * half:.0f} ohm")
+        return ohms
+
+    low, high = static / first, static * first
+    at_low, at_high = decide([low, high])
+    for ohms, bit in ((low, at_low), (high, at_high)):
+        if bit is None:
+            return balanced(ohms)
+    if at_low == 1 and at_high == 0:
+        raise bench.BenchError(f"DOUT reads 1 at {low:.0f} ohm and 0 at {high:.0f} ohm")
+    step = first
+    while at_low == 1 or at_high == 0:
+        step *= step
+        if at_low == 1:
+            low, high = low / step, low
+            at_low = decide([low])[0]
+            if at_low is None:
+                return balanced(low)
+        else:
+            low, high = high, high * step
+            at_high = decide([high])[0]
+            if at_high is None:
+                return balanced(high)
+        if low < static / farthest or high > static * farthest:
+            raise bench.BenchError(f"no trip within a factor of {farthest} of the static trip {static:.0f} ohm")
+    while high / low > resolution:
+        middle = math.sqrt(low * high)
+        bit = decide([middle])[0]
+        if bit is None:
+            return balanced(middle)
+        if bit:
+            high = middle
+        else:
+            low = middle
+    return math.sqrt(low * high)
 
 
 def link_current_deck(run):
     """Read of row 1, a virgin cell, for the largest link current."""
-    lines = column.drive_chain(run, 0, [(0, 1)], [column.CYCLE])
-    stop = READ_END + 20e-9
-    lines += [".control", "set num_threads=1", "save v(xcol.xcell1.fn) v(xcol.sl1)", f"tran 0.2n {stop:.4g}",
-              "let link_v = v(xcol.xcell1.fn) - v(xcol.sl1)",
-              f"meas tran link_peak_v max link_v from={column.CYCLE:.4g} to={stop:.4g}", ".endc"]
+    lines = column.drive_chain(run, 0, [(0, 1)], [READ_START])
+    fn = column.inner(run.cells(), "xcol", "xcell1", "fn")
+    lines += [".control", "set num_threads=1", f"save v({fn}) v(xcol.sl)", f"tran 0.2n {CAPTURE:.4g}",
+              f"let link_v = v({fn}) - v(xcol.sl)",
+              f"meas tran link_peak_v max link_v from={READ_START:.4g} to={CAPTURE:.4g}", ".endc"]
     return "\n".join(lines)
 
 
@@ -84,9 +172,14 @@ def main():
     rlink = static["rlink"]
     figures = {}
     for mode in MODES:
-        figures[f"{mode}_trip_kohm"] = confirmed_trip(run, mode, static[f"{mode}_dc_trip"]) / 1e3
+        reader = Reader(run, mode, static[f"{mode}_dc_trip"])
+        found = search(reader, static[f"{mode}_dc_trip"])
+        figures[f"{mode}_trip_kohm"] = found / 1e3
+        figures[f"{mode}_static_trip_kohm"] = static[f"{mode}_dc_trip"] / 1e3
+        figures[f"{mode}_trip_shift_pct"] = (found / static[f"{mode}_dc_trip"] - 1) * 100
         figures[f"{mode}_leg_v"] = static[f"{mode}_leg_v"]
         figures[f"{mode}_leg_fraction"] = static[f"{mode}_leg_v"] / run.vdd
+        (run.folder / f"{mode}_reads.txt").write_text("".join(f"{ohms:.1f} {dout}\n" for ohms, dout in reader.reads))
     figures["unblown_link_ohm"] = rlink
     figures["read_trip_ratio"] = figures["read_trip_kohm"] * 1e3 / rlink
     peak = run.simulate("link_current", link_current_deck(run))["link_peak_v"]

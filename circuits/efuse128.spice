@@ -47,7 +47,14 @@ xrow4 RAN0 RAN1 RAT2 RD PGM FORCEP RWLD4 WWLD4 VCORE VPGM_INT VSS row_driver
 xrow5 RAT0 RAN1 RAT2 RD PGM FORCEP RWLD5 WWLD5 VCORE VPGM_INT VSS row_driver
 xrow6 RAN0 RAT1 RAT2 RD PGM FORCEP RWLD6 WWLD6 VCORE VPGM_INT VSS row_driver
 xrow7 RAT0 RAT1 RAT2 RD PGM FORCEP RWLD7 WWLD7 VCORE VPGM_INT VSS row_driver
-xrowref VCORE VCORE VCORE RD VSS FORCEP RWLRD WWLREF VCORE VPGM_INT VSS row_driver
+
+* reference word lines, one for each reference cell, decoded from pvr like a row address
+xpvrnp PVRN PVR VCORE VCORE sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpvrnn PVRN PVR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpvrtp PVRT PVRN VCORE VCORE sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpvrtn PVRT PVRN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrowrefp PVRT VCORE VCORE RD VSS FORCEP RWLRPD WWLREFP VCORE VPGM_INT VSS row_driver
+xrowrefr PVRN VCORE VCORE RD VSS FORCEP RWLRRD WWLREFR VCORE VPGM_INT VSS row_driver
 
 * word lines across sixteen columns, four segments of 20 ohm and 8 fF each (estimate)
 rRWL0_0 RWLD0 RWL0_0 20
@@ -178,35 +185,43 @@ rWWL7_2 WWL7_1 WWL7_2 20
 cWWL7_2 WWL7_2 VSS 8f
 rWWL7_3 WWL7_2 WWL7_3 20
 cWWL7_3 WWL7_3 VSS 8f
-rRWLR_0 RWLRD RWLR_0 20
-cRWLR_0 RWLR_0 VSS 8f
-rRWLR_1 RWLR_0 RWLR_1 20
-cRWLR_1 RWLR_1 VSS 8f
-rRWLR_2 RWLR_1 RWLR_2 20
-cRWLR_2 RWLR_2 VSS 8f
-rRWLR_3 RWLR_2 RWLR_3 20
-cRWLR_3 RWLR_3 VSS 8f
+rRWLR_PVR_0 RWLRPD RWLR_PVR_0 20
+cRWLR_PVR_0 RWLR_PVR_0 VSS 8f
+rRWLR_PVR_1 RWLR_PVR_0 RWLR_PVR_1 20
+cRWLR_PVR_1 RWLR_PVR_1 VSS 8f
+rRWLR_PVR_2 RWLR_PVR_1 RWLR_PVR_2 20
+cRWLR_PVR_2 RWLR_PVR_2 VSS 8f
+rRWLR_PVR_3 RWLR_PVR_2 RWLR_PVR_3 20
+cRWLR_PVR_3 RWLR_PVR_3 VSS 8f
+rRWLR_READ_0 RWLRRD RWLR_READ_0 20
+cRWLR_READ_0 RWLR_READ_0 VSS 8f
+rRWLR_READ_1 RWLR_READ_0 RWLR_READ_1 20
+cRWLR_READ_1 RWLR_READ_1 VSS 8f
+rRWLR_READ_2 RWLR_READ_1 RWLR_READ_2 20
+cRWLR_READ_2 RWLR_READ_2 VSS 8f
+rRWLR_READ_3 RWLR_READ_2 RWLR_READ_3 20
+cRWLR_READ_3 RWLR_READ_3 VSS 8f
 
 * control shifters to vdd, with the vcore-absent detector of the vdd domain
 xctl PRE BL_LOADB PVR SAEN PRE_H BL_LOADB_H PVR_H PVRB_H SAEN_H VCORE VDD VSS control_shifters
 
 * columns; column c takes word-line segment c/4 and its own column address
-xcol0 RWL0_0 RWL1_0 RWL2_0 RWL3_0 RWL4_0 RWL5_0 RWL6_0 RWL7_0 WWL0_0 WWL1_0 WWL2_0 WWL3_0 WWL4_0 WWL5_0 WWL6_0 WWL7_0 RWLR_0 CAN0 CAN1 CAN2 CAN3 DIN PGM FORCEP PRE_H BL_LOADB_H PVR_H PVRB_H SAEN_H DOUT0 VDD VCORE VPGM_INT VSSCOL0 efuse_column
-xcol1 RWL0_0 RWL1_0 RWL2_0 RWL3_0 RWL4_0 RWL5_0 RWL6_0 RWL7_0 WWL0_0 WWL1_0 WWL2_0 WWL3_0 WWL4_0 WWL5_0 WWL6_0 WWL7_0 RWLR_0 CAT0 CAN1 CAN2 CAN3 DIN PGM FORCEP PRE_H BL_LOADB_H PVR_H PVRB_H SAEN_H DOUT1 VDD VCORE VPGM_INT VSSCOL1 efuse_column
-xcol2 RWL0_0 RWL1_0 RWL2_0 RWL3_0 RWL4_0 RWL5_0 RWL6_0 RWL7_0 WWL0_0 WWL1_0 WWL2_0 WWL3_0 WWL4_0 WWL5_0 WWL6_0 WWL7_0 RWLR_0 CAN0 CAT1 CAN2 CAN3 DIN PGM FORCEP PRE_H BL_LOADB_H PVR_H PVRB_H SAEN_H DOUT2 VDD VCORE VPGM_INT VSSCOL2 efuse_column
-xcol3 RWL0_0 RWL1_0 RWL2_0 RWL3_0 RWL4_0 RWL5_0 RWL6_0 RWL7_0 WWL0_0 WWL1_0 WWL2_0 WWL3_0 WWL4_0 WWL5_0 WWL6_0 WWL7_0 RWLR_0 CAT0 CAT1 CAN2 CAN3 DIN PGM FORCEP PRE_H BL_LOADB_H PVR_H PVRB_H SAEN_H DOUT3 VDD VCORE VPGM_INT VSSCOL3 efuse_column
-xcol4 RWL0_1 RWL1_1 RWL2_1 RWL3_1 RWL4_1 RWL5_1 RWL6_1 RWL7_1 WWL0_1 WWL1_1 WWL2_1 WWL3_1 WWL4_1 WWL5_1 WWL6_1 WWL7_1 RWLR_1 CAN0 CAN1 CAT2 CAN3 DIN PGM FORCEP PRE_H BL_LOADB_H PVR_H PVRB_H SAEN_H DOUT4 VDD VCORE VPGM_INT VSSCOL4 efuse_column
-xcol5 RWL0_1 RWL1_1 RWL2_1 RWL3_1 RWL4_1 RWL5_1 RWL6_1 RWL7_1 WWL0_1 WWL1_1 WWL2_1 WWL3_1 WWL4_1 WWL5_1 WWL6_1 WWL7_1 RWLR_1 CAT0 CAN1 CAT2 CAN3 DIN PGM FORCEP PRE_H BL_LOADB_H PVR_H PVRB_H SAEN_H DOUT5 VDD VCORE VPGM_INT VSSCOL5 efuse_column
-xcol6 RWL0_1 RWL1_1 RWL2_1 RWL3_1 RWL4_1 RWL5_1 RWL6_1 RWL7_1 WWL0_1 WWL1_1 WWL2_1 WWL3_1 WWL4_1 WWL5_1 WWL6_1 WWL7_1 RWLR_1 CAN0 CAT1 CAT2 CAN3 DIN PGM FORCEP PRE_H BL_LOADB_H PVR_H PVRB_H SAEN_H DOUT6 VDD VCORE VPGM_INT VSSCOL6 efuse_column
-xcol7 RWL0_1 RWL1_1 RWL2_1 RWL3_1 RWL4_1 RWL5_1 RWL6_1 RWL7_1 WWL0_1 WWL1_1 WWL2_1 WWL3_1 WWL4_1 WWL5_1 WWL6_1 WWL7_1 RWLR_1 CAT0 CAT1 CAT2 CAN3 DIN PGM FORCEP PRE_H BL_LOADB_H PVR_H PVRB_H SAEN_H DOUT7 VDD VCORE VPGM_INT VSSCOL7 efuse_column
-xcol8 RWL0_2 RWL1_2 RWL2_2 RWL3_2 RWL4_2 RWL5_2 RWL6_2 RWL7_2 WWL0_2 WWL1_2 WWL2_2 WWL3_2 WWL4_2 WWL5_2 WWL6_2 WWL7_2 RWLR_2 CAN0 CAN1 CAN2 CAT3 DIN PGM FORCEP PRE_H BL_LOADB_H PVR_H PVRB_H SAEN_H DOUT8 VDD VCORE VPGM_INT VSSCOL8 efuse_column
-xcol9 RWL0_2 RWL1_2 RWL2_2 RWL3_2 RWL4_2 RWL5_2 RWL6_2 RWL7_2 WWL0_2 WWL1_2 WWL2_2 WWL3_2 WWL4_2 WWL5_2 WWL6_2 WWL7_2 RWLR_2 CAT0 CAN1 CAN2 CAT3 DIN PGM FORCEP PRE_H BL_LOADB_H PVR_H PVRB_H SAEN_H DOUT9 VDD VCORE VPGM_INT VSSCOL9 efuse_column
-xcol10 RWL0_2 RWL1_2 RWL2_2 RWL3_2 RWL4_2 RWL5_2 RWL6_2 RWL7_2 WWL0_2 WWL1_2 WWL2_2 WWL3_2 WWL4_2 WWL5_2 WWL6_2 WWL7_2 RWLR_2 CAN0 CAT1 CAN2 CAT3 DIN PGM FORCEP PRE_H BL_LOADB_H PVR_H PVRB_H SAEN_H DOUT10 VDD VCORE VPGM_INT VSSCOL10 efuse_column
-xcol11 RWL0_2 RWL1_2 RWL2_2 RWL3_2 RWL4_2 RWL5_2 RWL6_2 RWL7_2 WWL0_2 WWL1_2 WWL2_2 WWL3_2 WWL4_2 WWL5_2 WWL6_2 WWL7_2 RWLR_2 CAT0 CAT1 CAN2 CAT3 DIN PGM FORCEP PRE_H BL_LOADB_H PVR_H PVRB_H SAEN_H DOUT11 VDD VCORE VPGM_INT VSSCOL11 efuse_column
-xcol12 RWL0_3 RWL1_3 RWL2_3 RWL3_3 RWL4_3 RWL5_3 RWL6_3 RWL7_3 WWL0_3 WWL1_3 WWL2_3 WWL3_3 WWL4_3 WWL5_3 WWL6_3 WWL7_3 RWLR_3 CAN0 CAN1 CAT2 CAT3 DIN PGM FORCEP PRE_H BL_LOADB_H PVR_H PVRB_H SAEN_H DOUT12 VDD VCORE VPGM_INT VSSCOL12 efuse_column
-xcol13 RWL0_3 RWL1_3 RWL2_3 RWL3_3 RWL4_3 RWL5_3 RWL6_3 RWL7_3 WWL0_3 WWL1_3 WWL2_3 WWL3_3 WWL4_3 WWL5_3 WWL6_3 WWL7_3 RWLR_3 CAT0 CAN1 CAT2 CAT3 DIN PGM FORCEP PRE_H BL_LOADB_H PVR_H PVRB_H SAEN_H DOUT13 VDD VCORE VPGM_INT VSSCOL13 efuse_column
-xcol14 RWL0_3 RWL1_3 RWL2_3 RWL3_3 RWL4_3 RWL5_3 RWL6_3 RWL7_3 WWL0_3 WWL1_3 WWL2_3 WWL3_3 WWL4_3 WWL5_3 WWL6_3 WWL7_3 RWLR_3 CAN0 CAT1 CAT2 CAT3 DIN PGM FORCEP PRE_H BL_LOADB_H PVR_H PVRB_H SAEN_H DOUT14 VDD VCORE VPGM_INT VSSCOL14 efuse_column
-xcol15 RWL0_3 RWL1_3 RWL2_3 RWL3_3 RWL4_3 RWL5_3 RWL6_3 RWL7_3 WWL0_3 WWL1_3 WWL2_3 WWL3_3 WWL4_3 WWL5_3 WWL6_3 WWL7_3 RWLR_3 CAT0 CAT1 CAT2 CAT3 DIN PGM FORCEP PRE_H BL_LOADB_H PVR_H PVRB_H SAEN_H DOUT15 VDD VCORE VPGM_INT VSSCOL15 efuse_column
+xcol0 RWL0_0 RWL1_0 RWL2_0 RWL3_0 RWL4_0 RWL5_0 RWL6_0 RWL7_0 WWL0_0 WWL1_0 WWL2_0 WWL3_0 WWL4_0 WWL5_0 WWL6_0 WWL7_0 RWLR_PVR_0 RWLR_READ_0 CAN0 CAN1 CAN2 CAN3 DIN PGM FORCEP PRE_H BL_LOADB_H PVR_H PVRB_H SAEN_H DOUT0 VDD VCORE VPGM_INT VSSCOL0 efuse_column
+xcol1 RWL0_0 RWL1_0 RWL2_0 RWL3_0 RWL4_0 RWL5_0 RWL6_0 RWL7_0 WWL0_0 WWL1_0 WWL2_0 WWL3_0 WWL4_0 WWL5_0 WWL6_0 WWL7_0 RWLR_PVR_0 RWLR_READ_0 CAT0 CAN1 CAN2 CAN3 DIN PGM FORCEP PRE_H BL_LOADB_H PVR_H PVRB_H SAEN_H DOUT1 VDD VCORE VPGM_INT VSSCOL1 efuse_column
+xcol2 RWL0_0 RWL1_0 RWL2_0 RWL3_0 RWL4_0 RWL5_0 RWL6_0 RWL7_0 WWL0_0 WWL1_0 WWL2_0 WWL3_0 WWL4_0 WWL5_0 WWL6_0 WWL7_0 RWLR_PVR_0 RWLR_READ_0 CAN0 CAT1 CAN2 CAN3 DIN PGM FORCEP PRE_H BL_LOADB_H PVR_H PVRB_H SAEN_H DOUT2 VDD VCORE VPGM_INT VSSCOL2 efuse_column
+xcol3 RWL0_0 RWL1_0 RWL2_0 RWL3_0 RWL4_0 RWL5_0 RWL6_0 RWL7_0 WWL0_0 WWL1_0 WWL2_0 WWL3_0 WWL4_0 WWL5_0 WWL6_0 WWL7_0 RWLR_PVR_0 RWLR_READ_0 CAT0 CAT1 CAN2 CAN3 DIN PGM FORCEP PRE_H BL_LOADB_H PVR_H PVRB_H SAEN_H DOUT3 VDD VCORE VPGM_INT VSSCOL3 efuse_column
+xcol4 RWL0_1 RWL1_1 RWL2_1 RWL3_1 RWL4_1 RWL5_1 RWL6_1 RWL7_1 WWL0_1 WWL1_1 WWL2_1 WWL3_1 WWL4_1 WWL5_1 WWL6_1 WWL7_1 RWLR_PVR_1 RWLR_READ_1 CAN0 CAN1 CAT2 CAN3 DIN PGM FORCEP PRE_H BL_LOADB_H PVR_H PVRB_H SAEN_H DOUT4 VDD VCORE VPGM_INT VSSCOL4 efuse_column
+xcol5 RWL0_1 RWL1_1 RWL2_1 RWL3_1 RWL4_1 RWL5_1 RWL6_1 RWL7_1 WWL0_1 WWL1_1 WWL2_1 WWL3_1 WWL4_1 WWL5_1 WWL6_1 WWL7_1 RWLR_PVR_1 RWLR_READ_1 CAT0 CAN1 CAT2 CAN3 DIN PGM FORCEP PRE_H BL_LOADB_H PVR_H PVRB_H SAEN_H DOUT5 VDD VCORE VPGM_INT VSSCOL5 efuse_column
+xcol6 RWL0_1 RWL1_1 RWL2_1 RWL3_1 RWL4_1 RWL5_1 RWL6_1 RWL7_1 WWL0_1 WWL1_1 WWL2_1 WWL3_1 WWL4_1 WWL5_1 WWL6_1 WWL7_1 RWLR_PVR_1 RWLR_READ_1 CAN0 CAT1 CAT2 CAN3 DIN PGM FORCEP PRE_H BL_LOADB_H PVR_H PVRB_H SAEN_H DOUT6 VDD VCORE VPGM_INT VSSCOL6 efuse_column
+xcol7 RWL0_1 RWL1_1 RWL2_1 RWL3_1 RWL4_1 RWL5_1 RWL6_1 RWL7_1 WWL0_1 WWL1_1 WWL2_1 WWL3_1 WWL4_1 WWL5_1 WWL6_1 WWL7_1 RWLR_PVR_1 RWLR_READ_1 CAT0 CAT1 CAT2 CAN3 DIN PGM FORCEP PRE_H BL_LOADB_H PVR_H PVRB_H SAEN_H DOUT7 VDD VCORE VPGM_INT VSSCOL7 efuse_column
+xcol8 RWL0_2 RWL1_2 RWL2_2 RWL3_2 RWL4_2 RWL5_2 RWL6_2 RWL7_2 WWL0_2 WWL1_2 WWL2_2 WWL3_2 WWL4_2 WWL5_2 WWL6_2 WWL7_2 RWLR_PVR_2 RWLR_READ_2 CAN0 CAN1 CAN2 CAT3 DIN PGM FORCEP PRE_H BL_LOADB_H PVR_H PVRB_H SAEN_H DOUT8 VDD VCORE VPGM_INT VSSCOL8 efuse_column
+xcol9 RWL0_2 RWL1_2 RWL2_2 RWL3_2 RWL4_2 RWL5_2 RWL6_2 RWL7_2 WWL0_2 WWL1_2 WWL2_2 WWL3_2 WWL4_2 WWL5_2 WWL6_2 WWL7_2 RWLR_PVR_2 RWLR_READ_2 CAT0 CAN1 CAN2 CAT3 DIN PGM FORCEP PRE_H BL_LOADB_H PVR_H PVRB_H SAEN_H DOUT9 VDD VCORE VPGM_INT VSSCOL9 efuse_column
+xcol10 RWL0_2 RWL1_2 RWL2_2 RWL3_2 RWL4_2 RWL5_2 RWL6_2 RWL7_2 WWL0_2 WWL1_2 WWL2_2 WWL3_2 WWL4_2 WWL5_2 WWL6_2 WWL7_2 RWLR_PVR_2 RWLR_READ_2 CAN0 CAT1 CAN2 CAT3 DIN PGM FORCEP PRE_H BL_LOADB_H PVR_H PVRB_H SAEN_H DOUT10 VDD VCORE VPGM_INT VSSCOL10 efuse_column
+xcol11 RWL0_2 RWL1_2 RWL2_2 RWL3_2 RWL4_2 RWL5_2 RWL6_2 RWL7_2 WWL0_2 WWL1_2 WWL2_2 WWL3_2 WWL4_2 WWL5_2 WWL6_2 WWL7_2 RWLR_PVR_2 RWLR_READ_2 CAT0 CAT1 CAN2 CAT3 DIN PGM FORCEP PRE_H BL_LOADB_H PVR_H PVRB_H SAEN_H DOUT11 VDD VCORE VPGM_INT VSSCOL11 efuse_column
+xcol12 RWL0_3 RWL1_3 RWL2_3 RWL3_3 RWL4_3 RWL5_3 RWL6_3 RWL7_3 WWL0_3 WWL1_3 WWL2_3 WWL3_3 WWL4_3 WWL5_3 WWL6_3 WWL7_3 RWLR_PVR_3 RWLR_READ_3 CAN0 CAN1 CAT2 CAT3 DIN PGM FORCEP PRE_H BL_LOADB_H PVR_H PVRB_H SAEN_H DOUT12 VDD VCORE VPGM_INT VSSCOL12 efuse_column
+xcol13 RWL0_3 RWL1_3 RWL2_3 RWL3_3 RWL4_3 RWL5_3 RWL6_3 RWL7_3 WWL0_3 WWL1_3 WWL2_3 WWL3_3 WWL4_3 WWL5_3 WWL6_3 WWL7_3 RWLR_PVR_3 RWLR_READ_3 CAT0 CAN1 CAT2 CAT3 DIN PGM FORCEP PRE_H BL_LOADB_H PVR_H PVRB_H SAEN_H DOUT13 VDD VCORE VPGM_INT VSSCOL13 efuse_column
+xcol14 RWL0_3 RWL1_3 RWL2_3 RWL3_3 RWL4_3 RWL5_3 RWL6_3 RWL7_3 WWL0_3 WWL1_3 WWL2_3 WWL3_3 WWL4_3 WWL5_3 WWL6_3 WWL7_3 RWLR_PVR_3 RWLR_READ_3 CAN0 CAT1 CAT2 CAT3 DIN PGM FORCEP PRE_H BL_LOADB_H PVR_H PVRB_H SAEN_H DOUT14 VDD VCORE VPGM_INT VSSCOL14 efuse_column
+xcol15 RWL0_3 RWL1_3 RWL2_3 RWL3_3 RWL4_3 RWL5_3 RWL6_3 RWL7_3 WWL0_3 WWL1_3 WWL2_3 WWL3_3 WWL4_3 WWL5_3 WWL6_3 WWL7_3 RWLR_PVR_3 RWLR_READ_3 CAT0 CAT1 CAT2 CAT3 DIN PGM FORCEP PRE_H BL_LOADB_H PVR_H PVRB_H SAEN_H DOUT15 VDD VCORE VPGM_INT VSSCOL15 efuse_column
 
 * column ground straps to the macro ground (estimate)
 rvsscol0 VSSCOL0 VSS 0.3

@@ -14,8 +14,10 @@ xstrp STRONGB ENS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16
 xstrn STRONGB ENS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * bitline load, weak always and strong in read
+* weak: 40 squares, about 13.3 kohm, puts the pvr leg at the trip at 0.67 vdd at tt and 0.72 vdd at slow
 xblwp BLW BL_LOADB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xblwr BLW BL VSS sky130_fd_pr__res_high_po w=1 l=40
+* strong: 30 squares beside the weak one, about 5.7 kohm, read leg at 0.73 vdd at tt and 0.53 vdd at fast
 xblsp BLS STRONGB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xblsr BLS BL VSS sky130_fd_pr__res_high_po w=1 l=30
 
@@ -27,6 +29,7 @@ xrfsr RFS REF VSS sky130_fd_pr__res_high_po w=1 l=30
 
 * clocked comparator, nmos input
 xtail TAIL SAEN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* input pair: 12 um2 each, so the pair's 3-sigma offset is about 10 mV (8.2 mV um)
 xinp X1 BL TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xinn X2 REF TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xlatn1 OUTM OUTP X1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58

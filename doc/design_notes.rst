@@ -126,6 +126,49 @@ VDD_OK too slow at ss and -40 C
     VDD settled at 1.62 V at slow and fs, because the stack carried tens of pA there. Wider
     20/1 devices settle within 4 us and lower the trip by about 0.1 V.
 
+Column layout
+~~~~~~~~~~~~~
+
+The column is drawn by layout/efuse_column.py from the kit's layers, 47.3 um by 357 um. From the
+bottom: the sense amplifier, the load and reference resistors, the two reference cells, the eight
+cells, the SL driver. Rows share a routing channel in pairs, the upper row upside down. Devices
+reach the channel tracks (metal 2) on metal 3, and nets that span channels run on metal 4. BL and
+REF run side by side at the right edge, each between two ground risers, over the same length. The
+input pair and both load sets are placed in common centroid (ABBA). The extraction gives BL
+106.4 fF and REF 107.7 fF of wiring.
+
+Facing pins shorted in a shared channel
+    Both rows of a pair were first placed from the same left edge. Pins of the two rows met at the
+    same x, and their metal 3 drops overlapped or came within 0.02 um (26 places, Magic met3.2).
+    Each item of the upside-down row now moves right in 50 nm steps until none of its pins comes
+    within 0.665 um of a pin that rises from below past its own track. Pins of one net closer than
+    0.3 um merge and share a via. Found by the kit's DRC, Magic's full rules.
+
+Reference resistor shorted by its pins
+    The 3.2 kOhm reference (8.7 um) was one segment, so both of its pins sat in one column and
+    their drops overlapped. LVS found 5 res_high_po against 6. Every p+ poly resistor now has at
+    least two segments.
+
+Dummy drain pins lost
+    The dummy drains on REF have gate and source on VSS. Pins gathered by net kept only one of the
+    two, which left a lone metal 3 pad (24 places, Magic met3.6). Pins are now kept per terminal.
+
+Latch-up distance in long rows
+    Rows of 30 um with taps at their ends left diffusion up to 17 um from a tap (Magic LU.2 and
+    LU.3). Taps were added in the middle of three of the SL driver's rows.
+
+Poly contact to p+ diffusion
+    The gate bar's contacts sat 0.22 um from the p+ diffusion, under the kit's 0.235 um
+    (licon.9 with psdm.5a). The bar was moved 0.03 um further out.
+
+Link heads
+    The first heads held four poly contacts each. At 152 Ohm a contact, the kit's extraction
+    figure, they added about 76 Ohm in series with each link, more than the 70 Ohm budget of the
+    whole program path, and a head would heat before the body. Each head is now 2 um wide with 35
+    contacts, about 4.3 Ohm. The sign-off extraction is capacitance only, so no bench sees this
+    resistance; it was found from the contact count. By the same estimate the drawn program path
+    adds about 20 Ohm of wire and via resistance, which is not simulated.
+
 Macro bench
 ~~~~~~~~~~~
 

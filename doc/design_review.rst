@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had only the requirements and the
 plan. Each fault they could show with a concrete case is listed below with its severity, the
 fix taken into the plan, and the bench or run of this project that covers it. A later review of
-the plan added the cases R12 and R13. Where the covering part is not built yet, the entry says
+the plan added the cases R12 and R13, and a review of the first circuit, with each case simulated
+on the kit models, added R14 to R18. Where the covering part is not built yet, the entry says
 which part will cover it, and the part stands on the pending list.
 
 .. list-table::
@@ -82,8 +83,11 @@ which part will cover it, and the part stands on the pending list.
      - blind spot on read_access
      - FN0 to FN7, SL, BL and REF labelled; the replacement fails unless exactly one device
        matches; cells are made unique in schematic copies.
-     - tests/test_blown.py (known netlist, no match, two matches, garbled input). The extracted
-       form comes with the column layout.
+     - tests/test_blown.py (known netlist, no match, two matches, garbled input; on an
+       extracted column: a committed case with either node order, the label name, no match, two
+       matches and a link off SL, and the drawn column built and extracted in the test), and
+       column.access_ns in signoff/efuse_column.toml, which blows row 0 of the extracted column
+       at every corner.
    * - R11
      - Sign-off runs over the CI aim of 30 minutes.
      - breaks the CI aim
@@ -105,3 +109,19 @@ which part will cover it, and the part stands on the pending list.
      - breaks main_function at power-up after a high-supply power-down
      - A weak discharge of VPGM to VSS while VPGM_HI is high and PGM is low.
      - startup bench, power-up with VPGM precharged to 3.6 V.
+   * - R14
+     - A verify asked for at wafer test is served with the switch open and the pad driven. RWL,
+       RWLR and the SL pull-down gate sit at 4.6 V, the legs settle at 0.41 VDD at slow (REF
+       0.669 V at the strobe, under the NMOS threshold), the comparator never decides, and a
+       virgin, a 20 kOhm and a virgin bit read 0, 1, 1.
+     - breaks verify_pattern at wafer test; a link that did not blow passes its verify
+     - The sequencer serves a verify only from its idle state, with the pad released, the
+       switch on and settled and the rows loaded. A request made at any other time is held with
+       ``busy`` high, and a new output ``test_valid`` rises only with the capture of its answer.
+       A verify interrupted by a supply, the pad or program mode captures nothing and is made
+       again.
+     - the sequencer's Icarus bench (verify held while the pad is driven, held during a stopped
+       load and after a supply drop, each answered correctly afterwards, with a macro model that
+       keeps the old latch value under a strobe with the switch open); the macro bench at every
+       corner (the pad driven at power-up, a verify of row 0 asked for then, all latches preset
+       against its answer; figure macro.pad_verify_answers and row 0 in verify_pattern)

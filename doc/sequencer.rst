@@ -34,6 +34,7 @@ din                out        1      0      program data to the macro
 ra                 out        3      0      row address
 ca                 out        4      0      column address
 test_data          out        16     0      result of the last verify read
+test_valid         out        1      0      test_data answers the last verify request
 trim               out        128    0      shadow registers, row r in bits 16r+15 to 16r
 ready              out        1      0      all eight rows loaded since the supplies were last good
 busy               out        1      0      settle wait, load, verify read or waiting request
@@ -62,28 +63,28 @@ The load starts again from the wait state, with ``ready`` and ``pwsw_en`` low, w
 Test port
 ---------
 
-The test port is meant to be used while the load waits for its supplies or after ``ready``. A request that comes during a load, a supply settling or program mode is held, with ``busy`` high, and served when the sequencer is idle.
+A verify read is served only from the idle state, that is with the supplies good, the pad released (``vpgm_hi`` low), the switch on and settled for 40 cycles, and the shadow registers loaded. A request that comes at any other time is held, with ``busy`` high and ``test_valid`` low, and served once the sequencer is idle. At wafer test this means that a verify asked for while the pad is driven waits until the tester releases the pad. With the pad driven the word lines and the SL pull-down gates sit at the pad's 4.6 V, the legs settle near 0.41 VDD at slow, under the comparator's threshold, and a strobe then leaves the latches as they were, so such a read is never made.
 
-A verify read starts on a rising edge of ``test_pvr_read``, so a pulse of one clock period or a held level both give exactly one read. The read uses the five cycles above with ``pvr`` high and ``ra`` = ``test_row``, puts ``dout`` on ``test_data``, and leaves ``trim`` unchanged. It starts three to four cycles after the request. ``test_data`` is valid once ``busy`` has fallen. A verify read runs to its end even if a supply input drops, because it may be asked for while the load waits.
+A verify read starts on a rising edge of ``test_pvr_read``, so a pulse of one clock period or a held level both give exactly one read. The read uses the five cycles above with ``pvr`` high and ``ra`` = ``test_row``, puts ``dout`` on ``test_data``, and leaves ``trim`` unchanged. It starts three to four cycles after the request when the sequencer is idle. ``test_valid`` falls on every new request and rises with the capture of its answer. A verify read that is interrupted, because ``vdd_ok`` or ``vdd_good`` falls, ``vpgm_hi`` rises or ``test_pgm_en`` rises, captures nothing. The request stays held and the read is made again from its first cycle once the sequencer is idle.
 
-While ``test_pgm_en`` is high, ``pwsw_en`` is held low and ``pre``, ``rd``, ``bl_loadb`` and ``saen`` stay idle. ``ra``, ``ca`` and ``din`` follow ``test_row``, ``test_col`` and ``test_din`` while no pulse is asked for, and are frozen from the cycle before ``pgm`` rises to the cycle after it falls. ``pgm`` follows ``test_pgm`` two to three cycles late with its width kept to within one cycle. Program mode does not touch ``trim`` or ``ready``. When it ends with ``ready`` still high, ``pwsw_en`` rises again and the sequencer waits 40 cycles before it serves a request. A driven pad raises ``vpgm_hi`` and so clears ``ready``, and the load then runs once the pad is released. The tester must hold ``test_row``, ``test_col`` and ``test_din`` steady while a request is served, because they are sampled without synchronisers.
+While ``test_pgm_en`` is high, ``pwsw_en`` is held low and ``pre``, ``rd``, ``bl_loadb`` and ``saen`` stay idle. ``ra``, ``ca`` and ``din`` follow ``test_row``, ``test_col`` and ``test_din`` while no pulse is asked for, and are frozen from the cycle before ``pgm`` rises to the cycle after it falls. ``pgm`` follows ``test_pgm`` two to three cycles late with its width kept to within one cycle. Program mode does not touch ``trim`` or ``ready``. When it ends with ``ready`` still high, ``pwsw_en`` rises again and the sequencer waits 40 cycles before it serves a request. A driven pad raises ``vpgm_hi`` and so clears ``ready``, and the load then runs once the pad is released. The tester releases the pad by driving it to VSS or VDD and then opening it, or by opening it and waiting for the bleed of the power switch to discharge VPGM. The tester must hold ``test_row``, ``test_col`` and ``test_din`` steady while a request is served, because they are sampled without synchronisers.
 
 Size
 ----
 
-The RTL has 186 flip-flops: 128 shadow bits, 16 test data bits, 12 synchroniser stages, 2 reset stages, 17 registered controls and status bits, a 3-bit state, a 6-bit counter shared by the settle wait and the reads, and 2 request bits. This is above the architecture's estimate of about 150, mostly because of the registered controls and the synchronisers.
+The RTL has 187 flip-flops: 128 shadow bits, 16 test data bits, 12 synchroniser stages, 2 reset stages, 18 registered controls and status bits, a 3-bit state, a 6-bit counter shared by the settle wait and the reads, and 2 request bits. This is above the architecture's estimate of about 150, mostly because of the registered controls and the synchronisers.
 
-Yosys 0.69 (``read_slang``, ``synth -flatten``, ``dfflibmap`` and ``abc`` on sky130_fd_sc_hd__tt_025C_1v80 with the lpflow and probe cells excluded, as in the stock flow) maps it to 485 cells and 7240 um2, of which 188 are flip-flops (the state is recoded one-hot) and 152 are 2-input multiplexers in front of the shadow and test data registers. ``read_verilog -sv`` gives 492 cells. The limit is 600 cells. The routed flow was not run.
+The synthesis of ``make build`` (Yosys with ``read_slang``, ``synth``, ``dfflibmap`` and ``abc`` on sky130_fd_sc_hd__tt_025C_1v80) maps it to 589 cells, of which 189 are flip-flops. The same recipe gave 485 cells for the design before the verify repair, whose trim multiplexers ABC mapped to mux2 cells where it now maps most of them to a nand2 and an o21ai each. The limit is 600 cells. The routed flow was not run.
 
 Verification
 ------------
 
-tb/efuse_sequencer_tb.sv checks the sequencer against a behavioural macro model whose ``dout`` resolves 60 ns after ``saen`` rises, and only when ``rd`` is high, ``bl_loadb`` low and ``pre`` low (``dout`` is unknown otherwise). A monitor samples every output 1 ns after each clock edge and checks each read against the cycle table, each program pulse against the address rules, and ``pwsw_en`` against ``vpgm_hi`` and ``test_pgm_en`` at every change. The bench covers reset values with no unknown output, a supply ramp with ``vdd_ok`` 5 us ahead of ``vdd_good``, a pad driven at power-up, the load of all rows, verify reads by pulse and by level, program pulses with the pad open and driven, restarts on ``vdd_ok``, ``vdd_good`` and ``vpgm_hi`` during the load, ``vdd_ok`` falling in a verify read, and a reset in operation. It is run with::
+tb/efuse_sequencer_tb.sv checks the sequencer against a behavioural macro model whose ``dout`` resolves 60 ns after ``saen`` rises, and only when ``rd`` is high, ``bl_loadb`` low and ``pre`` low (``dout`` is unknown otherwise). A monitor samples every output 1 ns after each clock edge and checks each read against the cycle table, each program pulse against the address rules, and ``pwsw_en`` against ``vpgm_hi`` and ``test_pgm_en`` at every change. The bench covers reset values with no unknown output, a supply ramp with ``vdd_ok`` 5 us ahead of ``vdd_good``, a pad driven at power-up, the load of all rows, verify reads by pulse and by level, program pulses with the pad open and driven, restarts on ``vdd_ok``, ``vdd_good`` and ``vpgm_hi`` during the load, verify requests held while the pad is driven and while a load is stopped and answered once the pad is released, ``vdd_ok`` falling in a verify read, and a reset in operation. Its macro model keeps ``dout`` unchanged when a strobe comes with the switch open, as the comparators do with the pad driven, so a verify answered in that state reads the old latch and fails the bench. A copy of the RTL that serves a waiting verify from the wait state, as the first design did, failed seven of its checks. It is run with::
 
     iverilog -g2012 -o efuse_sequencer_tb.vvp tb/efuse_sequencer_tb.sv rtl/efuse_sequencer.sv
     vvp -n efuse_sequencer_tb.vvp
 
-and ends with ``51 passed, 0 failed`` in Icarus 13.0. Mutations of the RTL that shorten ``saen`` to one cycle, settle for 39 cycles, drop the gating of ``pwsw_en``, ignore ``vdd_good``, capture one cycle early, write ``trim`` in a verify read, skip the settle after program mode, or drive ``pgm`` from the unsynchronised ``test_pgm`` each made the bench fail. Freezing the address one cycle later than the design does was not caught, because the bench never changes the test port while a pulse is pending.
+and ends with ``55 passed, 0 failed`` in Icarus 13.0. Mutations of the RTL that shorten ``saen`` to one cycle, settle for 39 cycles, drop the gating of ``pwsw_en``, ignore ``vdd_good``, capture one cycle early, write ``trim`` in a verify read, skip the settle after program mode, or drive ``pgm`` from the unsynchronised ``test_pgm`` each made the bench fail. Freezing the address one cycle later than the design does was not caught, because the bench never changes the test port while a pulse is pending.
 
 Co-simulation
 -------------

@@ -16,10 +16,17 @@ def test_parse_reads_figures():
     "Circuit: x\nTimestep too small; time = 1e-9\nt2 = 1\n",
     "Circuit: x\nnothing printed\n",
     "",
+    "Warning : voltage source vpre_s has non-increasing PWL time points.\nt2 = 1\n",
+    "WARNING - time is too close to existing break.\nt2 = 1\n",
 ])
 def test_parse_refuses_a_broken_run(text):
     with pytest.raises(bench.BenchError):
         bench.parse(text)
+
+
+def test_parse_lets_a_repeated_subcircuit_pass():
+    text = "Warning: redefinition of .subckt level_shifter, ignored\nt2 = 1\n"
+    assert bench.parse(text) == {"t2": 1.0}
 
 
 def test_parse_refuses_a_nonzero_exit():
@@ -67,8 +74,18 @@ def test_row_read_current_refuses_garbled_data(tmp_path):
         macro.row_read_current(types.SimpleNamespace(vcore=1.8), path, 1.0)
 
 
-def fake_runs(run, flip_read=None, flip_verify=None, weak=None, disturbed=None):
-    program, read = {}, {"ready_at": 6e-6}
+def valid_file(folder, answers, vcore=1.8, step=10e-9):
+    """wrdata columns (time, v(tvalid)) with the given number of rising edges."""
+    lines, time = [], 0.0
+    for _ in range(answers):
+        lines += [(time, 0.0), (time + step, vcore)]
+        time += 2 * step
+    (folder / "valid.txt").write_text("".join(f" {t:.9e} {v:.3f}\n" for t, v in lines + [(time, 0.0)]))
+
+
+def fake_runs(run, flip_read=None, flip_verify=None, weak=None, disturbed=None, answered_early=False, answers=8):
+    valid_file(run.folder, answers)
+    program, read = {}, {"ready_at": 6e-6, "held_pad_min": 4.59, "held_valid_max": 1.8 if answered_early else 0.0}
     for row in range(macro.ROWS):
         for col in range(macro.COLUMNS):
             blown = (row, col) in macro.PATTERN
@@ -97,3 +114,18 @@ def test_figures_count_each_kind_of_error(tmp_path, monkeypatch):
     assert macro.figures(run, *fake_runs(run, flip_read=drifted))["drift_errors"] == 1
     assert macro.figures(run, *fake_runs(run, flip_verify=blown))["verify_errors"] == 1
     assert "1d" in (tmp_path / "shadow.txt").read_text()
+    assert clean["pad_verify_answers"] == 0
+    assert macro.figures(run, *fake_runs(run, answered_early=True))["pad_verify_answers"] == 1
+
+
+@pytest.mark.parametrize("answers", [7, 9])
+def test_figures_need_one_answer_a_verify(tmp_path, answers):
+    run = types.SimpleNamespace(vcore=1.8, vpgm=4.6, corner="tt", folder=tmp_path)
+    with pytest.raises(bench.BenchError, match=f"rose {answers} times"):
+        macro.figures(run, *fake_runs(run, answers=answers))
+
+
+def test_answers_refuses_garbled_data(tmp_path):
+    (tmp_path / "valid.txt").write_text("1 2 3\n")
+    with pytest.raises(bench.BenchError):
+        macro.answers(types.SimpleNamespace(vcore=1.8), tmp_path / "valid.txt")

@@ -14,6 +14,9 @@ ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep
                     r"singular matrix|gmin stepping failed|source stepping failed", re.M)
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b", re.M)
 FAILED = re.compile(r"^\s*(?:\.?meas\w*\s+\w+\s+)?(\w+)\s*(?:=\s*failed|.*\bfailed!)", re.M | re.I)
+# a source or time point that ngspice had to bend, e.g. a PWL whose times do not increase
+WARNINGS = re.compile(r"^.*\bwarning\b.*\b(?:sources?|time|times|timestep|time ?points?|breakpoints?|pwl)\b.*$|"
+                      r"^.*violation of 50% rule in breakpoints.*$", re.M | re.I)
 
 
 class BenchError(RuntimeError):
@@ -57,11 +60,14 @@ class Run:
 
 
 def parse(text, name="run", returncode=0):
-    """{lower-case name: value} of the 'name = number' lines; any error or failed measure raises."""
+    """{lower-case name: value} of the 'name = number' lines; an error, a warning about a source or a time
+    point, or a failed measure raises."""
     if returncode != 0:
         raise BenchError(f"{name}: ngspice exited {returncode}")
     if found := ERRORS.search(text):
         raise BenchError(f"{name}: ngspice: {found.group(0).strip()}")
+    if warned := WARNINGS.search(text):
+        raise BenchError(f"{name}: ngspice: {warned.group(0).strip()}")
     if failed := FAILED.findall(text):
         raise BenchError(f"{name}: measure {failed[0]} failed")
     values = {}

@@ -1,8 +1,11 @@
 """Blown links for the benches: a copy of the netlist in which chosen links are plain resistors.
 
 ngspice cannot blow a fuse, so a bench that needs blown bits takes the virgin netlist that sign-off
-gives, makes the cells of those bits unique, and puts a resistor of the stated value in place of
-each one's res_generic_po link. Anything unexpected in the netlist is an error, never a guess.
+gives and puts a resistor of the stated value in place of each chosen res_generic_po link. In a
+schematic column the cells of those bits are made unique first. In an extracted column, which is
+flat, the link of a row is the one res_generic_po between that row's labelled fuse node and SL; it
+becomes an instance named like the schematic's cell, so that the resistor keeps the path
+xcell<row>.rlink_blown in both. Anything unexpected in the netlist is an error, never a guess.
 """
 
 import re
@@ -129,11 +132,73 @@ def blown_cell(lines, table, cell, name, ohms):
     return "\n".join(copy)
 
 
+def is_flat(lines, table, column, cell):
+    """Whether the column is an extraction, with its links in its own body, rather than a schematic of cells."""
+    start, end, _ = _body(lines, table, column)
+    models = set()
+    for index in range(start + 1, end):
+        words = _words(lines[index])
+        if words and not words[0].startswith("*") and words[0][0].lower() == "x":
+            models.add(_instance(words)[2].lower())
+    if cell.lower() in models:
+        return False
+    if LINK_MODEL in models:
+        return True
+    raise NetlistError(f"{column} holds neither {cell} instances nor {LINK_MODEL} links")
+
+
+def fuse_nets(row):
+    """Names that the extraction gives the fuse node of a row: the schematic's (cell instance xcell<row>), or its
+    label FN<row> where LVS could not tell the nets apart."""
+    return {f"xcell{row}_fn", f"fn{row}"}
+
+
+def _flat_link(lines, start, end, row):
+    """Index of the one link of an extracted column that joins the fuse node of row to SL."""
+    fuse, hits = fuse_nets(row), []
+    for index in range(start + 1, end):
+        words = _words(lines[index])
+        if not words or words[0].startswith("*") or words[0][0].lower() != "x":
+            continue
+        _, nodes, model = _instance(words)
+        if model.lower() != LINK_MODEL:
+            continue
+        if len(nodes) != 2:
+            raise NetlistError(f"link {words[0]} has {len(nodes)} nodes")
+        nets = {node.lower() for node in nodes}
+        if nets & fuse and "sl" in nets:
+            hits.append(index)
+    if len(hits) != 1:
+        raise NetlistError(f"{len(hits)} {LINK_MODEL} links join the fuse node of row {row} ({' or '.join(sorted(fuse))}) "
+                           "to SL in the extracted column; exactly one must")
+    return hits[0]
+
+
+def _flat_blown(lines, copy, start, end, row, name, ohms):
+    """Puts an instance of a one-resistor subcircuit called name in place of the row's link, in copy; returns its text."""
+    index = _flat_link(lines, start, end, row)
+    instance = f"xcell{row}"
+    if any((_words(line) or [""])[0].lower() == instance for line in lines[start + 1:end]):
+        raise NetlistError(f"the extracted column already has an element called {instance}")
+    nodes = _instance(_words(lines[index]))[1]
+    fuse = next(node for node in nodes if node.lower() in fuse_nets(row))
+    source = next(node for node in nodes if node is not fuse)
+    copy[index - start] = f"{instance} {fuse} {source} {name}"
+    return f".subckt {name} fn sl\nrlink_blown fn sl {ohms}\n.ends {name}"
+
+
 def blow_column(text, rows, column="efuse_column", cell="efuse_cell"):
     """The netlist with the column's cells of the given rows blown in place: {row: ohms}."""
     lines = logical_lines(text)
     table = subcircuits(lines)
     added = []
+    if is_flat(lines, table, column, cell):
+        start, end, _ = _body(lines, table, column)
+        copy = lines[start:end + 1]
+        for row, ohms in sorted(rows.items()):
+            added.append(_flat_blown(lines, copy, start, end, row, f"{cell}_link_r{row}", ohms))
+        lines[start:end + 1] = copy
+        return "\n".join(lines + [""] + added) + "\n"
     for row, ohms in sorted(rows.items()):
         index = _only_instance(lines, table, column, cell, "RWL", f"RWL{row}")
         name = f"{cell}_r{row}"
@@ -150,6 +215,7 @@ def blow_macro(text, bits, top="efuse128", column="efuse_column", cell="efuse_ce
     by_column = {}
     for (row, col), ohms in bits.items():
         by_column.setdefault(col, {})[row] = ohms
+    flat = bool(by_column) and is_flat(lines, table, column, cell)
     for col, rows in sorted(by_column.items()):
         column_name = f"{column}_c{col}"
         start, end, _ = _body(lines, table, column)
@@ -157,6 +223,9 @@ def blow_macro(text, bits, top="efuse128", column="efuse_column", cell="efuse_ce
         copy[0] = " ".join([_words(copy[0])[0], column_name, *_words(copy[0])[2:]])
         copy[-1] = f".ends {column_name}"
         for row, ohms in sorted(rows.items()):
+            if flat:
+                added.append(_flat_blown(lines, copy, start, end, row, f"{cell}_link_r{row}_c{col}", ohms))
+                continue
             index = _only_instance(lines, table, column, cell, "RWL", f"RWL{row}")
             name = f"{cell}_r{row}_c{col}"
             added.append(blown_cell(lines, table, cell, name, ohms))

@@ -1,0 +1,54 @@
+import types
+
+import pytest
+
+from benches import column_read
+from tools import bench
+
+RUN = types.SimpleNamespace(vdd=1.8, vcore=1.8)
+
+
+def values(rise=50e-9, fall=50e-9, reads=(0.0, 1.8, 0.0)):
+    found = {f"start{index}": 100e-9 + index * 300e-9 for index in range(3)}
+    found |= {f"read{index}": level for index, level in enumerate(reads)}
+    found |= {"end1": found["start1"] + rise, "end2": found["start2"] + fall}
+    return found
+
+
+def test_access_is_the_slower_edge_in_either_order():
+    assert column_read.figures(RUN, values(rise=53e-9, fall=41e-9))["access_ns"] == pytest.approx(53)
+    assert column_read.figures(RUN, values(rise=41e-9, fall=53e-9))["access_ns"] == pytest.approx(53)
+    found = column_read.figures(RUN, values(rise=53e-9, fall=41e-9))
+    assert found["access_rise_ns"] == pytest.approx(53) and found["access_fall_ns"] == pytest.approx(41)
+
+
+@pytest.mark.parametrize("reads", [(0.0, 0.0, 0.0), (1.8, 1.8, 1.8), (1.8, 0.0, 1.8)])
+def test_a_wrong_read_fails(reads):
+    with pytest.raises(bench.BenchError, match="the column read"):
+        column_read.figures(RUN, values(reads=reads))
+
+
+def test_a_missing_measure_fails():
+    found = values()
+    del found["end2"]
+    with pytest.raises(bench.BenchError, match="printed no end2"):
+        column_read.figures(RUN, found)
+
+
+def test_waves_follow_the_read_sequence():
+    starts = [50e-9 + index * 300e-9 for index in range(3)]
+    waves = column_read.waves(starts)
+    for name, points in waves.items():
+        times = [time for time, _ in points]
+        assert times == sorted(times) and len(set(times)) == len(times), name
+
+    def level(name, time):
+        return [value for at, value in waves[name] if at <= time][-1]
+
+    # second read: row 0, precharge off, load on, strobe in cycles 2 and 3
+    middle = starts[1] + 2.5 * column_read.CYCLE
+    assert (level("pre", middle), level("lb", middle), level("saen", middle), level("rwl0", middle)) == (0, 0, 1, 1)
+    assert level("rwl1", middle) == 0
+    # between reads every leg is precharged and no word line is up
+    between = starts[1] + 5.5 * column_read.CYCLE
+    assert (level("pre", between), level("rwl0", between), level("rwl1", between), level("rwlr", between)) == (1, 0, 0, 0)
