@@ -28,6 +28,32 @@ The reference resistors are 1 um wide res_high_po of 29.3 squares (9.9 kOhm) and
 (3.2 kOhm). The link is 0.7 um by 3.8 um of res_generic_po, about 284 Ohm at tt, so the read
 trip is about eleven times the unblown link.
 
+The load sets where the legs sit at the trip, not the trip itself. The comparator needs them
+between 0.45 and 0.8 VDD. The trip bench on the schematic column (signoff sim at each corner
+and at the crossings, before the column was drawn) gives the following fractions of VDD.
+
+=============================  ====  ====
+Corner                         Read  PVR
+=============================  ====  ====
+tt                             0.73  0.67
+slow                           0.77  0.72
+fast                           0.53  0.49
+sf                             0.75  0.67
+fs                             0.80  0.75
+ss, resistors low, -40 C       0.79  0.73
+ff, resistors high, 85 C       0.49  0.48
+slow at 3.6 V                  0.45  0.46
+tt and ff at 3.6 V, -40 C      0.46  0.47
+=============================  ====  ====
+
+Both ends of the range are in use, so the load leaves no room to move either way.
+
+The comparator's input pair is 12 um by 1 um. From the matching figure of 8.2 mV um its 3-sigma
+offset is about 10 mV, the comparator's budget. Near the trip at slow a leg moves by about
+1.9 mV per 1% of link resistance in read and 3.2 mV in PVR, so that offset is worth about 5% of
+the read trip and 3% of the PVR trip. The measured spread under mismatch is larger than the
+pair's share alone, and stays inside both windows at tt, slow and fast.
+
 Design failures
 ---------------
 
@@ -49,6 +75,43 @@ Latch state biased the comparator
     value with BL 4 mV past REF (2% of the read trip at tt). The trip bench found it because
     it presets the latch against the expected result. Both comparator outputs now drive equal
     inverters, and the set-reset latch is built of NOR gates behind them.
+
+Strobe kickback unequal on the two legs
+    Both reference cells shared RWLR, so the unselected reference cell's read device was on and
+    its internal node, with the program-device replica, loaded REF with no counterpart on BL. The
+    strobe then pulled BL further down than REF, and the transient trip landed 3 to 5% above the
+    static crossing. The trip bench of signoff/crossings.toml shows it at ff, resistors high,
+    3.6 V, 85 C: with both reference word lines driven together the PVR trip is 12.22 kOhm
+    against a static crossing of 11.77 kOhm, and the read trip 3.99 against 3.80 kOhm. Each
+    reference cell now has its own word line (RWLR_PVR, RWLR_READ) from its own row driver,
+    decoded from PVR, so only the selected one loads REF. The transient trip then lies within
+    0.25% of the static crossing at every corner and crossing run (11.79 and 3.81 kOhm there).
+
+Trip search hid transient offsets
+    The search confirmed the static crossing with transients at 0.98 and 1.02 of it, and when
+    they disagreed reported 0.99875 of it from steps at 0.95 and 1.05, whatever the transient
+    decided. The transient decision is now bisected to 0.5% from a bracket of 1% either side of
+    the static crossing, which widens on the side the decision points to. Each read also checks
+    the comparator outputs at the end of the strobe and that DOUT follows them, so a latch that
+    keeps its preset cannot pass as a decision. Under mismatch the transient trip moves from the
+    static crossing with a sigma of 2.75% (read) and 1.62% (PVR) at slow.
+
+Comparator undecided near balance
+    At slow, and with resistors low, a read at the static crossing leaves both comparator
+    outputs between the rails at the end of the two-cycle strobe, and the latch keeps its
+    preset. Under mismatch this happened with the legs 2.8 and 3.3 mV apart, where the
+    comparator's own offset balanced them (slow samples 2 and 6). An undecided read is taken as
+    the trip only when reads 0.25% either side of it decide 0 and 1. Otherwise the bench fails.
+
+Access bench read without precharge
+    The three reads of the access bench ran back to back, so the PWL of PRE repeated its time
+    points, ngspice bent the source, PRE stayed low, and the second and third reads started
+    with BL at 0.82 V and 1.51 V while the bench passed. It also drove one column. Reads now
+    follow the sequencer with a precharge cycle between rows, and a command bench fails on any
+    ngspice warning about a source or a time point. The access bench fails when a leg starts a
+    read more than 5% of VDD above VSS, and every control and read word line carries the gates
+    of fifteen more columns on the macro's wire estimate. With the BL precharge device removed
+    on a copy, the bench fails with BL at 1.77 V at the start of a read.
 
 Program path
 ~~~~~~~~~~~~
@@ -161,6 +224,17 @@ Poly contact to p+ diffusion
     The gate bar's contacts sat 0.22 um from the p+ diffusion, under the kit's 0.235 um
     (licon.9 with psdm.5a). The bar was moved 0.03 um further out.
 
+Reference resistors split into devices
+    The p+ poly resistors were first drawn as straight segments joined by metal, so the
+    extraction held one res_high_po a segment, and the kit's model adds a contact head of about
+    300 Ohm to each. The 9.9 kOhm reference had three segments and the 3.2 kOhm one two, with
+    nothing like them on BL, and on the extracted column at slow the PVR trip rose from
+    10.83 kOhm (schematic) to 11.65 kOhm and the read trip from 3.51 to 3.89 kOhm (trip bench,
+    signoff sim). The segments are now joined by poly bends under the resistor marker, so each
+    resistor part is one device with two heads, as in the schematic. Magic counts 1.6 um of
+    length in each bend, and the segments are shortened by that much, so the extracted lengths
+    equal the schematic's.
+
 Link heads
     The first heads held four poly contacts each. At 152 Ohm a contact, the kit's extraction
     figure, they added about 76 Ohm in series with each link, more than the 70 Ohm budget of the
@@ -190,6 +264,24 @@ Sequencer path in a folder with capitals
     the case of the path in sim_args, and Icarus could not open the compiled sequencer. The
     deck now names it relative to the run folder, and the co-simulation test runs in a folder
     with capitals.
+
+Verify schedule too early at fs
+    The macro bench asks for the PVR reads of rows 1 to 7 at fixed times. With the pad driven
+    at power-up and released at 2.6 us, the load ended at 9.93 us at fs against 7.53 us at slow
+    and 6.93 us at tt, because the load starts only once VPGM_HI has fallen and VDD_OK has
+    risen, and both are slowest at fs and -40 C. The first schedule, from 9.2 us, would have
+    overrun the load. The reads now start at 11.2 us, and the bench fails if the load ends
+    within 0.6 us of the first request or if test_valid does not rise exactly once for each
+    request.
+
+Extracted column twice as slow
+    Magic extracts each finger of a multi-finger transistor as a device of its own, 267 in the
+    column against 107 merged. The macro's read run then took 25.7 minutes at tt on a loaded
+    machine, and the Icarus bridge reported time reversals after rejected time steps. The
+    benches now simulate Magic's extraction with the parallel fingers of each transistor merged
+    by tools/merge_fingers.py and every extracted capacitance kept. One column read gave the
+    same access within 0.02 ns in half the time, and the macro bench ran in 13.6 minutes at tt
+    with no time reversal.
 
 Open failures
 ~~~~~~~~~~~~~

@@ -125,3 +125,33 @@ which part will cover it, and the part stands on the pending list.
        keeps the old latch value under a strobe with the switch open); the macro bench at every
        corner (the pad driven at power-up, a verify of row 0 asked for then, all latches preset
        against its answer; figure macro.pad_verify_answers and row 0 in verify_pattern)
+   * - R16
+     - The strobe pulled BL further down than REF at 3.6 V, because the unselected reference
+       cell's read device was on and its internal node loaded REF. The trip landed 3 to 5%
+       above the static crossing, and the PVR trip at ff, resistors high, 3.6 V, 85 C was
+       12.1 to 12.2 kOhm.
+     - breaks pvr_trip at a crossed corner
+     - Each reference cell has its own word line and row driver, decoded from PVR, so only the
+       selected one is on and the strobe moves both legs alike (11.79 kOhm at that corner on
+       the schematic column).
+     - trip bench in signoff/crossings.toml (ff with resistors high at 3.6 V and 85 C, ss with
+       resistors low at 1.62 V and -40 C), rows pvr_trip and read_trip; pvr_trip_shift_pct and
+       read_trip_shift_pct at every corner.
+   * - R17
+     - The trip search fell back to steps of 0.95 and 1.05 and reported 0.99875 of the static
+       trip, hiding offsets of 2 to 5%.
+     - hides read_trip_3sigma misses
+     - Bisection of the transient decision to 0.5% from a widening bracket around the static
+       crossing. Every read checks that the comparator decided and that DOUT follows it.
+     - tests/test_trip.py (a threshold away from the static trip; 160 Ohm in series with the
+       reference on a copy moves the transistor-level trip by 160 Ohm); read_trip_3sigma and
+       the mismatch rows at slow and fast.
+   * - R18
+     - The access bench read back to back with no precharge (PWL times not increasing,
+       warnings ignored) and drove one column where the drivers drive sixteen.
+     - can fake read_access
+     - The sequencer's six-cycle rhythm, command benches fail on ngspice warnings about a
+       source or a time point, legs must start each read at VSS, and fifteen columns of gate
+       load on the macro's wire estimate sit on every control and read word line.
+     - access bench at the five corners; tests/test_column.py, tests/test_measure.py; a copy
+       without BL precharge fails.

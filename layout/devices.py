@@ -201,37 +201,37 @@ def link(sheet, name, x0, y0, width, length):
     return Device(name, box, pins)
 
 
-def high_segment(sheet, x0, y0, width, length):
-    """One vertical p+ poly resistor segment from y0: (bottom contact centre, top contact centre)."""
-    top = y0 + length + 2 * HEAD_HIGH
-    sheet.box("poly", x0, y0, x0 + width, top)
-    sheet.box("polyres", x0, y0 + HEAD_HIGH, x0 + width, y0 + HEAD_HIGH + length)
-    centre = x0 + width / 2
-    ends = []
-    for start in (y0 + HEAD_HIGH - SLOT[1], y0 + HEAD_HIGH + length):
-        sheet.box("licon", centre - SLOT[0] / 2, start, centre + SLOT[0] / 2, start + SLOT[1])
-        ends.append((centre, start + SLOT[1] / 2))
-    return ends
-
-
 def high_po(sheet, name, x0, y0, width, length, count, pitch):
-    """A p+ poly resistor of count vertical segments in series, joined at alternate ends."""
-    heads = [high_segment(sheet, x0 + n * pitch, y0, width, length) for n in range(count)]
+    """A p+ poly resistor of count vertical segments joined by poly bends at alternate ends, so
+    that it is one device with a contact head only at each of its two ends."""
+    bottom, top = y0 + HEAD_HIGH, y0 + HEAD_HIGH + length
     half = 300
-    for n, (bottom, top) in enumerate(heads):
-        for x, y in (bottom, top):
-            sheet.box("li", x - half, y - SLOT[1] / 2 - 80, x + half, y + SLOT[1] / 2 + 80)
-            for my in spread(y - SLOT[1] / 2 + 60, y + SLOT[1] / 2 - 60, CONTACT, MCON_PITCH):
-                sheet.square("mcon", x, my, CONTACT)
-            sheet.box("met1", x - half, y - SLOT[1] / 2 - 30, x + half, y + SLOT[1] / 2 + 30)
+    ends = []
+    for n in range(count):
+        left = x0 + n * pitch
+        top_joint = (n % 2 == 0 and n + 1 < count) or n % 2 == 1
+        bottom_joint = (n % 2 == 1 and n + 1 < count) or (n % 2 == 0 and n > 0)
+        low = bottom - width if bottom_joint else y0
+        high = top + width if top_joint else top + HEAD_HIGH
+        sheet.box("poly", left, low, left + width, high)
+        sheet.box("polyres", left, bottom - width if bottom_joint else bottom, left + width, top + width if top_joint else top)
         if n + 1 < count:
-            joint = 1 if n % 2 == 0 else 0
-            (x, y), (far, _) = heads[n][joint], heads[n + 1][joint]
-            for layer in ("li", "met1"):
-                sheet.box(layer, x - half, y - SLOT[1] / 2, far + half, y + SLOT[1] / 2)
-    ends = [heads[0][0], heads[-1][1] if count % 2 else heads[-1][0]]
-    for x, y in ends:
-        stack(sheet, x, y)
+            edge = top if n % 2 == 0 else bottom - width
+            for layer in ("poly", "polyres"):
+                sheet.box(layer, left, edge, left + pitch + width, edge + width)
+        centre = left + width / 2
+        for free, start in ((not bottom_joint, bottom - SLOT[1]), (not top_joint, top)):
+            if not free:
+                continue
+            y = start + SLOT[1] / 2
+            sheet.box("licon", centre - SLOT[0] / 2, start, centre + SLOT[0] / 2, start + SLOT[1])
+            sheet.box("li", centre - half, y - SLOT[1] / 2 - 80, centre + half, y + SLOT[1] / 2 + 80)
+            for my in spread(y - SLOT[1] / 2 + 60, y + SLOT[1] / 2 - 60, CONTACT, MCON_PITCH):
+                sheet.square("mcon", centre, my, CONTACT)
+            sheet.box("met1", centre - half, y - SLOT[1] / 2 - 30, centre + half, y + SLOT[1] / 2 + 30)
+            stack(sheet, centre, y)
+            ends.append((centre, y))
+    if len(ends) != 2:
+        raise SystemExit(f"{name}: a resistor of {count} segments has {len(ends)} ends")
     right = x0 + (count - 1) * pitch + width
-    top = y0 + length + 2 * HEAD_HIGH
-    return Device(name, (x0, y0, right, top), {"a": [ends[0]], "b": [ends[1]]})
+    return Device(name, (x0, y0, right, top + HEAD_HIGH), {"a": [ends[0]], "b": [ends[1]]})

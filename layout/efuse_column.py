@@ -22,6 +22,8 @@ LINK_CLEARANCE = 2000
 METAL3_SPACE = 300
 METAL4_SPACE = 300
 SEGMENT_PITCH = 1600
+# length that Magic's extraction counts in a bend of a 1 um p+ poly resistor at that pitch
+BEND = 1600
 ENDCAP_SPACE = 400
 BUNDLE_ZONE = 4800
 
@@ -110,11 +112,12 @@ def fingers(element, parts, widest):
 
 def segments(element, parts):
     """(count, length in nm) of the vertical segments of one part of a p+ poly resistor: at most 10 um
-    each, and at least two, so that the two ends never share a segment and its pin column."""
+    each, and at least two, so that the two ends never share a segment and its pin column. Magic
+    counts BEND of length in each poly bend, so the segments are that much shorter."""
     length = element.length * 1000 / parts
     count = max(2, math.ceil(length / 10000 - 1e-9))
-    each = grid(length / count)
-    if abs(each * count - length) > 0.005 * length:
+    each = grid((length - (count - 1) * BEND) / count)
+    if abs(each * count + (count - 1) * BEND - length) > 0.005 * length:
         raise SystemExit(f"{element.path} cannot be cut into {count} equal segments")
     return count, each
 
