@@ -5,7 +5,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
 plan. Each fault they could show with a concrete case is listed below with its severity, the
 fix taken into the plan, and the bench or run of this project that covers it. A later review of
 the plan added the cases R12 and R13, and a review of the first circuit, with each case simulated
-on the kit models, added R14 to R18. Where the covering part is not built yet, the entry says
+on the kit models, added R14 to R18. A review of that repair and of the second reference word line added R19 to R22. Where the covering part is not built yet, the entry says
 which part will cover it, and the part stands on the pending list.
 
 .. list-table::
@@ -155,3 +155,33 @@ which part will cover it, and the part stands on the pending list.
        load on the macro's wire estimate sit on every control and read word line.
      - access bench at the five corners; tests/test_column.py, tests/test_measure.py; a copy
        without BL precharge fails.
+   * - R19
+     - The tester releases the pad by driving it to VSS and opens it late. Once VPGM_HI has
+       fallen the switch turns on into the tester: VPGM sits at 7 mV at slow (2.8 mA from VDD)
+       and 97 mV at fast (38.7 mA), VDD_OK stays high, both legs rise to VDD at the strobe, and
+       a virgin, a 20 kOhm and a virgin bit read 1, 1, 1 in both modes.
+     - false verify at wafer test under a misuse of the pad
+     - No circuit change: as in R9, a pad held below VDD in the fallback state is a misuse. The
+       tester releases the pad at the level of VDD, or opens it and waits for the bleed, and the
+       sequencer's reference says so.
+     - the macro bench, whose tester drives the pad from 4.6 V back to VDD and then opens it
+   * - R20
+     - After a new verify request, test_valid stays high for three cycles with the old answer,
+       because the request passes a synchroniser, so a tester that polls at once reads the last
+       answer as the new one.
+     - misread verify if the tester polls early
+     - test_valid is documented to fall within four cycles of the request, and a tester polls
+       no sooner.
+     - the sequencer's Icarus bench (test_valid low within four cycles of a request)
+   * - R21
+     - Program mode entered again during the settle that follows program mode cleared ready, and
+       a full reload rewrote the shadow registers.
+     - contradicts the test port's rules
+     - The settle clears ready only when the supplies fail.
+     - the sequencer's Icarus bench (program mode twice, ready kept, no reload)
+   * - R22
+     - A test_pgm left high after test_pgm_en falls held the sequencer in program mode with the
+       switch open, and a verify request was never served.
+     - deadlock under a tester misuse
+     - Program mode ends once test_pgm_en and pgm have fallen, whatever test_pgm does.
+     - the sequencer's Icarus bench (test_pgm left high, verify served)

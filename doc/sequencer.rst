@@ -65,9 +65,9 @@ Test port
 
 A verify read is served only from the idle state, that is with the supplies good, the pad released (``vpgm_hi`` low), the switch on and settled for 40 cycles, and the shadow registers loaded. A request that comes at any other time is held, with ``busy`` high and ``test_valid`` low, and served once the sequencer is idle. At wafer test this means that a verify asked for while the pad is driven waits until the tester releases the pad. With the pad driven the word lines and the SL pull-down gates sit at the pad's 4.6 V, the legs settle near 0.41 VDD at slow, under the comparator's threshold, and a strobe then leaves the latches as they were, so such a read is never made.
 
-A verify read starts on a rising edge of ``test_pvr_read``, so a pulse of one clock period or a held level both give exactly one read. The read uses the five cycles above with ``pvr`` high and ``ra`` = ``test_row``, puts ``dout`` on ``test_data``, and leaves ``trim`` unchanged. It starts three to four cycles after the request when the sequencer is idle. ``test_valid`` falls on every new request and rises with the capture of its answer. A verify read that is interrupted, because ``vdd_ok`` or ``vdd_good`` falls, ``vpgm_hi`` rises or ``test_pgm_en`` rises, captures nothing. The request stays held and the read is made again from its first cycle once the sequencer is idle.
+A verify read starts on a rising edge of ``test_pvr_read``, so a pulse of one clock period or a held level both give exactly one read. The read uses the five cycles above with ``pvr`` high and ``ra`` = ``test_row``, puts ``dout`` on ``test_data``, and leaves ``trim`` unchanged. It starts three to four cycles after the request when the sequencer is idle. ``test_valid`` falls on every new request, three to four cycles after its rising edge because the request passes a synchroniser, and rises with the capture of its answer. A tester polls ``test_valid`` no sooner than four cycles after its request. A verify read that is interrupted, because ``vdd_ok`` or ``vdd_good`` falls, ``vpgm_hi`` rises or ``test_pgm_en`` rises, captures nothing. The request stays held and the read is made again from its first cycle once the sequencer is idle.
 
-While ``test_pgm_en`` is high, ``pwsw_en`` is held low and ``pre``, ``rd``, ``bl_loadb`` and ``saen`` stay idle. ``ra``, ``ca`` and ``din`` follow ``test_row``, ``test_col`` and ``test_din`` while no pulse is asked for, and are frozen from the cycle before ``pgm`` rises to the cycle after it falls. ``pgm`` follows ``test_pgm`` two to three cycles late with its width kept to within one cycle. Program mode does not touch ``trim`` or ``ready``. When it ends with ``ready`` still high, ``pwsw_en`` rises again and the sequencer waits 40 cycles before it serves a request. A driven pad raises ``vpgm_hi`` and so clears ``ready``, and the load then runs once the pad is released. The tester releases the pad by driving it to VSS or VDD and then opening it, or by opening it and waiting for the bleed of the power switch to discharge VPGM. The tester must hold ``test_row``, ``test_col`` and ``test_din`` steady while a request is served, because they are sampled without synchronisers.
+While ``test_pgm_en`` is high, ``pwsw_en`` is held low and ``pre``, ``rd``, ``bl_loadb`` and ``saen`` stay idle. ``ra``, ``ca`` and ``din`` follow ``test_row``, ``test_col`` and ``test_din`` while no pulse is asked for, and are frozen from the cycle before ``pgm`` rises to the cycle after it falls. ``pgm`` follows ``test_pgm`` two to three cycles late with its width kept to within one cycle. Program mode does not touch ``trim`` or ``ready``, also when it is entered during the settle that follows program mode. Program mode ends when ``test_pgm_en`` falls and ``pgm`` has fallen, so a ``test_pgm`` left high is ignored. When it ends with ``ready`` still high, ``pwsw_en`` rises again and the sequencer waits 40 cycles before it serves a request. A driven pad raises ``vpgm_hi`` and so clears ``ready``, and the load then runs once the pad is released. The tester releases the pad by driving it to the level of VDD and then opening it, or by opening it and waiting for the bleed of the power switch to discharge VPGM. The pad must never be held below VDD once ``vpgm_hi`` has fallen: the switch then turns on into the tester, VPGM sits near VSS with ``vdd_ok`` still high, the legs rise to VDD, and every read gives ones. The tester must hold ``test_row``, ``test_col`` and ``test_din`` steady while a request is served, because they are sampled without synchronisers.
 
 Size
 ----
@@ -84,7 +84,7 @@ tb/efuse_sequencer_tb.sv checks the sequencer against a behavioural macro model 
     iverilog -g2012 -o efuse_sequencer_tb.vvp tb/efuse_sequencer_tb.sv rtl/efuse_sequencer.sv
     vvp -n efuse_sequencer_tb.vvp
 
-and ends with ``55 passed, 0 failed`` in Icarus 13.0. Mutations of the RTL that shorten ``saen`` to one cycle, settle for 39 cycles, drop the gating of ``pwsw_en``, ignore ``vdd_good``, capture one cycle early, write ``trim`` in a verify read, skip the settle after program mode, or drive ``pgm`` from the unsynchronised ``test_pgm`` each made the bench fail. Freezing the address one cycle later than the design does was not caught, because the bench never changes the test port while a pulse is pending.
+and ends with ``59 passed, 0 failed`` in Icarus 13.0. Mutations of the RTL that shorten ``saen`` to one cycle, settle for 39 cycles, drop the gating of ``pwsw_en``, ignore ``vdd_good``, capture one cycle early, write ``trim`` in a verify read, skip the settle after program mode, or drive ``pgm`` from the unsynchronised ``test_pgm`` each made the bench fail. Freezing the address one cycle later than the design does was not caught, because the bench never changes the test port while a pulse is pending.
 
 Co-simulation
 -------------

@@ -134,11 +134,11 @@ module efuse_sequencer (
         end
       end
 
+      // program mode entered during the settle keeps ready, as it does from idle
       SETTLE: begin
         if (!power_ok || pgm_en_s) begin
           state_next  = WAIT_POWER;
           switch_next = 1'b0;
-          ready_next  = 1'b0;
         end else if (count == SETTLE_CYCLES - 6'd1) begin
           count_next = 6'd0;
           if (ready) begin
@@ -219,8 +219,9 @@ module efuse_sequencer (
           ca_next  = ca;
           din_next = din;
         end
+        // a test_pgm left high after program mode ends is ignored, so the switch comes back
         pgm_next = pgm_s & pgm_en_s;
-        if (!pgm_en_s && !pgm_s && !pgm) begin
+        if (!pgm_en_s && !pgm) begin
           count_next = 6'd0;
           ca_next    = 4'd0;
           din_next   = 1'b0;

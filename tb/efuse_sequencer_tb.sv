@@ -269,6 +269,8 @@ module efuse_sequencer_tb;
     // pvr read, short pulse
     trim_before = trim;
     pvr_request(3'd5, PERIOD);
+    `WAIT_UNTIL(!test_valid, 6)
+    check(test_valid === 1'b0 && waited <= 4, $sformatf("test_valid falls %0d cycles after a pvr request", waited));
     `WAIT_UNTIL(busy, 6)
     check(busy === 1'b1 && test_valid === 1'b0, "busy and test_valid low after a pvr request");
     `WAIT_UNTIL(!busy, 20)
@@ -306,6 +308,38 @@ module efuse_sequencer_tb;
     check(verifies_done == count_before + 1 && test_data === verify_pattern[4], "waiting pvr read served after program mode");
     check(settle_cycles >= 40, $sformatf("pvr read %0d cycles after pwsw_en returns", settle_cycles));
     check(trim === trim_before && ready === 1'b1 && reads_done == 8, "program pulses leave trim alone");
+
+    // program mode asked for again during the settle after program mode
+    count_before = reads_done;
+    test_pgm_en = 1'b1;
+    repeat (6) @(posedge clk);
+    test_pgm_en = 1'b0;
+    `WAIT_UNTIL(pwsw_en, 10)
+    repeat (20) @(posedge clk);
+    test_pgm_en = 1'b1;
+    repeat (6) @(posedge clk);
+    #2;
+    check(ready === 1'b1 && pwsw_en === 1'b0, "program mode during the settle keeps ready");
+    test_pgm_en = 1'b0;
+    `WAIT_UNTIL(pwsw_en, 10)
+    repeat (45) @(posedge clk);
+    #2;
+    check(ready === 1'b1 && reads_done == count_before && trim === trim_before, "no reload after program mode in the settle");
+
+    // test_pgm left high when program mode ends
+    count_before = verifies_done;
+    test_pgm_en = 1'b1;
+    repeat (4) @(posedge clk);
+    test_pgm = 1'b1;
+    repeat (6) @(posedge clk);
+    test_pgm_en = 1'b0;
+    pvr_request(3'd3, PERIOD);
+    `WAIT_UNTIL(!test_valid, 6)
+    `WAIT_UNTIL(test_valid, 80)
+    check(pgm === 1'b0 && test_valid === 1'b1 && verifies_done == count_before + 1 && test_data === verify_pattern[3],
+          $sformatf("a test_pgm left high does not hold the sequencer in program mode (pgm %b valid %b verifies %0d data %h state %0d)", pgm, test_valid, verifies_done - count_before, test_data, dut.state));
+    test_pgm = 1'b0;
+    repeat (4) @(posedge clk);
 
     // wafer-test programming with the pad driven, then the reload
     vpgm_hi = 1'b1;
