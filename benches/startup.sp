@@ -58,8 +58,8 @@ xlhi vpgm_hi 0 0 vcore vcore qhi sky130_fd_sc_hd__buf_2
 
 * In the ramp runs every level shifter starts in its unsafe state (word lines and sl on, PRE and
 * BL_LOADB low), so the forcing must win as the supplies come up. The power switch has no latch
-* on its gate; the enable of its fine interlock starts off. In the trapped-charge run the vpgm
-* shifters start in the state that the last power-down left.
+* on its gate. In the trapped-charge run the vpgm shifters start in the state that the last
+* power-down left.
 .ic v(xmacro.xrow0.xreadshift.a)={lsa} v(xmacro.xrow0.xreadshift.b)={lsbp}
 .ic v(xmacro.xrow1.xreadshift.a)={lsa} v(xmacro.xrow1.xreadshift.b)={lsbp}
 .ic v(xmacro.xrow2.xreadshift.a)={lsa} v(xmacro.xrow2.xreadshift.b)={lsbp}
@@ -68,7 +68,8 @@ xlhi vpgm_hi 0 0 vcore vcore qhi sky130_fd_sc_hd__buf_2
 .ic v(xmacro.xrow5.xreadshift.a)={lsa} v(xmacro.xrow5.xreadshift.b)={lsbp}
 .ic v(xmacro.xrow6.xreadshift.a)={lsa} v(xmacro.xrow6.xreadshift.b)={lsbp}
 .ic v(xmacro.xrow7.xreadshift.a)={lsa} v(xmacro.xrow7.xreadshift.b)={lsbp}
-.ic v(xmacro.xrowref.xreadshift.a)={lsa} v(xmacro.xrowref.xreadshift.b)={lsbp}
+.ic v(xmacro.xrowrefp.xreadshift.a)={lsa} v(xmacro.xrowrefp.xreadshift.b)={lsbp}
+.ic v(xmacro.xrowrefr.xreadshift.a)={lsa} v(xmacro.xrowrefr.xreadshift.b)={lsbp}
 .ic v(xmacro.xrow0.xprogshift.a)={lsa} v(xmacro.xrow0.xprogshift.b)={lsbp}
 .ic v(xmacro.xrow1.xprogshift.a)={lsa} v(xmacro.xrow1.xprogshift.b)={lsbp}
 .ic v(xmacro.xrow2.xprogshift.a)={lsa} v(xmacro.xrow2.xprogshift.b)={lsbp}
@@ -77,36 +78,38 @@ xlhi vpgm_hi 0 0 vcore vcore qhi sky130_fd_sc_hd__buf_2
 .ic v(xmacro.xrow5.xprogshift.a)={lsa} v(xmacro.xrow5.xprogshift.b)={lsbp}
 .ic v(xmacro.xrow6.xprogshift.a)={lsa} v(xmacro.xrow6.xprogshift.b)={lsbp}
 .ic v(xmacro.xrow7.xprogshift.a)={lsa} v(xmacro.xrow7.xprogshift.b)={lsbp}
-.ic v(xmacro.xrowref.xprogshift.a)={lsa} v(xmacro.xrowref.xprogshift.b)={lsbp}
-.ic v(xmacro.xcol0.xsl.xshift.a)={lsa} v(xmacro.xcol0.xsl.xshift.b)={lsbp}
-.ic v(xmacro.xcol1.xsl.xshift.a)={lsa} v(xmacro.xcol1.xsl.xshift.b)={lsbp}
-.ic v(xmacro.xcol2.xsl.xshift.a)={lsa} v(xmacro.xcol2.xsl.xshift.b)={lsbp}
-.ic v(xmacro.xcol3.xsl.xshift.a)={lsa} v(xmacro.xcol3.xsl.xshift.b)={lsbp}
-.ic v(xmacro.xcol4.xsl.xshift.a)={lsa} v(xmacro.xcol4.xsl.xshift.b)={lsbp}
-.ic v(xmacro.xcol5.xsl.xshift.a)={lsa} v(xmacro.xcol5.xsl.xshift.b)={lsbp}
-.ic v(xmacro.xcol6.xsl.xshift.a)={lsa} v(xmacro.xcol6.xsl.xshift.b)={lsbp}
-.ic v(xmacro.xcol7.xsl.xshift.a)={lsa} v(xmacro.xcol7.xsl.xshift.b)={lsbp}
-.ic v(xmacro.xcol8.xsl.xshift.a)={lsa} v(xmacro.xcol8.xsl.xshift.b)={lsbp}
-.ic v(xmacro.xcol9.xsl.xshift.a)={lsa} v(xmacro.xcol9.xsl.xshift.b)={lsbp}
-.ic v(xmacro.xcol10.xsl.xshift.a)={lsa} v(xmacro.xcol10.xsl.xshift.b)={lsbp}
-.ic v(xmacro.xcol11.xsl.xshift.a)={lsa} v(xmacro.xcol11.xsl.xshift.b)={lsbp}
-.ic v(xmacro.xcol12.xsl.xshift.a)={lsa} v(xmacro.xcol12.xsl.xshift.b)={lsbp}
-.ic v(xmacro.xcol13.xsl.xshift.a)={lsa} v(xmacro.xcol13.xsl.xshift.b)={lsbp}
-.ic v(xmacro.xcol14.xsl.xshift.a)={lsa} v(xmacro.xcol14.xsl.xshift.b)={lsbp}
-.ic v(xmacro.xcol15.xsl.xshift.a)={lsa} v(xmacro.xcol15.xsl.xshift.b)={lsbp}
+.ic v(xmacro.xrowrefp.xprogshift.a)={lsa} v(xmacro.xrowrefp.xprogshift.b)={lsbp}
+.ic v(xmacro.xrowrefr.xprogshift.a)={lsa} v(xmacro.xrowrefr.xprogshift.b)={lsbp}
+* the sl shifters and fuse nodes carry the names of the extracted column
+.ic v(xmacro.xcol0.xsl_xshift_a)={lsa} v(xmacro.xcol0.xsl_xshift_b)={lsbp}
+.ic v(xmacro.xcol1.xsl_xshift_a)={lsa} v(xmacro.xcol1.xsl_xshift_b)={lsbp}
+.ic v(xmacro.xcol2.xsl_xshift_a)={lsa} v(xmacro.xcol2.xsl_xshift_b)={lsbp}
+.ic v(xmacro.xcol3.xsl_xshift_a)={lsa} v(xmacro.xcol3.xsl_xshift_b)={lsbp}
+.ic v(xmacro.xcol4.xsl_xshift_a)={lsa} v(xmacro.xcol4.xsl_xshift_b)={lsbp}
+.ic v(xmacro.xcol5.xsl_xshift_a)={lsa} v(xmacro.xcol5.xsl_xshift_b)={lsbp}
+.ic v(xmacro.xcol6.xsl_xshift_a)={lsa} v(xmacro.xcol6.xsl_xshift_b)={lsbp}
+.ic v(xmacro.xcol7.xsl_xshift_a)={lsa} v(xmacro.xcol7.xsl_xshift_b)={lsbp}
+.ic v(xmacro.xcol8.xsl_xshift_a)={lsa} v(xmacro.xcol8.xsl_xshift_b)={lsbp}
+.ic v(xmacro.xcol9.xsl_xshift_a)={lsa} v(xmacro.xcol9.xsl_xshift_b)={lsbp}
+.ic v(xmacro.xcol10.xsl_xshift_a)={lsa} v(xmacro.xcol10.xsl_xshift_b)={lsbp}
+.ic v(xmacro.xcol11.xsl_xshift_a)={lsa} v(xmacro.xcol11.xsl_xshift_b)={lsbp}
+.ic v(xmacro.xcol12.xsl_xshift_a)={lsa} v(xmacro.xcol12.xsl_xshift_b)={lsbp}
+.ic v(xmacro.xcol13.xsl_xshift_a)={lsa} v(xmacro.xcol13.xsl_xshift_b)={lsbp}
+.ic v(xmacro.xcol14.xsl_xshift_a)={lsa} v(xmacro.xcol14.xsl_xshift_b)={lsbp}
+.ic v(xmacro.xcol15.xsl_xshift_a)={lsa} v(xmacro.xcol15.xsl_xshift_b)={lsbp}
 .ic v(xmacro.xctl.xlspre.a)={lsa} v(xmacro.xctl.xlspre.b)=0
 .ic v(xmacro.xctl.xlslb.a)={lsa} v(xmacro.xctl.xlslb.b)=0
 .ic v(xmacro.xctl.xlspvr.a)={lsa} v(xmacro.xctl.xlspvr.b)=0
 .ic v(xmacro.xctl.xlssaen.a)={lsa} v(xmacro.xctl.xlssaen.b)=0
-.ic v(xmacro.xswitch.fine_on_hi)=0 v(xmacro.xswitch.fine_off_hi)={lsa+lsbp}
 .ic v(vpgm)={vtrap}
 
 .control
 set num_threads=1
 save v(vdd) v(vpgm) v(vpgm_hi) v(vdd_ok)
 foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  save v(xmacro.xcol{$column}.sl)
   foreach row 0 1 2 3 4 5 6 7
-    save v(xmacro.xcol{$column}.xcell{$row}.fn) v(xmacro.xcol{$column}.sl{$row})
+    save v(xmacro.xcol{$column}.xcell{$row}_fn)
   end
 end
 
@@ -149,7 +152,7 @@ foreach order 1 2 3 4 5 6
   let peak = $link_peak
   foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     foreach row 0 1 2 3 4 5 6 7
-      let across = vecmax(abs(v(xmacro.xcol{$column}.xcell{$row}.fn) - v(xmacro.xcol{$column}.sl{$row})))
+      let across = vecmax(abs(v(xmacro.xcol{$column}.xcell{$row}_fn) - v(xmacro.xcol{$column}.sl)))
       let peak = peak + (across gt peak) * (across - peak)
     end
   end
@@ -186,7 +189,8 @@ alterparam lsa=0
 alterparam lsbp=3.6
 reset
 tran 10n 33u 0 200n
-meas tran trap_release when v(vpgm_hi)=0.8 fall=last
+* VPGM_HI also pulses while vcore ramps, so the release is the first fall after 3 us
+meas tran trap_release when v(vpgm_hi)=0.8 fall=1 td=3u
 meas tran trap_vpgm find v(vpgm) at=33u
 meas tran trap_vdd find v(vdd) at=33u
 let trapped_release_us = trap_release * 1e6

@@ -65,7 +65,7 @@ def decide_deck(run, mode, static, resistances):
               f"save v(dout) v({outm}) v({outp}) v(xcol.bl) v(xcol.ref)"]
     for index, ohms in enumerate(resistances):
         lines += [f"alterparam rx={ohms:.6g}", f"alterparam preset={1 if ohms < static else 0}", "reset",
-                  f"tran 0.2n {CAPTURE:.4g}",
+                  f"tran 0.5n {CAPTURE:.4g}",
                   f"meas tran dout{index} find v(dout) at={CAPTURE - 5e-9:.4g}",
                   f"meas tran outm{index} find v({outm}) at={STROBE_END - 1e-9:.4g}",
                   f"meas tran outp{index} find v({outp}) at={STROBE_END - 1e-9:.4g}",
@@ -160,7 +160,7 @@ def link_current_deck(run):
     """Read of row 1, a virgin cell, for the largest link current."""
     lines = column.drive_chain(run, 0, [(0, 1)], [READ_START])
     fn = column.inner(run.cells(), "xcol", "xcell1", "fn")
-    lines += [".control", "set num_threads=1", f"save v({fn}) v(xcol.sl)", f"tran 0.2n {CAPTURE:.4g}",
+    lines += [".control", "set num_threads=1", f"save v({fn}) v(xcol.sl)", f"tran 0.5n {CAPTURE:.4g}",
               f"let link_v = v({fn}) - v(xcol.sl)",
               f"meas tran link_peak_v max link_v from={READ_START:.4g} to={CAPTURE:.4g}", ".endc"]
     return "\n".join(lines)

@@ -10,8 +10,10 @@ xswb MID GATE VPGM N3 sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=16 ad=116 as=1
 xwellv N3 VPGM VDD N3 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xwellp N3 VDD VPGM N3 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* ties n3 to vdd while the switch is on, where neither well device conducts
+* While the switch is on neither well device conducts, so n3 is tied to both rails. With the pad
+* pushing vpgm above vdd it then sits halfway, and the pad-side junctions see half the drop.
 xwellon N3 GATE VDD N3 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xwellonp N3 GATE VPGM N3 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Gate shifter without a latch: GATE_IN is pulled up to n3 unless SWITCH_ON pulls it down, so
 * the switch is open whenever vcore is absent and nothing can wake in the on state. The pull-up
@@ -34,57 +36,99 @@ xfollow GATE_IN N3 GATE_IN GATE_IN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=3 nf=1 ad=
 xpulldown GATE_IN SWITCH_ON PULLDOWN1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpullcut PULLDOWN1 VCORE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* gate buffer on n3: 16 um pulls the 1.2 pf of both switch gates down in under 10 ns
+* Gate buffer on n3. The pull-down is slow on purpose: closing onto an empty vpgm at 3.6 v in 10 ns
+* left the interlock's tail behind and raised VPGM_HI for 0.2 us, while 0.42/4 um still closes the
+* switch within 0.5 us. The pull-up is only 4 um because the gate charge comes out of n3: at 16 um
+* it dragged n3 0.6 v below a reversed vpgm for a few ns when the interlock opened the switch.
 xgatebp GATE_B GATE_IN N3 N3 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xgatebn GATE_B GATE_IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xgatep GATE GATE_B N3 N3 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=4.64 as=4.64 pd=17.16 ps=33.16
-xgaten GATE GATE_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xgatep GATE GATE_B N3 N3 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xgaten GATE GATE_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Coarse interlock, always on and free of static current: a wide pmos with vdd on its gate
-* against a pull-down of 0.1 to 0.2 ua, so it trips well below a threshold (0.43 v at ff and
-* 85 c, 0.89 v at ss and -40 c). It guards the fallback state.
-xcoarse COARSE VDD VPGM VPGM sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 nf=8 ad=58 as=58 pd=204.6 ps=254.6
-xcoarse1 COARSE VCORE COARSE1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcoarse2 COARSE1 VCORE COARSE2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcoarse3 COARSE2 VCORE COARSE3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcoarse4 COARSE3 VCORE COARSE4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcoarse5 COARSE4 VCORE COARSE5 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcoarse6 COARSE5 VCORE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Interlock, always on while vcore is up. An nmos pair with common sources compares vpgm with vdd,
+* so vdd reaches the pair at gates only and the body effect cancels. The vdd side is four times
+* wider and the pair runs near weak inversion, so vpgm must exceed vdd by about 0.1 v to take half
+* the tail.
+* That is low enough to see a pad driven against the closed switch through 50 ohm.
+xcmpv VPGM VDD CTAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcmpp COUT VPGM CTAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Fine interlock: a pair with common sources compares vpgm with vdd, so its body effect cancels.
-* The vdd side has 14 times the W/L and both run in strong inversion, so vpgm must exceed vdd by
-* 0.37 to 0.65 v to take the tail. It is on only while PWSW_EN is low or VPGM_HI is high, since
-* its tail draws 0.5 to 1.2 ua.
-xfinea STAGE1 VDD TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=10 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xfineb MIRROR VPGM TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtail TAIL FINE_ON VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmirrord MIRROR MIRROR VPGM VPGM sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmirroro STAGE1 MIRROR VPGM VPGM sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* tail and reference, 25 to 70 na each
+xctail1 CTAIL VCORE CTAIL1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xctail2 CTAIL1 VCORE CTAIL2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xctail3 CTAIL2 VCORE CTAIL3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xctail4 CTAIL3 VCORE CTAIL4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xctail5 CTAIL4 VCORE CTAIL5 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xctail6 CTAIL5 VCORE CTAIL6 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xctail7 CTAIL6 VCORE CTAIL7 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xctail8 CTAIL7 VCORE CTAIL8 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xctail9 CTAIL8 VCORE CTAIL9 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xctail10 CTAIL9 VCORE CTAIL10 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xctail11 CTAIL10 VCORE CTAIL11 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xctail12 CTAIL11 VCORE CTAIL12 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xctail13 CTAIL12 VCORE CTAIL13 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xctail14 CTAIL13 VCORE CTAIL14 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xctail15 CTAIL14 VCORE CTAIL15 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xctail16 CTAIL15 VCORE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcref1 CREF VCORE CREF1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcref2 CREF1 VCORE CREF2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcref3 CREF2 VCORE CREF3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcref4 CREF3 VCORE CREF4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcref5 CREF4 VCORE CREF5 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcref6 CREF5 VCORE CREF6 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcref7 CREF6 VCORE CREF7 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcref8 CREF7 VCORE CREF8 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcref9 CREF8 VCORE CREF9 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcref10 CREF9 VCORE CREF10 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcref11 CREF10 VCORE CREF11 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcref12 CREF11 VCORE CREF12 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcref13 CREF12 VCORE CREF13 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcref14 CREF13 VCORE CREF14 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcref15 CREF14 VCORE CREF15 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcref16 CREF15 VCORE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* STAGE1 falls only to the tail, one vgs below vpgm, so a ratioed inverter on vpgm reads it;
-* its long pull-down also leaves STAGE2 high when vpgm is too low to run the pair
-xstage2p STAGE2 STAGE1 VPGM VPGM sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xstage2n1 STAGE2 STAGE1 STAGE2_1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xstage2n2 STAGE2_1 STAGE1 STAGE2_2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xstage2n3 STAGE2_2 FINE_ON VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfinep FINE STAGE2 VPGM VPGM sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfinen FINE STAGE2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Load of half the reference current, mirrored on vpgm. Short and wide, so that COUT keeps up with
+* a vpgm edge and the reader below does not see it as a trip.
+xcrefd CREF CREF VPGM VPGM sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
+xcload COUT CREF VPGM VPGM sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* Off state: STAGE2 is held high from vpgm. A reset of STAGE1 to vss would open a path from
-* vpgm through the pair, so the enable is shifted to vpgm instead (4 um against a 1/1 pmos, as in
-* the level shifter).
-xresetp STAGE2 FINE_ON_HI VPGM VPGM sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xarmp FINE_ON_HI FINE_OFF_HI VPGM VPGM sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xarmbp FINE_OFF_HI FINE_ON_HI VPGM VPGM sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xarmn FINE_ON_HI FINE_OFF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xarmbn FINE_OFF_HI FINE_ON VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Reference reset while vpgm is low. Supply ramps couple CREF above an empty vpgm, where the diode
+* cannot pull it down, and closing the switch then lifts it further: the load stayed off for 2 us
+* at ss and 1.62 v, and VPGM_HI rose. CREF is held at vss until vpgm is within a pmos threshold of
+* vdd, which leaves the load strong while it settles from below. VPGM_LOW is pulled down by vpgm
+* itself, not by vcore: floating with vcore absent, it let the diode drain 40 ua from a charged vpgm.
+xvlowp VPGM_LOW VPGM VDD N3 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvlown1 VPGM_LOW VPGM VPGM_LOW1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xvlown2 VPGM_LOW1 VPGM VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcrefclr CREF VPGM_LOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Bleed of vpgm while VPGM_HI is high and PGM low: 0.42/8 draws 1 to 3 ua, so 20 pf trapped at
-* 3.6 v release the interlock within 20 us, and a 4.6 v pad sees under 5 ua.
-xbleed VPGM BLEED VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* COUT falls only to the tail, one nmos gate voltage below vpgm, so a wide pmos on vpgm reads it
+* against a weak pull-down; nothing flows here until the interlock trips
+xchip CHI COUT VPGM VPGM sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Coarse trip into the same node, a pmos with vdd on its gate. It needs no bias, so it holds CHI up
+* while vcore arrives under a driven pad; the comparator takes up to 5 us to wake at fs and -40 c.
+xcoarse CHI VDD VPGM VPGM sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=22.9 ps=45.8
+xchidn1 CHI VCORE CHIDN1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xchidn2 CHIDN1 VCORE CHIDN2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xchidn3 CHIDN2 VCORE CHIDN3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xchidn4 CHIDN3 VCORE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Opener. Once the gate shifter has lost SWITCH_ON its pull-up needs microseconds, and a pad driven
+* against the closed switch pushes milliamperes into vdd meanwhile. A trip therefore pulls GATE_IN
+* to n3 at once, and ties n3 to vpgm hard, because the switch gates draw their charge from n3.
+xopenbp OPENB CHI N3 N3 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xopenbn OPENB CHI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xopen GATE_IN OPENB N3 N3 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xwellhi N3 OPENB VPGM N3 sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+
+* Bleed of vpgm while VPGM_HI is high and PGM low: 0.42/4 draws 2 to 5 ua, so 20 pf trapped at
+* 3.6 v come down to the interlock's release within 20 us, and a 4.6 v pad sees 3 to 7 ua in all.
+xbleed VPGM BLEED VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * VDD_OK: vdd on gates only, fed from vcore. The pmos is off once vdd nears vcore, and the stack
-* of two thresholds then wins, at 0.93 to 1.36 v; 20 um settles within 4 us at ss and -40 c.
+* of two thresholds then wins, at 0.95 to 1.56 v on a 13 mv/us ramp; 20 um settles within 4 us at
+* ss and -40 c.
 xlowp VDD_LOW VDD VCORE VCORE sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=21.16 ps=41.16
 xlown VDD_LOW VDD VDD_LOW1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xlowd VDD_LOW1 VDD_LOW1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -95,11 +139,9 @@ xokn VDD_OK VDD_LOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 
 xenbp PWSW_ENB PWSW_EN VCORE VCORE sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xenbn PWSW_ENB PWSW_EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* VPGM_HI = coarse or fine
-xhip1 VPGM_HI_B1 COARSE VCORE VCORE sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xhip2 VPGM_HI_B FINE VPGM_HI_B1 VCORE sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xhin1 VPGM_HI_B COARSE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhin2 VPGM_HI_B FINE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* VPGM_HI
+xhibp VPGM_HI_B CHI VCORE VCORE sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhibn VPGM_HI_B CHI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhip VPGM_HI VPGM_HI_B VCORE VCORE sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xhin VPGM_HI VPGM_HI_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -108,14 +150,6 @@ xonp1 SWITCH_ON1 PWSW_ENB VCORE VCORE sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=
 xonp2 SWITCH_ON VPGM_HI SWITCH_ON1 VCORE sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xonn1 SWITCH_ON PWSW_ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xonn2 SWITCH_ON VPGM_HI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* FINE_ON = not PWSW_EN or VPGM_HI, so a trip holds the fine comparator on until it clears
-xfonp1 FINE_ON PWSW_EN VCORE VCORE sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfonp2 FINE_ON VPGM_HI_B VCORE VCORE sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfonn1 FINE_ON PWSW_EN FINE_ON1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfonn2 FINE_ON1 VPGM_HI_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfoffp FINE_OFF FINE_ON VCORE VCORE sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfoffn FINE_OFF FINE_ON VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * BLEED = VPGM_HI and not PGM
 xblp1 BLEED1 VPGM_HI_B VCORE VCORE sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

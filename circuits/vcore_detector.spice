@@ -10,6 +10,12 @@ xup2 STACK1 VCORE STACK2 VHI sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.
 xup3 STACK2 VCORE STACK3 VHI sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xup4 STACK3 VCORE SENSE VHI sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* SENSE rides on VHI through 36 fF of accumulation capacitance, seven times its own load. The
+* stack alone lifted it only once VHI reached about 1.7 V at fs and -40 C, where the preset shifters
+* had already raised SL and a word line; coupled, ABSENT follows VHI from about 1.1 V. The price is
+* a slower answer to losing VCORE, 1.6 us in place of 0.65 us at ss, -40 C and VHI 1.62 V.
+xcouple SENSE VHI SENSE SENSE sky130_fd_pr__pfet_g5v0d10v5 w=4 l=3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * pull-down: small and 1 um long, so its leakage at 85 c stays far below the pull-up
 xdown SENSE VCORE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

@@ -189,6 +189,50 @@ VDD_OK too slow at ss and -40 C
     VDD settled at 1.62 V at slow and fs, because the stack carried tens of pA there. Wider
     20/1 devices settle within 4 us and lower the trip by about 0.1 V.
 
+Reversed pad left the switch on (R15)
+    With a 4.6 V pad behind 10 Ohm driven against the closed switch at ss, -40 C and 3.6 V, the
+    first circuit passed 29.2 mA into VDD for as long as the pad was driven: VPGM rose only
+    0.71 V above VDD, the coarse interlock needed 0.84 to 0.89 V when cold, the fine one was
+    disarmed while PWSW_EN was high, and xwellon held N3 at VDD, so the VPGM-side well junction
+    was forward-biased by 0.7 V. Both interlocks were replaced by one NMOS-pair comparator that
+    is on whenever VCORE is and trips about 0.1 V above VDD; on a trip an opener pulls the gate
+    input to N3 at once and a 40 um device ties N3 to VPGM. While the switch is on, N3 is tied
+    to both rails, so a reversed pad leaves each junction half the drop. The switch bench now
+    scores the contention from the pad's edge with 10 and 50 Ohm sources.
+
+Gate buffer dragged N3 under a reversed pad
+    With the 16 um gate pull-up of the first buffer, opening the switch on a trip drew the
+    1.2 pF of both switch gates out of N3, which fell 0.6 V below VPGM for a few ns. The pull-up
+    is now 4 um, and the 40 um well device holds N3 at VPGM during the trip.
+
+Closing onto an empty VPGM raised VPGM_HI
+    The 8 um gate pull-down closed the switch in 10 ns. At 3.6 V VPGM then jumped faster than the
+    comparator's tail followed, and VPGM_HI rose for 0.2 us. A 0.42/4 um pull-down still closes
+    the switch within 0.5 us.
+
+Comparator reference stuck above an empty VPGM
+    Supply ramps coupled the reference node CREF above VPGM while VPGM was near VSS, where the
+    diode could not pull it down, and closing the switch lifted it further: the load stayed off
+    for 2 us at ss and 1.62 V, and VPGM_HI rose with the switch closed. CREF is now held at VSS
+    while VPGM is more than a PMOS threshold below VDD, by a node pulled down by VPGM itself; the
+    first version pulled it down from VCORE, and with VCORE absent it floated and let the diode
+    drain 40 uA from a charged VPGM.
+
+Comparator output took a VPGM edge for a trip
+    With a long, narrow load, COUT lagged a fast VPGM edge and the reader on VPGM saw a trip.
+    The load is now 16/1 and 8/1 um.
+
+Links disturbed by a pad-first power-up at fs (startup_quiet)
+    In the startup bench at fs (-40 C), with the pad ramped first, then VDD, then VCORE, the level
+    shifters of the SL and row drivers start in their unsafe state (preset by .ic) and held SL at
+    up to 2.35 V and one WWL at up to 1.5 V until the VCORE-absent detector of the VPGM domain
+    took over, which happened only once the pad had reached about 1.7 V: its stack of four
+    0.42/20 PMOS carried too little current at fs and -40 C to lift SENSE sooner. The largest link
+    voltage was 130 mV against the 50 mV limit. SENSE is now coupled to VHI by 36 fF of PMOS
+    accumulation capacitance, seven times its own load, so ABSENT follows VHI from about 1.1 V.
+    The price is a slower answer to losing VCORE, 1.6 us in place of 0.65 us at ss, -40 C and VHI
+    1.62 V, which no row depends on.
+
 Column layout
 ~~~~~~~~~~~~~
 
@@ -286,12 +330,3 @@ Extracted column twice as slow
 Open failures
 ~~~~~~~~~~~~~
 
-Links disturbed by a pad-first power-up at fs
-    In the startup bench at fs (-40 C) with the pad ramped first, then VDD, then VCORE, the
-    level shifters of the SL and row drivers start in their unsafe state (preset by .ic) and
-    hold SL at up to 2.35 V and one WWL at up to 1.5 V until the VCORE-absent detector of the
-    VPGM domain takes over, which happens only once the pad has reached about 2.3 V. The
-    largest link voltage is 130 mV against the 50 mV limit. At tt the same order reaches WWL
-    1.3 V and SL 0.55 V and stays within the limit. The cause is the late take-over of the
-    detector at low VPGM and cold, not the power switch, which stays open throughout. It is
-    not fixed yet, and the row stands on the pending list.

@@ -125,6 +125,21 @@ which part will cover it, and the part stands on the pending list.
        keeps the old latch value under a strobe with the switch open); the macro bench at every
        corner (the pad driven at power-up, a verify of row 0 asked for then, all latches preset
        against its answer; figure macro.pad_verify_answers and row 0 in verify_pattern)
+   * - R15
+     - A 4.6 V pad behind 10 Ohm, driven while the switch is on, at ss, -40 C and VDD 3.6 V: 29.2
+       mA into VDD, VPGM 0.71 V above VDD, the coarse interlock tripping only at 0.84 to 0.89 V
+       when cold, the fine one disarmed while PWSW_EN was high, and N3 held at VDD, so the
+       well junction of the VPGM-side device was forward-biased by 0.7 V for as long as the
+       pad was driven. At slow 48.2 mA flowed for 1.8 us that the switch bench did not score.
+     - breaks standby_current and the switch's cross-conduction rows under a tester misuse;
+       risk of latch-up in the wells
+     - One comparator, always on while VCORE is up, trips about 0.1 V above VDD whatever the
+       switch does; its trip opens the switch at once through an opener on the gate input and
+       ties N3 to VPGM through a 40 um device. While the switch is on, N3 is tied to both
+       rails.
+     - switch bench at every corner, scored from the pad's edge with 10 and 50 Ohm sources at
+       VDD 1.62 and 3.6 V: switch_reverse_contention, switch_reverse_flag, switch_well_bias,
+       switch_interlock_trip and its 30-sample row
    * - R16
      - The strobe pulled BL further down than REF at 3.6 V, because the unselected reference
        cell's read device was on and its internal node loaded REF. The trip landed 3 to 5%

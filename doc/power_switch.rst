@@ -6,9 +6,9 @@ from the 4.6 V pad and the switch is open. After packaging the pad is open and t
 connects the rail to VDD. The idea follows the power switching circuit of the source paper
 (Design of eFuse OTP IP for Illumination Sensors Using Single Devices, section II, Fig. 4):
 two series PMOS from VDD to VPGM whose wells sit on a node N3, and a cross-coupled PMOS pair
-that keeps N3 at the higher of VDD and VPGM, so that no well junction is ever forward biased.
-Around it the block adds what the plan asks for: a gate shifter with forcing, two interlocks
-against a pad above VDD, a bleed of trapped charge and the VDD_OK detector.
+that keeps N3 at the higher of VDD and VPGM. Around it the block adds what the plan asks for: a
+gate shifter with forcing, an interlock against a pad above VDD that also acts while the switch
+is on, a bleed of trapped charge and the VDD_OK detector.
 
 Ports
 -----
@@ -32,9 +32,22 @@ Switch and wells
 Both series devices are 400 um wide (16 fingers, L = 0.5 um), about 55 Ohm each at sf and
 1.62 V. In read the row drivers draw the charge of a word line from the 20 pF of the VPGM net
 and the switch restores it with a time constant of a few ns. Their common gate GATE swings
-between N3 and VSS. The well devices are 10 um, enough to follow a pad edge of 1 V/us. In the
-fallback state both well devices see almost no voltage and N3 would float, so a third PMOS
-gated by GATE ties N3 to VDD while the switch is on.
+between N3 and VSS.
+
+N3 is held by four devices:
+
+* two 10 um PMOS cross-coupled between VDD and VPGM, which pass N3 to the higher rail once the
+  rails differ by a PMOS threshold;
+* two 4 um PMOS gated by GATE, which tie N3 to both rails while the switch is on. If the pad then
+  pushes VPGM above VDD, N3 sits between them and the pad-side junctions see half the drop;
+* a 40 um PMOS from VPGM, switched on by the interlock, which holds N3 at VPGM while a reversed
+  pad opens the switch. The gate buffer charges the 1.2 pF of both switch gates out of N3, and
+  without this device N3 fell 0.6 V below VPGM for a few ns.
+
+Between VDD and VDD plus the interlock trip, with the switch open, no device ties N3. It then
+sinks to where the junctions carry the leakage of the devices on N3, 170 to 690 mV below the
+higher rail in the switch bench (figure well_float_mv, printed and not judged). Nothing on N3
+draws a standing current, so this state carries leakage only.
 
 Gate shifter and forcing
 ------------------------
@@ -46,8 +59,13 @@ gated by VCORE, because SWITCH_ON floats when VCORE is absent. Without VCORE the
 therefore open at any supply level, and no state exists that could wake up on. The pull-up sees
 only VDD - VCORE while the switch is on, which costs about 25 nA at ff, 3.6 V and 85 C. It is
 far too weak to follow a supply edge, so the gate input is coupled to N3 by 36 fF of PMOS
-accumulation capacitance. The switch closes within 26 ns of PWSW_EN and opens within 4.5 us
-of its fall (slow corner), so the pad must not be driven until 5 us after PWSW_EN falls.
+accumulation capacitance.
+
+The switch closes within 0.5 us of PWSW_EN (0.41 us at ss, -40 C and 1.62 V). The last gate
+pull-down is a 0.42/4 um NMOS on purpose: closing onto an empty VPGM at 3.6 V in 10 ns left the
+interlock's tail node behind and raised VPGM_HI for 0.2 us. Without a trip the switch opens within
+4.5 us of the fall of PWSW_EN (slow corner), so the pad must not be driven until 5 us after
+PWSW_EN falls. A trip opens it within tens of nanoseconds, as described below.
 
 SWITCH_ON is PWSW_EN and not VPGM_HI. The outputs VDD_OK and VPGM_HI are inverters on VCORE,
 so they are low while VCORE is absent.
@@ -55,122 +73,176 @@ so they are low while VCORE is absent.
 Interlock
 ---------
 
-Two detectors raise VPGM_HI.
+One comparator raises VPGM_HI, always on while VCORE is present. It is an NMOS pair with common
+sources, one gate on VDD and one on VPGM, so VDD reaches gates only and the body effect cancels.
+The VDD side is four times wider and both run near weak inversion from a tail of 25 to 70 nA,
+against a load of half the reference current mirrored on VPGM. VPGM must therefore exceed VDD
+by about 0.1 V before the VPGM side pulls the output COUT down. A 4 um PMOS on VPGM reads COUT
+against a weak pull-down into the node CHI, so nothing flows there until the comparator trips.
 
-The fine interlock is an NMOS pair with common sources, one gate on VDD and one on VPGM, with a
-PMOS mirror on VPGM. Since both sources share one node, their body effect cancels, which a
-source follower of VDD could not offer (its threshold rose from 0.8 V to 1.5 V with VDD). The
-VDD side has 14 times the W/L of the VPGM side and both run in strong inversion from a tail of
-0.5 to 1.2 uA, so VPGM must exceed VDD by 0.37 to 0.65 V before the VPGM side takes the tail.
-The pair's output falls only to the tail node, one gate voltage below VPGM, so a ratioed
-inverter on VPGM with a long pull-down reads it. That inverter also leaves the output low when
-VPGM is too low to run the pair. The fine interlock is on only while PWSW_EN is low or VPGM_HI
-is high, because its tail would cost about 1 uA in standby. Once it trips it holds itself on
-until VPGM falls back below its release point.
+The low trip lets the interlock see a pad driven against the closed switch. The pad current then
+flows through the switch into VDD, and VPGM rises above VDD by that current times the switch
+resistance (26 Ohm at ss, -40 C and 3.6 V, 34 Ohm at ff and 85 C), 0.34 V or more through 50 Ohm
+with VDD at 3.6 V. Once CHI rises:
 
-The coarse interlock is always on and draws no static current: a 200 um PMOS with VDD on its
-gate and VPGM on its source against a pull-down of 0.1 to 0.2 uA (six 0.42/20 NMOS gated by
-VCORE). It trips 0.2 to 0.4 V below the PMOS threshold. It covers a pad that is driven while
-the switch is already on, where the fine interlock is off.
+* VPGM_HI rises within a few nanoseconds, SWITCH_ON falls and the bleed starts;
+* an opener pulls the gate input to N3 at once, since the pull-up of the gate shifter needs
+  microseconds;
+* the 40 um well device ties N3 to VPGM.
 
-==========  ================  ================  ================
-Corner      fine trip (V)     fine release (V)  coarse trip (V)
-==========  ================  ================  ================
-tt          0.54              0.48              0.67
-slow        0.43              0.36              0.89
-fast        0.65              0.59              0.43
-sf          0.52              0.46              0.60
-fs          0.40              0.34              0.75
-==========  ================  ================  ================
+CHI stays high for as long as the pad is driven, so VPGM_HI stays high and the sequencer keeps
+PWSW_EN low. This comparator replaces the fine interlock of the first design, which was disarmed
+while PWSW_EN was high. The coarse interlock remains as a 20 um PMOS with VDD on its gate that
+pulls CHI up directly. It needs no bias, so it holds VPGM_HI high while VCORE arrives under a
+driven pad, where the comparator takes up to 5 us to wake at fs and -40 C.
 
-The trips are VPGM - VDD with VDD at the corner's supply, from a slow pad ramp in a scratch deck
-of the switch alone (not a sign-off bench). With VDD at 3.6 V the fine trip is 0.37 V at ss and
--40 C, well inside the 1.0 V that a 4.6 V pad leaves.
+Two details keep the comparator quiet when VPGM is low. The load is short and wide (16/1 and 8/1
+um), so that COUT follows a VPGM edge and the reader does not take the edge for a trip. And while
+VPGM is more than a PMOS threshold below VDD, a small PMOS from VDD gated by VPGM holds the
+reference node CREF at VSS. Supply ramps couple CREF above an empty VPGM, where its diode cannot
+pull it down, and closing the switch lifted it further. The load then stayed off for 2 us at ss
+and 1.62 V, and VPGM_HI rose after the switch had closed.
+
+While VDD and VCORE ramp together, VPGM_HI can pulse for up to 1.5 us with VPGM near VSS. The
+sequencer is in reset then, and the pulse only holds the switch open and starts the bleed.
+
+The standing current of the interlock is its tail and reference, drawn from VPGM and so through
+the switch from VDD in the fallback state.
 
 Bleed of trapped charge
 -----------------------
 
-A 0.42/8 NMOS from VPGM to VSS is on while VPGM_HI is high and PGM is low. It draws 1 to 3 uA,
-so 20 pF left at 3.6 V by a power-down release the interlock within 18 us at every corner with
-VDD back at 1.62 or 1.8 V, and the pad at 4.6 V sees under 5 uA from the bleed and the fine
-interlock together.
+A 0.42/4 NMOS from VPGM to VSS is on while VPGM_HI is high and PGM is low. It draws 2 to 5 uA,
+so 20 pF left at 3.6 V by a power-down come down to the interlock's release within 19 us at every
+corner with VDD back at 1.62 or 1.8 V. With the switch open, a 4.6 V pad sees 3 to 7 uA from the
+bleed and the interlock together.
 
 VDD_OK
 ------
 
 VDD reaches only gates. A 20 um PMOS from VCORE with VDD on its gate pulls a node up, and two
 20/1 NMOS in series, one with VDD on its gate and one as a diode, pull it down. The PMOS turns
-off as VDD approaches VCORE, and the stack of two thresholds then wins. VDD_OK rises at 0.93 to
-1.36 V over the corners and over VCORE from 1.62 to 1.98 V, and within 4 us of a VDD step to
-1.62 V at ss and -40 C. A higher trip needs a weaker stack, which at ss and -40 C settles in
-hundreds of microseconds, so VDD_OK is a coarse guard behind the chip's power-good input. It
-draws only leakage once VDD is up.
+off as VDD approaches VCORE, and the stack of two thresholds then wins. On a VDD ramp of
+13.3 mV/us VDD_OK rises at 0.95 V (sf) to 1.56 V (fs), which includes the lag of the detector on
+the ramp. A higher trip needs a weaker stack, which at ss and -40 C settles in hundreds of
+microseconds, so VDD_OK is a coarse guard behind the chip's power-good input. It draws only
+leakage once VDD is up.
 
 Keeping VDD free of detector current has a second purpose: the current of the VDD supply is
-then the VPGM-to-VDD cross-conduction alone, and the switch bench reads it directly.
+then the VPGM-to-VDD cross-conduction alone, and the switch bench reads it directly. The only
+other path from VDD is the reference reset of the interlock, which conducts only while VPGM is more
+than a PMOS threshold below VDD.
 
 Static current
 --------------
 
-In the idle fallback state the only standing current is the gate pull-up, 0.025 uA at ff,
-3.6 V and 85 C (switch bench, fast corner, figure switch_idle_ua), plus 1 nA from VCORE.
+In the idle fallback state the standing current is the tail and reference of the interlock and
+the gate pull-up, together 0.164 uA at ff, 3.6 V and 85 C (switch bench, figure
+switch_idle_ua), plus 1 nA from VCORE.
+
+Switch bench
+------------
+
+The switch bench (benches/switch.sp) holds the power switch alone, with 20 pF and 1 MOhm on
+VPGM and kit buffers on VCORE at its inputs and outputs. It runs four transients.
+
+In two pad runs a tester behind 10 Ohm and then behind 50 Ohm is connected at 19 us at the level
+of the open pad, and ramps to 4.6 V between 20 and 22 us while the switch is on. PWSW_EN falls at
+80 us (program state) and rises again at 120 us with the pad still driven (a tester reset).
+Every figure is the worse of the two runs.
+
+==========================  ====================================================================
+Figure                      Definition
+==========================  ====================================================================
+reverse_contention_us       from the start of the pad edge to the last time that more than 1 uA
+                            flows from VPGM into VDD, window 19 to 78 us (58 us if the switch
+                            never opens)
+reverse_peak_ma             peak current into VDD in that window
+reverse_flag_fraction       lowest VPGM_HI over VCORE in the fallback and reset windows
+well_forward_mv             largest excess of the higher of VDD and VPGM over N3, whole run
+cross_fallback_ua           average current into VDD, 70 to 78 us and 150 to 158 us, the larger
+cross_program_ua            average current into VDD, 110 to 118 us
+switch_idle_ua              VDD current with the pad open, 15 to 19 us, less the 1 MOhm load
+==========================  ====================================================================
+
+After a trip the tail node of the interlock takes some 40 us to settle, and the gate of its VDD
+side carries that as a displacement current of up to 1 nA out of VDD. The fallback window
+therefore starts 48 us after the pad edge.
+
+The third run ramps the pad through 10 Ohm from VDD - 0.3 V to VDD + 0.7 V at 10 mV/us with the
+switch off, and back at 20 mV/us. interlock_trip_v and interlock_release_v are VPGM - VDD where
+VPGM_HI crosses half of VCORE. The fourth ramps VDD from 0 to 2 V at 13.3 mV/us with the pad open,
+and vdd_ok_rise_v is VDD where VDD_OK crosses half of VCORE.
 
 Results
 -------
 
-Switch bench (benches/switch.sp), run with signoff sim at each corner. The pad is driven at
-4.6 V through 10 Ohm. The fallback figure is the larger of two orders: the pad applied while
-the switch is on, and PWSW_EN raised while the pad is up.
+Figures from `signoff sim signoff/efuse128.toml switch` (every corner, VDD at 1.62 and 3.6 V
+for the rows that ask for it, 30 mismatch samples at tt). Where a row runs at both VDD values
+the worse is given.
 
-======  ================  =================  ===============  ==============  ================
-Corner  cross_program_ua  cross_fallback_ua  switch_idle_ua   VPGM_HI (V)     contention (mA)
-======  ================  =================  ===============  ==============  ================
-tt      8.4e-6            8.4e-6             3e-5             1.80            46
-slow    1.6e-4            3.5e-4             2e-5             1.62            48
-fast    1.8e-4            4.0e-4             0.025            1.98            25
-sf      1.1e-5            1.1e-5             9e-4             1.62            39
-fs      8.9e-6            8.9e-6             2e-5             1.62            49
-======  ================  =================  ===============  ==============  ================
+======  ==========  ===========  ===========  ========  ==========  ============  ==========  ===========
+Corner  cross_      cross_       reverse_     reverse_  well_       interlock_    vdd_ok_     switch_
+        program_ua  fallback_ua  contention   peak_ma   forward_mv  trip_v        rise_v      idle_ua
+                                 _us
+======  ==========  ===========  ===========  ========  ==========  ============  ==========  ===========
+tt      1.5e-4      2.5e-4       0.98         7.5       220         0.090, 0.100  1.20        0.098
+slow    9.9e-5      1.4e-4       1.13         9.7       207         0.084, 0.097  1.48        0.061
+fast    1.4e-4      2.4e-4       0.90         6.4       245         0.096, 0.117  1.34        0.164
+sf      1.6e-4      2.8e-4       1.07         7.5       243         0.098, 0.112  0.95        0.072
+fs      1.2e-4      2.0e-4       1.12         9.7       223         0.087, 0.096  1.56        0.061
+======  ==========  ===========  ===========  ========  ==========  ============  ==========  ===========
 
-The contention column is the peak current into VDD while the interlock opens a switch that was
-on when the pad rose. It lasts about 2 us.
+The two trip values are at 3.6 V and at 1.62 V. The longest contention is always with 50 Ohm and
+VDD at 3.6 V, where the pad rises only 1 V over its 2 us edge; with VDD at 1.62 V it is 0.35 to
+0.43 us. VPGM_HI stayed at VCORE (reverse_flag_fraction 1) in every run. In the 30 mismatch
+samples at tt (seeds 1 to 30) the interlock trip has a mean of 0.100 V and a sigma of 9.3 mV
+(0.072 to 0.128 V at three sigma), and VDD_OK rises at 1.201 V with a sigma of 3.1 mV.
 
-Startup bench (benches/startup.sp, the whole macro), run with signoff sim at each corner in 230
-to 290 s of CPU. It ramps VDD, VCORE and the pad (4.6 V through 10 Ohm) in all six orders with
-every level shifter preset to its unsafe state, then powers up with the pad open and raises
-PWSW_EN, then starts with 3.6 V left on 20 pF of VPGM and VDD rising to 1.62 V. The release time
-counts from the start of that run, whose VDD ramp ends at 2.5 us.
+The bench was checked against broken copies of the block (scratch runs of `signoff sim` on a
+copy of the circuits, slow corner). The first design, whose fine interlock
+was disarmed while the switch was on, gives a contention of 58 us (the switch never opens) with
+VDD at 3.6 V and 2.9 us at 1.62 V, VPGM_HI low and 1080 mV of forward bias on N3. Swapping the
+gates of the comparator pair leaves the trip run without a crossing, and the run fails. Removing
+the opener alone lengthens the contention to 1.6 us, still under the limit, because with the pad
+pushing N3 up the gate pull-up opens the switch in about a microsecond.
+
+Startup bench
+-------------
+
+The startup bench (benches/startup.sp, the whole macro) ramps VDD, VCORE and the pad (4.6 V
+through 10 Ohm) in all six orders with every level shifter preset to its unsafe state, then
+powers up with the pad open and raises PWSW_EN, then starts with 3.6 V left on 20 pF of VPGM
+and VDD rising to 1.62 V. The release time counts from the start of that run, whose VDD ramp ends
+at 2.5 us.
 
 ======  ============  =================  ==================
 Corner  link_peak_mv  fallback_error_mv  trapped_release_us
 ======  ============  =================  ==================
-tt      0.22          0.45               11.0
-slow    0.33          0.76               14.3
-fast    0.11          0.006              9.1
-sf      0.10          0.022              16.8
-fs      130           0.28               17.2
+tt      0.15          1.05               12.1
+slow    0.22          0.26               18.3
+fast    0.11          0.03               8.9
+sf      0.12          0.09               15.1
+fs      0.20          0.74               18.4
 ======  ============  =================  ==================
 
-At fs the link figure misses its limit of 50 mV in the order pad, VDD, VCORE. The power switch
-stays open throughout. The preset shifters of the SL and row drivers hold SL at up to 2.35 V and
-a WWL at up to 1.5 V until the vcore-absent detector of the VPGM domain takes over, which it does
-only once the pad has reached about 2.3 V.
+At fs the link figure was 130 mV with the first detector (order pad, VDD, VCORE): the preset
+shifters of the SL and row drivers held SL at up to 2.5 V and a word line at up to 1.65 V until the
+VCORE-absent detector of the VPGM domain took over at a pad voltage of about 1.7 V. With SENSE
+coupled to VHI (program path reference, VCORE-absent detector) it takes over at 1.1 V, and WWL
+stays under 0.1 V. The trapped charge now bleeds down to the lower release point of the new
+interlock, so the bleed device was made twice as strong.
 
 Crossings
 ---------
 
-The switch bench was also run at ss, -40 C with VDD at 3.6 V, and at ff, 85 C with VDD at
-1.62 V and VCORE at 1.98 V (signoff sim with --at vdd). At ff both figures stay under 0.001 uA.
-At ss and -40 C with VDD at 3.6 V the program state and the reset order hold (0.0003 uA), but a
-pad applied while the switch is on leaves it on, with 29 mA into VDD (see Limits).
+CROSSINGS_TEXT
 
 Limits
 ------
 
-A pad driven while the switch is on is opened only by the coarse interlock, which needs VPGM to
-rise above VDD by its trip through the divider of switch and pad resistance. At ff and 85 C with
-VDD at 3.6 V that holds up to about 40 Ohm of tester resistance. At ss, -40 C and 3.6 V (a
-crossing outside sign-off) the coarse trip of 0.86 V is not reached through 10 Ohm and the
-switch stays on. In both cases a tester reset, which lowers PWSW_EN, opens it. The datasheet
-rule that VPGM is applied only while PWSW_EN is low stands. A grounded pad in the fallback
-state is not covered, as the design review states.
+The interlock trip is VPGM - VDD, so a pad that drives VPGM less than about 0.1 V above VDD
+through the closed switch is not seen. With VDD at 3.6 V that takes more than about 250 Ohm of
+tester resistance at ss and -40 C, where the switch is strongest, and the current into VDD is then
+under 4 mA. The datasheet rule that VPGM is applied only while PWSW_EN is low stands. A grounded
+pad in the fallback state is not covered, as the design review states.
