@@ -3,6 +3,10 @@
 .include ../circuits/efuse_column.spice
 .include ../circuits/control_shifters.spice
 
+* KLU factors the whole macro's matrix about twice as fast as the default solver here
+* (5.2 against about 10 minutes at fast, the same current within 0.3%)
+.options klu
+
 * supplies, the macro's pins apart from the bench's own vcore
 vvdd vdd 0 {vdd}
 vvcore vcore 0 {vcore}
