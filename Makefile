@@ -55,8 +55,8 @@ clean:
 	rm -rf build
 
 # runs too long for CI, each writing its figures to doc/ with the commit that made them
-crossings:
+crossings: layout
 	$(PYTHON) tools/long_runs.py crossings -j $(JOBS)
 
-supply:
+supply: layout
 	$(PYTHON) tools/long_runs.py supply -j $(JOBS)

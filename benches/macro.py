@@ -1,13 +1,14 @@
 #!/usr/bin/env python3
 """The whole macro with its sequencer: programming, the power-up load, and a PVR read of every row.
 
-Two runs, side by side. The first programs the pattern into the virgin macro with 250 ns pulses
+Two runs, side by side. The first programs the pattern into the virgin macro with 150 ns pulses
 from the 4.6 V pad and records the voltage of every link; the program bench covers the length of
 the pulse. The second takes a copy of the netlist in which the pattern's links are 20 kOhm
 resistors (two of them drifted to 6 kOhm) and powers it up as at wafer test: the pad is driven
 while VDD comes up and a PVR read of row 0 is asked for, then the pad is released, the sequencer
-loads the shadow registers in read mode, answers the waiting read, and reads rows 1 to 7 in PVR
-mode through its test port.
+loads the shadow registers in read mode and answers the waiting read. The tester waits for ready,
+as a tester does, then reads rows 1 to 7 in PVR mode through the test port, and the run stops
+once the last answer has been sampled.
 """
 
 import sys
@@ -28,16 +29,25 @@ ROWS, COLUMNS = 8, 16
 NS = 1e-9
 CLOCK = 50 * NS
 PROGRAM_START = 1000 * NS
-PROGRAM_SLOT = 550 * NS
-PULSE = 250 * NS
+# the address is set at the start of a slot, test_pgm rises 100 ns later, the sequencer's pgm
+# follows two to three cycles late and has fallen by 400 ns
+PROGRAM_SLOT = 450 * NS
+PULSE = 150 * NS
 PULSE_DELAY = 100 * NS
 # wafer-test power-up: the pad is driven, a verify is asked for, then the pad is released
 PAD_UP = 1000 * NS
 HELD_REQUEST = 1500 * NS
 PAD_DOWN = 2300 * NS
 RELAY_OPEN = 2600 * NS
-VERIFY_START = 11200 * NS
+# verifies of rows 1 to 7 from 500 ns after ready, when the held verify has been answered; the
+# tester's clock is a timer that runs at 1 V/us from the rise of ready
+VERIFY_AFTER_READY = 500 * NS
 VERIFY_SLOT = 500 * NS
+# the last answer comes about 430 ns into its slot; the shadow registers are read again at the end
+VERIFY_END = VERIFY_AFTER_READY + (8 - 1) * VERIFY_SLOT + 100 * NS
+# a guard: with no ready the run ends here and its measures fail
+READ_GUARD = 20000 * NS
+TIMER_EDGE = 1 * NS
 DISTURB_LIMIT = 0.05
 
 
@@ -92,6 +102,17 @@ def common(run, netlist, tester):
     return lines
 
 
+def timed(steps):
+    """Expression of a 0/1 wave that steps at [(time after ready, level)], with 1 ns edges, on the timer."""
+    terms, level = ["0"], 0
+    for time, new in steps:
+        if new != level:
+            ramp = f"min(1, max(0, (v(timer) - {time / 1e-6:.6g}) / {TIMER_EDGE / 1e-6:.6g}))"
+            terms.append(f"{'+' if new > level else '-'} {ramp}")
+            level = new
+    return " ".join(terms)
+
+
 def tester_sources(run, waves):
     """Test-port inputs as VCORE-level waves from the tester, [(time, 0 or 1)] each."""
     return [f"v{name} {name} 0 {pwl([(time, value * run.vcore) for time, value in points])}" for name, points in waves.items()]
@@ -144,18 +165,28 @@ def read_deck(run):
     bits = {bit: (DRIFTED_OHMS if bit in DRIFTED else BLOWN_OHMS) for bit in PATTERN}
     netlist = blown.blow_macro(macro_netlist(run), bits)
     waves = {"test_pgm_en": [(0, 0)], "test_pgm": [(0, 0)], "test_din": [(0, 0)]}
-    waves |= {f"test_row[{k}]": [(0, 0)] for k in range(3)} | {f"test_col[{k}]": [(0, 0)] for k in range(4)}
-    waves["test_pvr_read"] = [(0, 0), (HELD_REQUEST, 0), (HELD_REQUEST + NS, 1), (HELD_REQUEST + 100 * NS, 1),
-                              (HELD_REQUEST + 101 * NS, 0)]
+    waves |= {f"test_col[{k}]": [(0, 0)] for k in range(4)}
+    # the verify asked for while the pad is driven, in the bench's time
+    held = {"held_request": [(0, 0), (HELD_REQUEST, 0), (HELD_REQUEST + NS, 1), (HELD_REQUEST + 100 * NS, 1),
+                             (HELD_REQUEST + 101 * NS, 0)]}
+    # the verifies of rows 1 to 7, in the time of the tester's timer that starts with ready
+    after = {f"test_row[{k}]": [] for k in range(3)} | {"test_pvr_read": []}
     for row in range(1, ROWS):
-        start = VERIFY_START + (row - 1) * VERIFY_SLOT
+        start = VERIFY_AFTER_READY + (row - 1) * VERIFY_SLOT
         for k in range(3):
-            waves[f"test_row[{k}]"] += [(start, waves[f"test_row[{k}]"][-1][1]), (start + NS, (row >> k) & 1)]
-        waves["test_pvr_read"] += [(start + 50 * NS, 0), (start + 51 * NS, 1), (start + 150 * NS, 1), (start + 151 * NS, 0)]
-    nodes = {name: name.replace("[", "").replace("]", "") for name in waves}
-    lines = common(run, netlist, {name: nodes[name] for name in waves})
-    lines += tester_sources(run, {nodes[name]: points for name, points in waves.items()})
-    stop = VERIFY_START + (ROWS - 1) * VERIFY_SLOT + 100 * NS
+            after[f"test_row[{k}]"].append((start, (row >> k) & 1))
+        after["test_pvr_read"] += [(start + 50 * NS, 1), (start + 150 * NS, 0)]
+    nodes = {name: name.replace("[", "").replace("]", "") for name in list(waves) + list(after)}
+    lines = common(run, netlist, {name: nodes[name] for name in nodes})
+    lines += tester_sources(run, {nodes[name]: points for name, points in waves.items()} | held)
+    half = run.vcore / 2
+    lines += ["* the tester's timer: 1 V/us from the rise of ready",
+              f"btimer 0 timer i = 1e-6 * (v(ready) > {half:.4g}) * (v(timer) < {VERIFY_END / 1e-6 + 1:.4g})",
+              "ctimer timer 0 1p", "rtimer timer 0 1t"]
+    for name, steps in after.items():
+        base = "v(held_request)" if name == "test_pvr_read" else "0"
+        lines.append(f"b{nodes[name]} {nodes[name]} 0 v = {base} + {run.vcore} * ({timed(steps)})")
+    stop = READ_GUARD
     ramp = 200 * NS
     lines += [
         "vvcore vcore 0 pwl(0 0 100n {vcore})",
@@ -178,11 +209,12 @@ def read_deck(run):
         held = 0 if (0, col) in PATTERN else 1
         lines.append(f".ic v({column_net(run, col, 'xsa', 'q')})={held * run.vdd:.4g} "
                      f"v({column_net(run, col, 'xsa', 'qb')})={(1 - held) * run.vdd:.4g}")
-    half = run.vcore / 2
     control = [".control", "set num_threads=1",
-               "save i(vvdd) i(vvcore) v(pre) v(ready) v(tvalid) v(pad) " + " ".join(f"v(trim{i})" for i in range(128))
-               + " " + " ".join(f"v(td{c})" for c in range(16)),
+               "save i(vvdd) i(vvcore) v(pre) v(ready) v(tvalid) v(pad) v(timer) "
+               + " ".join(f"v(trim{i})" for i in range(128)) + " " + " ".join(f"v(td{c})" for c in range(16)),
+               f"stop when v(timer) > {(VERIFY_END + 50 * NS) / 1e-6:.4g}",
                f"tran 1n {stop:.6g} 0 10n",
+               f"meas tran end_at when v(timer)={VERIFY_END / 1e-6:.4g}",
                f"meas tran ready_at when v(ready)={half:.4g} rise=1",
                f"meas tran held_valid_max max v(tvalid) from={HELD_REQUEST:.6g} to={PAD_DOWN:.6g}",
                f"meas tran held_pad_min min v(pad) from={HELD_REQUEST:.6g} to={PAD_DOWN:.6g}",
@@ -191,7 +223,7 @@ def read_deck(run):
                "let ready_late = ready_at + 20n"]
     for i in range(128):
         control.append(f"meas tran trim_before_{i} find v(trim{i}) at=$&ready_late")
-        control.append(f"meas tran trim_after_{i} find v(trim{i}) at={stop - 10 * NS:.6g}")
+        control.append(f"meas tran trim_after_{i} find v(trim{i}) at=$&end_at")
     # each verify is sampled where the sequencer marks its answer valid
     for row in range(ROWS):
         control.append(f"meas tran valid_{row} when v(tvalid)={half:.4g} rise={row + 1}")
@@ -238,8 +270,6 @@ def answers(run, path):
 
 
 def figures(run, program, read):
-    if read["ready_at"] > VERIFY_START - 600 * NS:
-        raise bench.BenchError(f"ready rose at {read['ready_at'] * 1e6:.3f} us, too late for the verify schedule")
     if read["held_pad_min"] < 0.9 * run.vpgm:
         raise bench.BenchError(f"the pad fell to {read['held_pad_min']:.3f} V while the held verify waited")
     rises = answers(run, run.folder / "valid.txt")

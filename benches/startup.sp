@@ -3,6 +3,9 @@
 .include ../circuits/efuse_column.spice
 .include ../circuits/control_shifters.spice
 
+* klu factors the whole macro's matrix several times faster than the default solver
+.options klu
+
 .param vdd=1.8 vcore=1.8 vpgm=4.6
 
 * ramp starts of each run (a start of 1 s means never), final vdd, the vpgm left by a power-down,

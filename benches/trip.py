@@ -24,6 +24,9 @@ RESOLUTION = 1.005
 FARTHEST = 2.0
 # a decided comparator has one output within this share of VDD from each rail
 DECIDED = 0.2
+# largest time step of a read: 2 ns moved a trip near the comparator's balance by a whole 0.5%
+# search step against 0.5 ns (tests/test_trip.py, known leg asymmetry)
+MAX_STEP = 0.5e-9
 
 
 def dc_deck(run):
@@ -48,7 +51,8 @@ def dc_deck(run):
     for mode, pvr in MODES.items():
         control += [f"alter vpvr dc={pvr * run.vdd}", f"alter vpvrb dc={(1 - pvr) * run.vdd}",
                     f"alter vrwlrp dc={pvr * run.vdd}", f"alter vrwlrr dc={(1 - pvr) * run.vdd}",
-                    "dc r.xcol.xcell0.rlink_blown 500 30000 25",
+                    # a bracket only: 200 ohm steps place the crossing within 0.05% by interpolation
+                    "dc r.xcol.xcell0.rlink_blown 500 30000 200",
                     f"meas dc {mode}_dc_trip when v(xcol.bl)=v(xcol.ref) cross=1",
                     f"meas dc {mode}_leg_v find v(xcol.ref) when v(xcol.bl)=v(xcol.ref) cross=1"]
     control.append(".endc")
@@ -65,7 +69,7 @@ def decide_deck(run, mode, static, resistances):
               f"save v(dout) v({outm}) v({outp}) v(xcol.bl) v(xcol.ref)"]
     for index, ohms in enumerate(resistances):
         lines += [f"alterparam rx={ohms:.6g}", f"alterparam preset={1 if ohms < static else 0}", "reset",
-                  f"tran 0.5n {CAPTURE:.4g}",
+                  f"tran 0.5n {CAPTURE:.4g} 0 {MAX_STEP:.4g}",
                   f"meas tran dout{index} find v(dout) at={CAPTURE - 5e-9:.4g}",
                   f"meas tran outm{index} find v({outm}) at={STROBE_END - 1e-9:.4g}",
                   f"meas tran outp{index} find v({outp}) at={STROBE_END - 1e-9:.4g}",
@@ -160,7 +164,7 @@ def link_current_deck(run):
     """Read of row 1, a virgin cell, for the largest link current."""
     lines = column.drive_chain(run, 0, [(0, 1)], [READ_START])
     fn = column.inner(run.cells(), "xcol", "xcell1", "fn")
-    lines += [".control", "set num_threads=1", f"save v({fn}) v(xcol.sl)", f"tran 0.5n {CAPTURE:.4g}",
+    lines += [".control", "set num_threads=1", f"save v({fn}) v(xcol.sl)", f"tran 0.5n {CAPTURE:.4g} 0 {MAX_STEP:.4g}",
               f"let link_v = v({fn}) - v(xcol.sl)",
               f"meas tran link_peak_v max link_v from={READ_START:.4g} to={CAPTURE:.4g}", ".endc"]
     return "\n".join(lines)
@@ -182,8 +186,10 @@ def main():
         (run.folder / f"{mode}_reads.txt").write_text("".join(f"{ohms:.1f} {dout}\n" for ohms, dout in reader.reads))
     figures["unblown_link_ohm"] = rlink
     figures["read_trip_ratio"] = figures["read_trip_kohm"] * 1e3 / rlink
-    peak = run.simulate("link_current", link_current_deck(run))["link_peak_v"]
-    figures["link_max_ma"] = peak / rlink * 1e3
+    # the link current is judged at the corners; a mismatch sample is run for its trips only
+    if not run.seed:
+        peak = run.simulate("link_current", link_current_deck(run))["link_peak_v"]
+        figures["link_max_ma"] = peak / rlink * 1e3
     bench.report(figures)
 
 

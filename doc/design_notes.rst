@@ -327,6 +327,30 @@ Extracted column twice as slow
     same access within 0.02 ns in half the time, and the macro bench ran in 13.6 minutes at tt
     with no time reversal.
 
+Sign-off time
+~~~~~~~~~~~~~
+
+Whole run far over the CI aim
+    The first whole run of signoff/efuse128.toml with the extracted column (commit a8582c8, eight
+    cores, nothing else running) took 50 minutes in its spec check alone. The two macro runs of
+    each corner took 24 to 28 minutes beside 13 processes on eight cores, the 90 mismatch samples
+    of the trip bench 3.4 minutes each on average, a third of that in a .dc bracket sweep of 1180
+    steps, and the startup bench 7 to 12.6 minutes a corner with the default solver. Fixes: the
+    bracket sweep in 200 Ohm steps (the static crossing at slow moved by 0.01%, and the sweep
+    takes 2 s in place of 28 s), the link
+    current read at the corners only and not in the mismatch samples, KLU in the startup bench
+    (3.5 minutes at fs, startup figures equal to 0.01%), the macro's program pulses of 150 ns in
+    slots of 450 ns, and a tester in the macro's power-up run that waits for ready before the PVR
+    reads and ends the run after the last answer (11.2 us at tt against 14.8 us).
+
+Largest time step of the trip reads
+    A largest step of 2 ns in the trip search's reads, in place of 0.5 ns, cut a read by 30%, but
+    moved a trip near the comparator's balance by a whole 0.5% search step: with 160 Ohm in
+    series with the reference the search reported a move of 180 Ohm against 163 Ohm, and the
+    known-asymmetry test in tests/test_trip.py failed. The reads keep 0.5 ns.
+
 Open failures
 ~~~~~~~~~~~~~
+
+None on the rows of this configuration; the parts not built yet are on signoff/pending.
 

@@ -22,7 +22,9 @@ which part will cover it, and the part stands on the pending list.
        coefficient alone move a 10 kOhm reference from 8.3 to 11.7 kOhm at the crossings.
      - erodes pvr_trip
      - Nominal 9.9 kOhm, the centre of the window in logarithm. Leg asymmetry held under 2%.
-     - trip bench at the five corners (pvr_trip). The crossing run is a make target not built yet.
+     - trip bench at the five corners (pvr_trip); trip rows at the crossed resistor corners in
+       signoff/crossings.toml; each block's shortest bench at the crossings by ``make
+       crossings``, outside CI, with its figures in doc/crossings.rst.
    * - R2
      - The reference leg is no replica of the bitline: MR works as a source follower, the SL
        pull-down is on BL only, and REF had two drains against eight.
@@ -68,8 +70,9 @@ which part will cover it, and the part stands on the pending list.
        wrong with no sign.
      - breaks main_function_tt and read_pattern
      - VDD_OK output; the sequencer waits for it and restarts the load when it falls.
-     - macro bench (VCORE first, VDD ramped late), the sequencer's own Icarus bench. The VDD
-       dip during row 3 on transistors is not built yet.
+     - macro bench (VCORE first, VDD ramped late), the sequencer's own Icarus bench; the VDD
+       dip during the strobe of row 3 on transistors by ``make supply``, outside CI, with its
+       figures in doc/supply_cases.rst.
    * - R9
      - A tester reset at wafer test raises PWSW_EN while the pad is at 4.6 V and VDD at
        1.62 V, and the switch conducts from the pad into VDD.
@@ -101,8 +104,8 @@ which part will cover it, and the part stands on the pending list.
      - breaks read_pattern on a slow supply ramp
      - The sequencer starts every load, restarts included, only while a chip power-good input
        (vdd_good) is also high; it guarantees VDD of 1.62 V or more.
-     - the sequencer's Icarus bench (slow ramp with VDD_OK early, dip). The transistor-level
-       slow ramp is not built yet.
+     - the sequencer's Icarus bench (slow ramp with VDD_OK early, dip); the slow ramp on
+       transistors by ``make supply``, outside CI, with its figures in doc/supply_cases.rst.
    * - R13
      - Charge left on VPGM after a power-down at 3.6 V keeps the interlock set at the next
        power-up at 1.8 V, so the load never starts.

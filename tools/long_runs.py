@@ -55,8 +55,8 @@ def commit():
 def write_crossings(results, made_by):
     text = ["Crossings", "=========", "",
             "Each block's shortest bench was run once at the crossings that the specification's ranges allow,",
-            f"outside CI, by ``make crossings`` at commit {made_by} on the schematic netlists. Failures are",
-            "listed as they were printed.", ""]
+            f"outside CI, by ``make crossings`` at commit {made_by}, with the extracted column and the",
+            "other blocks' schematics. Failures are listed as they were printed.", ""]
     for crossing, (_, _, about) in CROSSINGS.items():
         text += [crossing.replace("_", " "), "-" * len(crossing), "", f"{about}.", ""]
         for bench in BENCHES:
@@ -75,7 +75,8 @@ def write_supply(results, made_by):
             "The whole macro with its sequencer was powered up with the pattern of the macro bench under two",
             "supply faults: a VDD dip to 0.6 V for 1 us while row 3 of the load is strobed, and a VDD ramp",
             f"of 20 us on which VDD_OK rises before the chip's power-good. Run by ``make supply`` at commit",
-            f"{made_by} on the schematic netlists, outside CI. Failures are listed as they were printed.", ""]
+            f"{made_by} with the extracted column and the other blocks' schematics, outside CI. Failures",
+            "are listed as they were printed.", ""]
     for corner in SUPPLY_CORNERS:
         runs, rows = results[corner]
         text += [corner, "-" * len(corner), ""]
