@@ -334,14 +334,14 @@ Whole run far over the CI aim
     The first whole run of signoff/efuse128.toml with the extracted column (commit a8582c8, eight
     cores, nothing else running) took 50 minutes in its spec check alone. The two macro runs of
     each corner took 24 to 28 minutes beside 13 processes on eight cores, the 90 mismatch samples
-    of the trip bench 3.4 minutes each on average, a third of that in a .dc bracket sweep of 1180
-    steps, and the startup bench 7 to 12.6 minutes a corner with the default solver. Fixes: the
-    bracket sweep in 200 Ohm steps (the static crossing at slow moved by 0.01%, and the sweep
-    takes 2 s in place of 28 s), the link
-    current read at the corners only and not in the mismatch samples, KLU in the startup bench
-    (3.5 minutes at fs, startup figures equal to 0.01%), the macro's program pulses of 150 ns in
-    slots of 450 ns, and a tester in the macro's power-up run that waits for ready before the PVR
-    reads and ends the run after the last answer (11.2 us at tt against 14.8 us).
+    of the trip bench 1.8 minutes each on average and up to 4 minutes, a third of that in a .dc
+    bracket sweep of 1180 steps, and the startup bench 7 to 12.6 minutes a corner with the default
+    solver. Fixes: the bracket sweep in 200 Ohm steps (the static crossing at slow moved by 0.01%,
+    and the sweep takes 2 s in place of 28 s), the link current read at the corners only and not
+    in the mismatch samples, KLU in the startup bench (3.5 minutes at fs, startup figures equal to
+    0.01%), the macro's program pulses of 150 ns in slots of 450 ns, and a tester in the macro's
+    power-up run that waits for ready before the PVR reads and ends the run after the last answer
+    (11.2 us at tt against 14.8 us).
 
 Largest time step of the trip reads
     A largest step of 2 ns in the trip search's reads, in place of 0.5 ns, cut a read by 30%, but
@@ -352,5 +352,13 @@ Largest time step of the trip reads
 Open failures
 ~~~~~~~~~~~~~
 
-None on the rows of this configuration; the parts not built yet are on signoff/pending.
+None on the rows of the specification; the parts not built yet are on signoff/pending.
+
+VDD_OK pulse at power-up (not fixed)
+    In the slow ramp run of ``make supply`` at slow, VDD_OK first rose at 70 ns, while VCORE
+    ramped and VDD was still 0 V. On the power switch alone (a scratch deck at ss and -40 C,
+    VCORE up in 100 ns) it peaks at 0.36 V at 70 ns. The pmos that pulls VDD_LOW to VCORE and the
+    output pmos turn on at the same VCORE, and VDD_LOW must charge the output pair's gates before
+    the output nmos holds VDD_OK low. The sequencer starts no load while vdd_good is low, so the
+    trim is safe, but the pin misreports for tens of nanoseconds. It stands on signoff/pending.
 

@@ -177,8 +177,8 @@ and vdd_ok_rise_v is VDD where VDD_OK crosses half of VCORE.
 Results
 -------
 
-Figures from `signoff sim signoff/efuse128.toml switch` (every corner, VDD at 1.62 and 3.6 V
-for the rows that ask for it, 30 mismatch samples at tt). Where a row runs at both VDD values
+Figures from `signoff sim signoff/efuse128.toml switch` at commit c43ced5 (every corner, VDD at
+1.62 and 3.6 V for the rows that ask for it, 30 mismatch samples at tt, seeds 1 to 30). Where a row runs at both VDD values
 the worse is given.
 
 ======  ==========  ===========  ===========  ========  ==========  ============  ==========  ===========
@@ -214,7 +214,9 @@ The startup bench (benches/startup.sp, the whole macro) ramps VDD, VCORE and the
 through 10 Ohm) in all six orders with every level shifter preset to its unsafe state, then
 powers up with the pad open and raises PWSW_EN, then starts with 3.6 V left on 20 pF of VPGM
 and VDD rising to 1.62 V. The release time counts from the start of that run, whose VDD ramp ends
-at 2.5 us.
+at 2.5 us. Figures from `signoff sim signoff/efuse128.toml startup` at commit c43ced5, with the
+schematic column and the default solver; the sign-off runs since use KLU, and the figures of the
+latest run are in the README.
 
 ======  ============  =================  ==================
 Corner  link_peak_mv  fallback_error_mv  trapped_release_us
@@ -236,7 +238,13 @@ interlock, so the bleed device was made twice as strong.
 Crossings
 ---------
 
-CROSSINGS_TEXT
+``make crossings`` runs the switch and startup benches, with the other blocks' shortest benches,
+at six crossings of process, supply, temperature and resistor corner; its figures are in the
+crossings page (doc/crossings.rst), made at commit 2931722. Every switch and startup row was met
+there. The longest contention was 1.13 us (ss, -40 C, VDD 3.6 V), the largest well bias 271 mV
+(ff with resistors and capacitors high, 85 C, VDD 3.6 V), the interlock tripped at 0.065 to
+0.117 V above VDD, VDD_OK rose at 1.08 to 1.48 V, and the link peak at power-up stayed under
+0.27 mV.
 
 Limits
 ------

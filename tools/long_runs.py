@@ -56,7 +56,8 @@ def write_crossings(results, made_by):
     text = ["Crossings", "=========", "",
             "Each block's shortest bench was run once at the crossings that the specification's ranges allow,",
             f"outside CI, by ``make crossings`` at commit {made_by}, with the extracted column and the",
-            "other blocks' schematics. Failures are listed as they were printed.", ""]
+            "other blocks' schematics. Figures and rows are listed as ``signoff sim`` printed them,",
+            "failures too; its words 'on the schematic' mean that some blocks are not drawn.", ""]
     for crossing, (_, _, about) in CROSSINGS.items():
         text += [crossing.replace("_", " "), "-" * len(crossing), "", f"{about}.", ""]
         for bench in BENCHES:
