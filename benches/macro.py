@@ -43,8 +43,8 @@ RELAY_OPEN = 2600 * NS
 # tester's clock is a timer that runs at 1 V/us from the rise of ready
 VERIFY_AFTER_READY = 500 * NS
 VERIFY_SLOT = 500 * NS
-# the last answer comes about 430 ns into its slot; the shadow registers are read again at the end
-VERIFY_END = VERIFY_AFTER_READY + (8 - 1) * VERIFY_SLOT + 100 * NS
+# answers come about 500 ns into a slot; the registers are read again 100 ns after the last
+VERIFY_END = VERIFY_AFTER_READY + (ROWS - 1) * VERIFY_SLOT + 100 * NS
 # a guard: with no ready the run ends here and its measures fail
 READ_GUARD = 20000 * NS
 TIMER_EDGE = 1 * NS

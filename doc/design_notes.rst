@@ -343,6 +343,15 @@ Whole run far over the CI aim
     power-up run that waits for ready before the PVR reads and ends the run after the last answer
     (11.2 us at tt against 14.8 us).
 
+CI still over its aim
+    After those cuts the clean-clone CI run took 51 minutes at commit e4d4609, 46 of them in the
+    sign-off of signoff/efuse128.toml. Up to thirteen ngspice processes share the eight cores, and
+    each then runs about twice as long as alone: a macro run takes 25 to 28 minutes against 11 to
+    13 alone. The ten macro runs and the 95 trip runs make up most of the sum. A step argument of
+    10 ns in place of 1 ns in the macro's transient left the number of time points unchanged (2261
+    against 2264 over the first 2.5 us of the program run), because the clock edges and the
+    sequencer's events set the steps. The CI time stands on signoff/pending.
+
 Largest time step of the trip reads
     A largest step of 2 ns in the trip search's reads, in place of 0.5 ns, cut a read by 30%, but
     moved a trip near the comparator's balance by a whole 0.5% search step: with 160 Ohm in

@@ -96,8 +96,9 @@ which part will cover it, and the part stands on the pending list.
      - breaks the CI aim
      - Trip search as one .dc sweep and two confirming transients; two macro runs a corner
        with 1 us program pulses.
-     - CI wall time printed by .ci/run: 29 minutes on eight cores, with a macro run of about
-       29 minutes a corner on one core, over the plan's 8 minutes.
+     - CI wall time printed by .ci/run: 51 minutes on eight cores on a clean clone at commit
+       e4d4609, with the extracted column, over the aim; a macro run takes 11 to 13 minutes at tt
+       on a core of its own and 25 to 28 minutes in CI. It stands on the pending list.
    * - R12
      - The VDD_OK detector can rise at about 1.45 V, below the 1.62 V to which reads are
        budgeted, so a slow ramp or a dip can load wrong trim that nothing reloads.

@@ -15,81 +15,138 @@ by a factor of three before it reads zero.
 ```
                  VPGM pad (4.6 V at wafer test, else open)
                     |
-   VDD --------[power switch]---- VPGM rail ----+----------------------+
-                 | VDD_OK VPGM_HI               |                      |
-                 |                         [row driver] x9        [SL driver] x16
- sequencer       |                          RWL0..7, RWLR           SL per column
- (VCORE) --RA,RD,PGM--------------------------->|  WWL0..7             |
-         --CA,DIN,PGM---------------------------------------------->   |
-         --PRE,BL_LOADB,PVR,SAEN-->[control shifters]--> VDD level     |
-         <--DOUT[15:0]--------------------------------+                |
-                                                      |                |
-              column x16: 8 cells (MR, MP, link) + 2 reference cells + sense amplifier
+   VDD --------[power switch]---- VPGM rail ----+-------------------------+
+                 | VDD_OK VPGM_HI               |                         |
+                 |                  [row driver] x8      [ref row driver] x2      [SL driver] x16
+ sequencer       |                   RWL0..7, WWL0..7     RWLR_PVR, RWLR_READ      SL per column
+ (VCORE) --RA,RD,PGM--------------------->|                   |                    |
+         --PVR---------------------------------------------->|                    |
+         --CA,DIN,PGM---------------------------------------------------------->   |
+         --PRE,BL_LOADB,PVR,SAEN-->[control shifters]--> VDD level                 |
+         <--DOUT[15:0]--------------------------------+                            |
+                                                      |                            |
+        column x16 (drawn): 8 cells (MR, MP, link) + PVR and read reference cells
+                            + SL driver + sense amplifier
 ```
+
+Each reference cell has a word line and a row driver of its own, decoded from PVR, so that only
+the selected reference loads REF when the comparator strobes (design review R16). The
+architecture's plan had one ninth row driver for both.
 
 ## Results
 
-All figures below are on the schematic netlists with estimated wire loads, from the sign-off
-configuration signoff/efuse128.toml. Rows not yet met stand in signoff/pending with their
-reasons.
+Figures from `.ci/run` on a clean clone at commit e4d4609 (`signoff run` of each configuration in
+signoff/, eight cores). In every bench of signoff/efuse128.toml that holds the column, the
+column is Magic's extraction of the drawn layout, with the fingers of each transistor merged and
+every extracted capacitance kept. The power switch, VCORE detectors, row drivers, control
+shifters and the sequencer's kit buffers stay schematic. Where a row runs at several corners,
+the worst value and its corner are given. Rows not yet met or built stand in signoff/pending.
 
-Figures from `signoff run signoff/efuse128.toml` in .ci/run on a clean clone at commit fd62193
-(schematic netlists). Where a row runs at several corners, the worst value and its corner are
-given.
+| Row | Limit | Figure | Corner | Column | Status |
+|---|---|---|---|---|---|
+| main_function_tt (macro.read_errors) | 0 bits | 0 | tt | extracted | met |
+| write_pattern, read_pattern, verify_pattern, drifted_link_read | 0 bits | 0 | all five | extracted | met |
+| pvr_trip | 8 to 12 kOhm | 8.79 to 10.81 | fast, slow | extracted | met |
+| read_trip | 2 to 5 kOhm | 2.83 to 3.47 | fast, slow | extracted | met |
+| read_trip_over_link | 5 or more | 10.77 | sf | extracted | met |
+| read_trip_3sigma (stretch) | 2 to 5 kOhm | 2.99 to 3.38 | tt, 30 samples, seeds 1 to 30 | extracted | met |
+| program_selected | 0.6 or more | 0.809 | slow, 85 C | schematic (no column in the bench) | met |
+| program_unselected | under 50 mV | 16.3 mV | slow, -40 C | schematic (no column in the bench) | met |
+| standby_current | under 1 uA | 0.354 uA | fast | extracted | met |
+| switch_cross_program | under 1 uA | 0.00016 uA | sf | no column in the bench | met |
+| switch_cross_fallback | under 1 uA | 0.00028 uA | sf | no column in the bench | met |
+| read_supply | under 15 mA | 2.82 mA | tt | extracted | met |
+| unblown_link_current | under 2 mA | 0.519 mA | fast | extracted | met |
+| startup_fallback | under 100 mV | 0.36 mV | sf | extracted | met |
+| startup_quiet | under 50 mV | 0.34 mV | fs | extracted | met |
+| read_access | under 200 ns | 54.4 ns | slow | extracted | met |
+| model_agreement, logic_bench, logic_reset, flow rows | | not built | | | pending |
 
-| Row | Limit | Result | Corner | Status |
+Rows of the project's own configuration, from the same run:
+
+| Row | Limit | Figure | Corner | Column |
 |---|---|---|---|---|
-| main_function_tt (macro.read_errors) | 0 bits | 0 | tt | met |
-| write_pattern, read_pattern, verify_pattern, drifted_link_read | 0 bits | 0 | all five | met |
-| pvr_trip | 8 to 12 kOhm | 8.81 to 10.83 | fast, slow | met |
-| read_trip | 2 to 5 kOhm | 2.85 to 3.51 | fast, slow | met |
-| read_trip_over_link | 5 or more | 10.95 | slow | met |
-| read_trip_3sigma (stretch) | 2 to 5 kOhm | 3.06 to 3.35 | tt, 30 samples | met |
-| program_selected | 0.6 or more | 0.809 | slow, 85 C | met |
-| program_unselected | under 50 mV | 16.3 mV | slow, -40 C | met |
-| standby_current | under 1 uA | 0.209 uA | fast | met |
-| switch_cross_program | under 1 uA | 0.00018 uA | fast | met |
-| switch_cross_fallback | under 1 uA | 0.00040 uA | fast | met |
-| read_supply | under 15 mA | 2.80 mA | tt | met |
-| unblown_link_current | under 2 mA | 0.543 mA | fast | met |
-| startup_fallback | under 100 mV | 0.76 mV | slow | met |
-| startup_quiet | under 50 mV | 130 mV | fs | missed, pending |
-| read_access | under 200 ns | 51.4 ns on the schematic column | slow (signoff sim) | pending: the row holds the extracted column |
-| model_agreement, logic_bench, logic_reset, flow rows | | not built | | pending |
+| read_trip_3sigma_extremes (stretch) | 2 to 5 kOhm | 2.73 to 3.72 | fast and slow, 30 samples each, seeds 1 to 30 | extracted |
+| pvr_trip_3sigma_extremes (stretch) | 8 to 12 kOhm | 8.59 to 11.29 | fast and slow, 30 samples each, seeds 1 to 30 | extracted |
+| switch_reverse_contention | under 2 us | 1.13 us | slow, 3.6 V | no column in the bench |
+| switch_reverse_flag | 0.9 or more | 1 | all five, 1.62 and 3.6 V | no column in the bench |
+| switch_well_bias | under 400 mV | 245 mV | fast, 3.6 V | no column in the bench |
+| switch_interlock_trip | 0 to 0.5 V | 0.084 to 0.117 V | all five, 1.62 and 3.6 V | no column in the bench |
+| switch_interlock_trip_3sigma | 0 to 0.5 V | 0.072 to 0.128 V | tt, 30 samples, seeds 1 to 30 | no column in the bench |
+| vdd_ok_rise | under 1.62 V | 1.56 V | fs | no column in the bench |
+| vdd_ok_rise_3sigma | under 1.62 V | 1.21 V | tt, 30 samples, seeds 1 to 30 | no column in the bench |
+| verify_held_while_pad_driven | 0 answers | 0 | all five | extracted |
+| pvr_trip, read_trip (signoff/crossings.toml) | as above | 8.10 to 11.73, 2.58 to 3.79 kOhm | ss with resistors low at 1.62 V and -40 C, ff with resistors high at 3.6 V and 85 C | extracted |
+| column_read_access (signoff/efuse_column.toml) | under 200 ns | 55.8 ns | slow | extracted, column alone |
 
-The selected link saw at least 0.81 of the pad voltage in every program pulse of the macro
-bench (fast). The shadow registers were loaded 6.2 us (tt) to 8.4 us (fs) after the start of
-the power-up, and the supply current of a row read was at most 10.3 mA (fast; the row is judged
-at tt). The whole CI run took 29 minutes on eight cores.
+The drawn column (signoff/efuse_column.toml) passed DRC (the kit's KLayout deck and Magic's full
+rules) and LVS against its schematic, in 16805 um2 (doc/layout.png, made by layout/plot.py).
+Both planted faults were caught: the reference select entered at a tenth of its width moves
+pvr_trip out of its window, and the serpentine joint drawn at the wrong end fails LVS.
 
-A macro run takes about 14 minutes for programming and 15 minutes for the power-up load and
-PVR reads on one core, well over the 8 minutes a corner of the plan.
+The selected link saw at least 0.815 of the pad voltage in every program pulse of the macro
+bench (fast). The shadow registers were loaded 7.08 us (tt) to 8.38 us (fs) after the start of
+the power-up, and the supply current of a row read was at most 10.2 mA (fast; the row is judged
+at tt). The transient trips at each corner (read, PVR) were 3.17 and 9.87 kOhm at tt, 3.47 and
+10.81 at slow, 2.83 and 8.79 at fast, 3.23 and 10.19 at sf, and 3.07 and 9.60 at fs.
+
+Runs outside CI, at commit 2931722 with the extracted column: each block's shortest bench at six
+crossings of process, supply, temperature and resistor corner (`make crossings`, doc/crossings.rst),
+where every row was met, and the power-up load under a VDD dip during row 3 and under a slow
+VDD ramp with VDD_OK early (`make supply`, doc/supply_cases.rst), where all 128 shadow registers
+were right at tt, slow and fs.
+
+### Time
+
+The whole CI run took 51 minutes (3063 s) on eight cores, over the aim of 30 minutes; the sign-off
+of signoff/efuse128.toml took 46 minutes of it. Times of each bench in that run, with up to
+thirteen ngspice processes sharing the eight cores:
+
+| Bench | Runs | Wall time of one run | Sum over runs |
+|---|---|---|---|
+| macro (two ngspice runs side by side) | 5 corners | 25 to 28 min | 135 min |
+| trip | 5 corners and 90 mismatch samples | 1.9 min at a corner, up to 3.3 min a sample | 146 min |
+| startup | 5 corners | up to 12 min | 37 min |
+| switch | 10 corner runs and 30 samples | up to 1 min | 33 min |
+| standby | fast | 6.5 min | 6.5 min |
+| access | slow | 2 min | 2 min |
+| program | slow at three temperatures | 0.3 min | 0.9 min |
+
+`make macro` took 12.9 minutes at tt, with two other simulations running beside it. The causes and what was tried are in
+doc/design_notes.rst (Sign-off time); the CI time stands on signoff/pending.
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make macro` | the whole macro with its sequencer at typical: programs the pattern, runs the power-up load, prints the shadow registers against the pattern |
-| `make test` | the project's own tests (blown-link replacement, co-simulation, sequencer bench) |
-| `make build` | compiles the sequencer bench in Icarus and maps the sequencer to sky130_fd_sc_hd in Yosys |
-| `signoff run signoff/efuse128.toml` | the sign-off |
+| `make macro` | the whole macro with its sequencer at typical: programs the pattern, runs the power-up load, prints the shadow registers against the pattern (about 13 minutes) |
+| `make test` | the project's own tests (blown-link replacement, trip search, co-simulation, sequencer bench) |
+| `make build` | compiles the sequencer bench in Icarus, maps the sequencer to sky130_fd_sc_hd in Yosys, draws the column and extracts it |
+| `make layout` | draws the column (build/layout/efuse_column.gds) and extracts it with its fingers merged |
+| `make layout-plot` | redraws doc/layout.png from the layout |
+| `make crossings` | each block's shortest bench at the crossings, outside CI, into doc/crossings.rst (`JOBS=N` benches at once) |
+| `make supply` | the power-up load under a VDD dip and a slow VDD ramp, outside CI, into doc/supply_cases.rst |
+| `signoff run signoff/efuse128.toml` | the sign-off of the macro; also signoff/efuse_column.toml (the drawn column) and signoff/crossings.toml (trip rows at the crossed resistor corners) |
 
 The project needs the `signoff` command installed on this machine: it judges every row of the
 specification against the benches here. Only a last line of SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed stands on the pending list, signoff/pending.
 
 Other tools: ngspice 45 with its Icarus bridge (ivlng), Icarus Verilog, Yosys with read_slang,
-and the sky130A kit under PDK_ROOT. Python packages are listed in requirements.txt.
+Magic, netgen, KLayout with its Python module, and the sky130A kit under PDK_ROOT. Python
+packages are listed in requirements.txt; `make test` needs them installed
+(`python3 -m pip install -r requirements.txt`), as .ci/run does.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit per block, and the column and macro netlists |
+| layout/ | the klayout.db script that draws the column, and the plot of it |
 | rtl/ | the sequencer |
 | tb/ | its Icarus testbench |
-| benches/ | ngspice decks and command benches, one per sign-off bench |
-| tools/ | the blown-link step, the co-simulation set-up and the shared parts of the command benches |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design notes, the design review and the sequencer's reference |
-| tests/ | tests of the project's own tools (inputs in tests/cases) |
+| benches/ | ngspice decks and command benches, one per sign-off bench, and the configuration of the long runs |
+| tools/ | the blown-link step, the co-simulation set-up, finger merging and the shared parts of the command benches |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| doc/ | design notes, the design review, the power switch, the program path, the sequencer, and the pages of the long runs |
+| tests/ | tests of the project's own tools (inputs in tests/cases, planted faults in tests/faults) |
