@@ -15,16 +15,17 @@ by a factor of three before it reads zero.
 ```
                  VPGM pad (4.6 V at wafer test, else open)
                     |
-   VDD --------[power switch]---- VPGM rail ----+-------------------------+
-                 | VDD_OK VPGM_HI               |                         |
-                 |                  [row driver] x8      [ref row driver] x2      [SL driver] x16
- sequencer       |                   RWL0..7, WWL0..7     RWLR_PVR, RWLR_READ      SL per column
- (VCORE) --RA,RD,PGM--------------------->|                   |                    |
-         --PVR---------------------------------------------->|                    |
-         --CA,DIN,PGM---------------------------------------------------------->   |
-         --PRE,BL_LOADB,PVR,SAEN-->[control shifters]--> VDD level                 |
-         <--DOUT[15:0]--------------------------------+                            |
-                                                      |                            |
+   VDD --------[power switch]---- VPGM rail --+-------------------+---------------------+
+                 | VDD_OK VPGM_HI             |                   |                     |
+                 |                      [row driver] x8    [ref row driver] x2    [SL driver] x16
+                 |                      RWL0..7, WWL0..7   RWLR_PVR, RWLR_READ    SL per column
+ sequencer       |                            |                   |                     |
+ (VCORE) --RA,RD,PGM------------------------->|                   |                     |
+         --PVR--------------------------------------------------->|                     |
+         --CA,DIN,PGM------------------------------------------------------------------>|
+         --PRE,BL_LOADB,PVR,SAEN-->[control shifters]--> VDD level
+         <--DOUT[15:0]---------------------------------------------------------+
+                                                                               |
         column x16 (drawn): 8 cells (MR, MP, link) + PVR and read reference cells
                             + SL driver + sense amplifier
 ```
@@ -99,7 +100,8 @@ were right at tt, slow and fs.
 ### Time
 
 The whole CI run took 51 minutes (3063 s) on eight cores, over the aim of 30 minutes; the sign-off
-of signoff/efuse128.toml took 46 minutes of it. Times of each bench in that run, with up to
+of signoff/efuse128.toml took 46 minutes of it. A second clean-clone run, at commit 618c27b
+(documents only changed), took 48 minutes (2862 s). Times of each bench in that run, with up to
 thirteen ngspice processes sharing the eight cores:
 
 | Bench | Runs | Wall time of one run | Sum over runs |
