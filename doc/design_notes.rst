@@ -368,6 +368,7 @@ VDD_OK pulse at power-up (not fixed)
     ramped and VDD was still 0 V. On the power switch alone (a scratch deck at ss and -40 C,
     VCORE up in 100 ns) it peaks at 0.36 V at 70 ns. The pmos that pulls VDD_LOW to VCORE and the
     output pmos turn on at the same VCORE, and VDD_LOW must charge the output pair's gates before
-    the output nmos holds VDD_OK low. The sequencer starts no load while vdd_good is low, so the
+    the output nmos holds VDD_OK low. The 19.4 us lead of VDD_OK at slow in doc/supply_cases.rst is
+    this pulse, not the rise on the ramp. The sequencer starts no load while vdd_good is low, so the
     trim is safe, but the pin misreports for tens of nanoseconds. It stands on signoff/pending.
 

@@ -3,9 +3,10 @@ Supply cases
 
 The whole macro with its sequencer was powered up with the pattern of the macro bench under two
 supply faults: a VDD dip to 0.6 V for 1 us while row 3 of the load is strobed, and a VDD ramp
-of 20 us on which VDD_OK rises before the chip's power-good. Run by ``make supply`` at commit
-2931722 with the extracted column and the other blocks' schematics, outside CI. Failures
-are listed as they were printed.
+of 20 us, on which VDD_OK can rise before the chip's power-good. ramp_vdd_ok_lead_us is the time
+from the first rise of VDD_OK to that of power-good, negative where VDD_OK rises later. Run by
+``make supply`` at commit 2931722 with the extracted column and the other blocks' schematics,
+outside CI. Failures are listed as they were printed.
 
 tt
 --

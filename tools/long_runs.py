@@ -75,9 +75,10 @@ def write_supply(results, made_by):
     text = ["Supply cases", "============", "",
             "The whole macro with its sequencer was powered up with the pattern of the macro bench under two",
             "supply faults: a VDD dip to 0.6 V for 1 us while row 3 of the load is strobed, and a VDD ramp",
-            f"of 20 us on which VDD_OK rises before the chip's power-good. Run by ``make supply`` at commit",
-            f"{made_by} with the extracted column and the other blocks' schematics, outside CI. Failures",
-            "are listed as they were printed.", ""]
+            "of 20 us, on which VDD_OK can rise before the chip's power-good. ramp_vdd_ok_lead_us is the time",
+            "from the first rise of VDD_OK to that of power-good, negative where VDD_OK rises later. Run by",
+            f"``make supply`` at commit {made_by} with the extracted column and the other blocks' schematics,",
+            "outside CI. Failures are listed as they were printed.", ""]
     for corner in SUPPLY_CORNERS:
         runs, rows = results[corner]
         text += [corner, "-" * len(corner), ""]
