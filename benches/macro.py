@@ -145,7 +145,10 @@ def program_deck(run):
         f"vrst rst_n 0 {pwl([(0, 0), (500 * NS, 0), (501 * NS, run.vcore)])}",
         f"vgood vdd_good 0 {pwl([(0, 0), (500 * NS, 0), (501 * NS, run.vcore)])}",
     ]
-    control = [".control", "set num_threads=1", "save v(pad) " + " ".join(" ".join(link(run, r, c)) for r in range(ROWS) for c in range(COLUMNS)),
+    # The sequencer's bridges are XSPICE devices, for which ngspice lowers trtol from 7 to 1 for the
+    # whole circuit; xtrtol keeps the 7 of every other bench. At tt the figures moved by 0.03% at
+    # most and the run took 7.5 minutes against 12.9.
+    control = [".control", "set num_threads=1", "set xtrtol=7", "save v(pad) " + " ".join(" ".join(link(run, r, c)) for r in range(ROWS) for c in range(COLUMNS)),
                f"tran 1n {stop:.6g} 0 10n"]
     for row in range(ROWS):
         for col in range(COLUMNS):
@@ -209,7 +212,8 @@ def read_deck(run):
         held = 0 if (0, col) in PATTERN else 1
         lines.append(f".ic v({column_net(run, col, 'xsa', 'q')})={held * run.vdd:.4g} "
                      f"v({column_net(run, col, 'xsa', 'qb')})={(1 - held) * run.vdd:.4g}")
-    control = [".control", "set num_threads=1",
+    # xtrtol as in the program run
+    control = [".control", "set num_threads=1", "set xtrtol=7",
                "save i(vvdd) i(vvcore) v(pre) v(ready) v(tvalid) v(pad) v(timer) "
                + " ".join(f"v(trim{i})" for i in range(128)) + " " + " ".join(f"v(td{c})" for c in range(16)),
                f"stop when v(timer) > {(VERIFY_END + 50 * NS) / 1e-6:.4g}",

@@ -7,7 +7,7 @@
 * The defaults are the pad runs.
 .param vddstart={vdd} vddend={vdd}
 .param pad0={vdd} padt1=20u padt2=22u pad1={vpgm} padt3=160u padt4=161u pad2={vpgm}
-.param closed=0 tclose=19u rsource=10 enable={vcore}
+.param closed=0 tclose=19u rsource=10 enable={vcore} vcorestart={vcore}
 
 * Gear integration: with the trapezoidal rule the vdd current rings by 20 ua from step to step when
 * the interlock opens the switch.
@@ -15,7 +15,8 @@
 
 * supplies; vdd reaches only gates and the switch itself, so its current is the cross-conduction
 vvdd vdd 0 pwl(0 {vddstart} 5u {vddstart} 155u {vddend})
-vvcore vcore 0 {vcore}
+* vcore is steady except in the power-up run
+vvcore vcore 0 pwl(0 {vcorestart} 1u {vcorestart} 1.1u {vcore})
 vhalf half 0 {vcore/2}
 
 * Tester on the pad behind 10 or 50 ohm of probe, pad and cable (estimate). In the pad runs the
@@ -45,11 +46,85 @@ xswitch vdd vpgm pwsw_en pgm vcore 0 vdd_ok vpgm_hi power_switch
 xlok vdd_ok 0 0 vcore vcore okq sky130_fd_sc_hd__buf_2
 xlhi vpgm_hi 0 0 vcore vcore hiq sky130_fd_sc_hd__buf_2
 
+* the kit's mismatch switch, 1 in a mismatch sample: a sample runs only the threshold runs
+vmm mmflag 0 {MC_MM_SWITCH}
+
 .control
 set num_threads=1
-save i(vvdd) v(vdd) v(vpgm) v(vpgm_hi) v(vdd_ok) v(half) v(vcore) v(xswitch.n3)
+save i(vvdd) v(vdd) v(vpgm) v(vpgm_hi) v(vdd_ok) v(half) v(vcore) v(xswitch.n3) v(mmflag)
 
-* pad runs, 10 and 50 ohm; the worst of both is carried in variables, since each run is a new plot
+* interlock trip on a slow pad ramp with the switch off: up at 10 mv/us, down at 20 mv/us
+alterparam closed=1
+alterparam enable=0
+alterparam pad0={vdd-0.3}
+alterparam padt1=5u
+alterparam padt2=105u
+alterparam pad1={vdd+0.7}
+alterparam padt3=110u
+alterparam padt4=160u
+alterparam pad2={vdd-0.3}
+reset
+tran 10n 160u
+let is_sample = v(mmflag)[0]
+set is_sample = "$&is_sample"
+let vcore_v = v(vcore)[0]
+set vcore_v = "$&vcore_v"
+meas tran trip_at when v(vpgm_hi)=v(half) rise=1
+meas tran release_at when v(vpgm_hi)=v(half) fall=1
+meas tran trip_vpgm find v(vpgm) at=trip_at
+meas tran release_vpgm find v(vpgm) at=release_at
+let interlock_trip_v = trip_vpgm - v(vdd)[0]
+let interlock_release_v = release_vpgm - v(vdd)[0]
+set interlock_trip_v = "$&interlock_trip_v"
+set interlock_release_v = "$&interlock_release_v"
+
+* Between vdd and vdd plus the trip neither well device conducts and nothing ties n3, so it sinks
+* to where the junctions carry the leakage; printed, not judged.
+let rail = (v(vpgm) gt v(vdd)) * v(vpgm) + (v(vpgm) le v(vdd)) * v(vdd)
+let well_float_mv = vecmax(rail - v(xswitch.n3)) * 1000
+set well_float_mv = "$&well_float_mv"
+
+* VDD_OK on a slow vdd ramp, 0 to 2 v at 13.3 mv/us, pad open
+alterparam closed=0
+alterparam tclose=1
+alterparam vddstart=0
+alterparam vddend=2
+reset
+tran 10n 160u
+meas tran ok_at when v(vdd_ok)=v(half) rise=1
+meas tran ok_vdd find v(vdd) at=ok_at
+set vdd_ok_rise_v = "$&ok_vdd"
+
+* VDD_OK while vcore comes up in 100 ns with vdd still absent, where the pin must stay low
+alterparam vddend=0
+alterparam vcorestart=0
+alterparam enable=0
+reset
+tran 1n 3u
+meas tran ok_power_up max v(vdd_ok) from=0 to=3u
+let vdd_ok_power_up_mv = ok_power_up * 1000
+echo "interlock_trip_v = $interlock_trip_v"
+echo "interlock_release_v = $interlock_release_v"
+echo "well_float_mv = $well_float_mv"
+echo "vdd_ok_rise_v = $vdd_ok_rise_v"
+echo "vdd_ok_power_up_mv = $&vdd_ok_power_up_mv"
+
+* Pad runs, 10 and 50 ohm, at the corners only: the mismatch rows are the thresholds above.
+if $is_sample lt 0.5
+alterparam closed=0
+alterparam tclose=19u
+alterparam enable={vcore}
+alterparam vcorestart={vcore}
+alterparam vddstart={vdd}
+alterparam vddend={vdd}
+alterparam pad0={vdd}
+alterparam padt1=20u
+alterparam padt2=22u
+alterparam pad1={vpgm}
+alterparam padt3=160u
+alterparam padt4=161u
+alterparam pad2={vpgm}
+* the worst of both is carried in variables, since each run is a new plot
 set cross_program = 0
 set cross_fallback = 0
 set contention = 0
@@ -112,50 +187,12 @@ foreach source 10 50
   echo "source $source ohm: contention $&run_contention us, peak $&run_peak ma, late $&late a"
 end
 
-* interlock trip on a slow pad ramp with the switch off: up at 10 mv/us, down at 20 mv/us
-alterparam rsource=10
-alterparam closed=1
-alterparam enable=0
-alterparam pad0={vdd-0.3}
-alterparam padt1=5u
-alterparam padt2=105u
-alterparam pad1={vdd+0.7}
-alterparam padt3=110u
-alterparam padt4=160u
-alterparam pad2={vdd-0.3}
-reset
-tran 10n 160u
-meas tran trip_at when v(vpgm_hi)=v(half) rise=1
-meas tran release_at when v(vpgm_hi)=v(half) fall=1
-meas tran trip_vpgm find v(vpgm) at=trip_at
-meas tran release_vpgm find v(vpgm) at=release_at
-let interlock_trip_v = trip_vpgm - v(vdd)[0]
-let interlock_release_v = release_vpgm - v(vdd)[0]
-set interlock_trip_v = "$&interlock_trip_v"
-set interlock_release_v = "$&interlock_release_v"
-
-* Between vdd and vdd plus the trip neither well device conducts and nothing ties n3, so it sinks
-* to where the junctions carry the leakage; printed, not judged.
-let rail = (v(vpgm) gt v(vdd)) * v(vpgm) + (v(vpgm) le v(vdd)) * v(vdd)
-let well_float_mv = vecmax(rail - v(xswitch.n3)) * 1000
-set well_float_mv = "$&well_float_mv"
-
-* VDD_OK on a slow vdd ramp, 0 to 2 v at 13.3 mv/us, pad open
-alterparam closed=0
-alterparam tclose=1
-alterparam vddstart=0
-alterparam vddend=2
-reset
-tran 10n 160u
-meas tran ok_at when v(vdd_ok)=v(half) rise=1
-meas tran ok_vdd find v(vdd) at=ok_at
-
 let cross_program_ua = $cross_program * 1e6
 let cross_fallback_ua = $cross_fallback * 1e6
 let reverse_contention_us = $contention
 let reverse_peak_ma = $peak
 let vpgm_hi_fallback_v = $hi_min
-let reverse_flag_fraction = $hi_min / v(vcore)[0]
+let reverse_flag_fraction = $hi_min / $vcore_v
 let well_forward_mv = $well
 echo "cross_program_ua = $&cross_program_ua"
 echo "cross_fallback_ua = $&cross_fallback_ua"
@@ -166,9 +203,6 @@ echo "reverse_peak_ma = $&reverse_peak_ma"
 echo "vpgm_hi_fallback_v = $&vpgm_hi_fallback_v"
 echo "reverse_flag_fraction = $&reverse_flag_fraction"
 echo "well_forward_mv = $&well_forward_mv"
-echo "well_float_mv = $well_float_mv"
-echo "interlock_trip_v = $interlock_trip_v"
-echo "interlock_release_v = $interlock_release_v"
-echo "vdd_ok_rise_v = $&ok_vdd"
+end
 .endc
 .end

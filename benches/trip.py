@@ -59,14 +59,20 @@ def dc_deck(run):
     return "\n".join(lines + control)
 
 
-def decide_deck(run, mode, static, resistances):
-    """One transient read for each resistance, with the latch preset against the static prediction."""
+def reads_deck(run, mode):
+    """The column with its drive chain in one mode, the latch preset by a parameter."""
     lines = column.drive_chain(run, MODES[mode], [(0, 0)], [READ_START])
     cells = run.cells()
-    q, qb, outm, outp = (column.inner(cells, "xcol", "xsa", net) for net in ("q", "qb", "outm", "outp"))
-    lines += [".param preset=0", f".ic v({q})={{preset*vdd}} v({qb})={{(1-preset)*vdd}}",
-              ".control", "set num_threads=1",
-              f"save v(dout) v({outm}) v({outp}) v(xcol.bl) v(xcol.ref)"]
+    q, qb = (column.inner(cells, "xcol", "xsa", net) for net in ("q", "qb"))
+    lines += [".param preset=0", f".ic v({q})={{preset*vdd}} v({qb})={{(1-preset)*vdd}}"]
+    return "\n".join(lines)
+
+
+def read_commands(run, static, resistances):
+    """One transient read for each resistance, with the latch preset against the static prediction."""
+    cells = run.cells()
+    outm, outp = (column.inner(cells, "xcol", "xsa", net) for net in ("outm", "outp"))
+    lines = [f"save v(dout) v({outm}) v({outp}) v(xcol.bl) v(xcol.ref)"]
     for index, ohms in enumerate(resistances):
         lines += [f"alterparam rx={ohms:.6g}", f"alterparam preset={1 if ohms < static else 0}", "reset",
                   f"tran 0.5n {CAPTURE:.4g} 0 {MAX_STEP:.4g}",
@@ -75,21 +81,32 @@ def decide_deck(run, mode, static, resistances):
                   f"meas tran outp{index} find v({outp}) at={STROBE_END - 1e-9:.4g}",
                   f"meas tran bl_before{index} find v(xcol.bl) at={STROBE:.4g}",
                   f"meas tran ref_before{index} find v(xcol.ref) at={STROBE:.4g}"]
-    lines.append(".endc")
-    return "\n".join(lines)
+    # each read is a plot of its own; none is needed after its measures
+    return lines + ["destroy all"]
 
 
 class Reader:
-    """DOUT of transient reads, checked against the comparator that set it, or None where it stayed undecided."""
+    """DOUT of transient reads, checked against the comparator that set it, or None where it stayed undecided.
+
+    All reads of a search run in one ngspice session, which is closed on leaving a with block.
+    """
 
     def __init__(self, run, mode, static):
         self.run, self.mode, self.static = run, mode, static
         self.reads = []
+        self.session = None
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *raised):
+        if self.session is not None:
+            self.session.close()
 
     def __call__(self, resistances):
-        name = f"{self.mode}_read{len(self.reads)}"
-        return self.judge(self.run.simulate(name, decide_deck(self.run, self.mode, self.static, resistances)),
-                          resistances)
+        if self.session is None:
+            self.session = bench.Session(self.run, f"{self.mode}_reads", reads_deck(self.run, self.mode))
+        return self.judge(self.session(read_commands(self.run, self.static, resistances)), resistances)
 
     def judge(self, values, resistances):
         bits = []
@@ -175,9 +192,12 @@ def main():
     static = run.simulate("trip_dc", dc_deck(run))
     rlink = static["rlink"]
     figures = {}
-    for mode in MODES:
-        reader = Reader(run, mode, static[f"{mode}_dc_trip"])
-        found = search(reader, static[f"{mode}_dc_trip"])
+    # Under mismatch the read trip is judged at tt, slow and fast, the PVR trip at slow and fast
+    # only, so a mismatch sample at tt searches the read trip alone.
+    modes = ["read"] if run.seed and run.corner == "tt" else list(MODES)
+    for mode in modes:
+        with Reader(run, mode, static[f"{mode}_dc_trip"]) as reader:
+            found = search(reader, static[f"{mode}_dc_trip"])
         figures[f"{mode}_trip_kohm"] = found / 1e3
         figures[f"{mode}_static_trip_kohm"] = static[f"{mode}_dc_trip"] / 1e3
         figures[f"{mode}_trip_shift_pct"] = (found / static[f"{mode}_dc_trip"] - 1) * 100

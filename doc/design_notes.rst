@@ -327,6 +327,24 @@ Extracted column twice as slow
     same access within 0.02 ns in half the time, and the macro bench ran in 13.6 minutes at tt
     with no time reversal.
 
+Power-up
+~~~~~~~~
+
+VDD_OK pulse at power-up
+    In the slow ramp run of ``make supply`` at slow, VDD_OK first rose at 70 ns, while VCORE
+    ramped and VDD was still 0 V. Cause: with VDD absent every device of the VDD_OK stage is
+    under its threshold while VCORE rises, and the pin followed VCORE through the drain-to-well
+    junction of the 4 um output pmos, whose well is VCORE. The first reading of it, that the pmos
+    which pulls VDD_LOW up and the output pmos turn on together, was wrong: a scratch deck of the
+    power switch alone at ss and -40 C gave nearly the same peak with VCORE up in 100 ns (0.36 V)
+    as in 10 us (0.30 V), and 120 fF of coupling from VCORE to VDD_LOW took it only to 0.33 V.
+    Fix: the output pmos cut to 1 um, which is enough for the sequencer's input, and 25 um2 of
+    nmos gate from the pin to VSS; the peak fell to 36 mV or less at ss, fs and ff at -40 C and at
+    tt in the scratch deck. The switch bench now ends with VCORE up in 100 ns and VDD at 0 V, and
+    the project's row vdd_ok_power_up holds the pin under 100 mV at every corner: on a copy with
+    the old stage that bench gives 794 mV at slow (a kit buffer on the pin) and misses the row;
+    with the fix, 54 mV. VDD_OK on the slow VDD ramp moved from 1.482 to 1.483 V at slow.
+
 Sign-off time
 ~~~~~~~~~~~~~
 
@@ -362,13 +380,3 @@ Open failures
 ~~~~~~~~~~~~~
 
 None on the rows of the specification; the parts not built yet are on signoff/pending.
-
-VDD_OK pulse at power-up (not fixed)
-    In the slow ramp run of ``make supply`` at slow, VDD_OK first rose at 70 ns, while VCORE
-    ramped and VDD was still 0 V. On the power switch alone (a scratch deck at ss and -40 C,
-    VCORE up in 100 ns) it peaks at 0.36 V at 70 ns. The pmos that pulls VDD_LOW to VCORE and the
-    output pmos turn on at the same VCORE, and VDD_LOW must charge the output pair's gates before
-    the output nmos holds VDD_OK low. The 19.4 us lead of VDD_OK at slow in doc/supply_cases.rst is
-    this pulse, not the rise on the ramp. The sequencer starts no load while vdd_good is low, so the
-    trim is safe, but the pin misreports for tens of nanoseconds. It stands on signoff/pending.
-

@@ -128,6 +128,12 @@ the ramp. A higher trip needs a weaker stack, which at ss and -40 C settles in h
 microseconds, so VDD_OK is a coarse guard behind the chip's power-good input. It draws only
 leakage once VDD is up.
 
+The output inverter is on VCORE. While VCORE comes up with VDD still absent, every device of the
+detector is under its threshold, and the output would follow VCORE through the drain-to-well
+junction of its PMOS: a 4 um PMOS lifted the pin to 0.79 V at slow with a kit buffer on it. The
+PMOS is therefore 1 um, enough to drive the sequencer's input, and 25 um2 of NMOS gate from the
+pin to VSS hold it low: 54 mV at slow in the same run.
+
 Keeping VDD free of detector current has a second purpose: the current of the VDD supply is
 then the VPGM-to-VDD cross-conduction alone, and the switch bench reads it directly. The only
 other path from VDD is the reference reset of the interlock, which conducts only while VPGM is more
@@ -144,7 +150,8 @@ Switch bench
 ------------
 
 The switch bench (benches/switch.sp) holds the power switch alone, with 20 pF and 1 MOhm on
-VPGM and kit buffers on VCORE at its inputs and outputs. It runs four transients.
+VPGM and kit buffers on VCORE at its inputs and outputs. It runs five transients: three
+threshold runs, then two pad runs.
 
 In two pad runs a tester behind 10 Ohm and then behind 50 Ohm is connected at 19 us at the level
 of the open pad, and ramps to 4.6 V between 20 and 22 us while the switch is on. PWSW_EN falls at
@@ -169,10 +176,14 @@ After a trip the tail node of the interlock takes some 40 us to settle, and the 
 side carries that as a displacement current of up to 1 nA out of VDD. The fallback window
 therefore starts 48 us after the pad edge.
 
-The third run ramps the pad through 10 Ohm from VDD - 0.3 V to VDD + 0.7 V at 10 mV/us with the
+The interlock run ramps the pad through 10 Ohm from VDD - 0.3 V to VDD + 0.7 V at 10 mV/us with the
 switch off, and back at 20 mV/us. interlock_trip_v and interlock_release_v are VPGM - VDD where
-VPGM_HI crosses half of VCORE. The fourth ramps VDD from 0 to 2 V at 13.3 mV/us with the pad open,
-and vdd_ok_rise_v is VDD where VDD_OK crosses half of VCORE.
+VPGM_HI crosses half of VCORE. The VDD_OK run ramps VDD from 0 to 2 V at 13.3 mV/us with the pad open,
+and vdd_ok_rise_v is VDD where VDD_OK crosses half of VCORE. The power-up run brings VCORE up in 100 ns
+with VDD at 0 V, and vdd_ok_power_up_mv is the highest VDD_OK over 3 us (the project's row
+vdd_ok_power_up, at most 100 mV). A mismatch sample, where the kit's mismatch switch is on,
+stops after these three, since the mismatch rows are the interlock trip and
+the VDD_OK rise.
 
 Results
 -------

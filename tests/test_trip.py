@@ -127,8 +127,10 @@ def test_known_leg_asymmetry_moves_the_trip(tmp_path, monkeypatch):
 
     run = make_run(tmp_path / "even", netlist, monkeypatch)
     static = run.simulate("trip_dc", trip.dc_deck(run))["read_dc_trip"]
-    even = trip.search(trip.Reader(run, "read", static), static)
+    with trip.Reader(run, "read", static) as reader:
+        even = trip.search(reader, static)
     run = make_run(tmp_path / "skewed", skewed, monkeypatch)
-    moved = trip.search(trip.Reader(run, "read", static), static)
+    with trip.Reader(run, "read", static) as reader:
+        moved = trip.search(reader, static)
 
     assert moved - even == pytest.approx(ASYMMETRY_OHMS, abs=0.006 * even)

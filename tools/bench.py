@@ -3,8 +3,10 @@
 import math
 import os
 import re
+import select
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -17,6 +19,7 @@ FAILED = re.compile(r"^\s*(?:\.?meas\w*\s+\w+\s+)?(\w+)\s*(?:=\s*failed|.*\bfail
 # a source or time point that ngspice had to bend, e.g. a PWL whose times do not increase
 WARNINGS = re.compile(r"^.*\bwarning\b.*\b(?:sources?|time|times|timestep|time ?points?|breakpoints?|pwl)\b.*$|"
                       r"^.*violation of 50% rule in breakpoints.*$", re.M | re.I)
+PROMPT = re.compile(r"ngspice \d+ -> ")
 
 
 class BenchError(RuntimeError):
@@ -57,6 +60,81 @@ class Run:
         text = done.stdout + done.stderr
         log.write_text(text)
         return parse(text, name, done.returncode)
+
+
+class Session:
+    """One ngspice process in pipe mode: the circuit is loaded once and runs batches of commands.
+
+    Loading the column with its drive chain takes about 2 s of the 7 s of a lone read, so a trip
+    search runs all its reads in one session. Each batch is checked as a run of its own.
+    """
+
+    def __init__(self, run, name, body, minutes=20):
+        self.name = name
+        self.log = run.folder / f"{name}.log"
+        deck = run.folder / f"{name}.sp"
+        deck.write_text(f"* {name}, {run.corner}\n.include \"{run.header}\"\n{body}\n.end\n")
+        self.deadline = time.monotonic() + minutes * 60
+        self.text = []
+        self.batches = 0
+        self.process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-p", str(deck)], cwd=run.folder,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.pending = b""
+        self.check(self.exchange(["set noaskquit", "set num_threads=1"]), "loading")
+
+    def exchange(self, lines):
+        """Sends lines and returns what ngspice printed until it has done them all."""
+        tag = f"@@{self.name}_batch_{self.batches}_done"
+        self.batches += 1
+        try:
+            self.process.stdin.write(("\n".join(lines + [f"echo {tag}"]) + "\n").encode())
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise BenchError(f"{self.name}: ngspice has ended") from None
+        fd = self.process.stdout.fileno()
+        # the echo's own line; its command also shows after ngspice's prompt
+        end = re.compile(rb"(?m)^" + tag.encode() + rb"\r?\n")
+        while not (found := end.search(self.pending)):
+            left = self.deadline - time.monotonic()
+            if left <= 0:
+                self.process.kill()
+                raise BenchError(f"{self.name}: ngspice ran over its time")
+            ready, _, _ = select.select([fd], [], [], left)
+            if ready:
+                data = os.read(fd, 1 << 16)
+                if not data:
+                    self.save(self.pending.decode(errors="replace"))
+                    raise BenchError(f"{self.name}: ngspice ended in a batch, exit {self.process.wait()}")
+                self.pending += data
+        text = self.pending[:found.end()].decode(errors="replace")
+        self.pending = self.pending[found.end():]
+        self.save(text)
+        # each prompt on a line of its own, so that a message printed after it starts a line
+        return PROMPT.sub("\n", text)
+
+    def save(self, text):
+        self.text.append(text)
+        self.log.write_text("".join(self.text))
+
+    def check(self, text, what):
+        for pattern in (ERRORS, WARNINGS):
+            if found := pattern.search(text):
+                raise BenchError(f"{self.name}, {what}: ngspice: {found.group(0).strip()}")
+
+    def __call__(self, lines):
+        """{name: value} printed by one batch, checked as parse() checks a run."""
+        return parse(self.exchange(lines), f"{self.name} batch {self.batches}")
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                rest, _ = self.process.communicate(b"quit\n", timeout=60)
+            except subprocess.TimeoutExpired:
+                self.process.kill()
+                raise BenchError(f"{self.name}: ngspice did not quit") from None
+            self.save((self.pending + rest).decode(errors="replace"))
+            if self.process.returncode != 0:
+                raise BenchError(f"{self.name}: ngspice exited {self.process.returncode}")
 
 
 def parse(text, name="run", returncode=0):
