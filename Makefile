@@ -4,14 +4,20 @@ JOBS ?= 2
 export TMPDIR := /tmp
 export TERM ?= xterm
 
-.PHONY: macro test build signoff clean layout layout-plot crossings supply
+.PHONY: macro test build signoff clean layout layout-plot crossings supply datasheet-plots flow
 
 # the whole macro at typical: programs the pattern, loads the shadow registers, prints them
-macro:
+macro: build/requirements.stamp
 	$(SIGNOFF) sim signoff/efuse128.toml macro --corner tt
 	@cat build/signoff/efuse128.sim.macro/spec/macro/tt/shadow.txt
 
-test:
+# the python packages that the project imports, installed once per change of the list
+build/requirements.stamp: requirements.txt
+	mkdir -p $(@D)
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
+
+test: build/requirements.stamp
 	$(PYTHON) -m pytest -q tests
 
 build: build/sequencer/efuse_sequencer_tb.vvp build/sequencer/synth.log layout
@@ -48,7 +54,18 @@ build/layout/efuse_column.sim.spice: build/layout/efuse_column.gds tools/merge_f
 layout-plot: build/layout/efuse_column.gds
 	$(KLAYOUT_PYTHON) layout/plot.py $< doc/layout.png
 
-signoff:
+# the sequencer through the stock OpenROAD flow, work and reports in build/flow
+flow:
+	$(PYTHON) benches/flow.py
+
+# the plots of doc/datasheet.rst from a sign-off run; a full run holds the model bench's folders too
+DATASHEET_SPEC ?= build/signoff/efuse128/spec
+CROSSINGS_SPEC ?= build/signoff/crossings/spec
+MODEL_SPEC ?= $(DATASHEET_SPEC)
+datasheet-plots: build/requirements.stamp
+	$(PYTHON) tools/datasheet_plots.py $(DATASHEET_SPEC) --crossings $(CROSSINGS_SPEC) --model $(MODEL_SPEC) --out doc
+
+signoff: build/requirements.stamp
 	$(SIGNOFF) run signoff/efuse128.toml
 
 clean:

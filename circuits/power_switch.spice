@@ -132,12 +132,11 @@ xbleed VPGM BLEED VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.1218
 xlowp VDD_LOW VDD VCORE VCORE sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=21.16 ps=41.16
 xlown VDD_LOW VDD VDD_LOW1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xlowd VDD_LOW1 VDD_LOW1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* Output inverter. While vcore rises with vdd absent, every device here is under its threshold and
-* VDD_OK follows vcore through the pmos's drain-to-well junction: 4 um of it lifted the pin, with
-* 5 ff on it, to 0.36 v at ss and -40 c. The pmos is 1 um, enough for a rise of a few ns into the
-* sequencer's input, and 25 um2 of nmos gate ties the pin to VSS: 36 mv at most in that case.
+* output inverter
+* 1 um: with vdd absent a wider drain-to-well junction lifts the pin with vcore
 xokp VDD_OK VDD_LOW VCORE VCORE sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xokn VDD_OK VDD_LOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 25 um2 of gate holds the pin low while vcore comes up
 xokc VSS VDD_OK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * logic on vcore; the vpgm-level inputs stop at gates

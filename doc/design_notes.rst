@@ -345,6 +345,19 @@ VDD_OK pulse at power-up
     the old stage that bench gives 794 mV at slow (a kit buffer on the pin) and misses the row;
     with the fix, 54 mV. VDD_OK on the slow VDD ramp moved from 1.482 to 1.483 V at slow.
 
+Read model
+~~~~~~~~~~
+
+Noise of the column not a number at fast
+    The model bench's first cut was run at tt and slow only; at fast its .noise run of the
+    legs stopped with "noise of onoise_total.m.xcol.xm6 is nan". The kit's nfet_g5v0d10v5
+    returns nan for the channel noise of ten devices of the column at ff, 3.6 V and 85 C, and
+    ngspice leaves them out of its total. Fix: each such device is counted with the largest
+    finite channel noise of the same run and its own other parts (model/efuse_model.py,
+    bounded_noise), so the estimate errs high, and the count is printed. The noise is 0.06% of the
+    read trip there against 0.94% for mismatch, and model_agreement was met at all five corners
+    in ``signoff sim`` (0.20 to 4.77%).
+
 Sign-off time
 ~~~~~~~~~~~~~
 
@@ -369,6 +382,21 @@ CI still over its aim
     10 ns in place of 1 ns in the macro's transient left the number of time points unchanged (2261
     against 2264 over the first 2.5 us of the program run), because the clock edges and the
     sequencer's events set the steps. The CI time stands on signoff/pending.
+
+Third round of cuts
+    At commit 6feb938: the macro's transients keep ngspice's trtol of 7 (set xtrtol=7), which
+    ngspice lowers to 1 for the whole circuit when the sequencer's XSPICE bridges are in it (the
+    power-up run took 583 s against 936 s side by side at tt, with every printed figure equal);
+    the reads of a trip search run in one ngspice session, which loads the column once in place
+    of once a read (61 s against 85 s at tt, the same decisions); mismatch samples at tt search
+    the read trip alone, since only the read trip is judged under mismatch there; and mismatch
+    samples of the switch bench run its threshold runs only. KLU in the trip reads was tried and
+    gave no gain (5.6 to 6.3 s a read against 6.4 to 7.3 s, within the spread of repeated runs).
+    The clean-clone CI run then took 47 minutes (2849 s) against 48 and 51 before: the macro's
+    runs fell to 18 to 19 minutes from 25 to 28, but the 95 trip runs, which now end the spec
+    check, took 0.9 to 2.8 minutes each beside the other benches. The sum of the benches' run
+    times alone is about 240 core-minutes, 30 minutes on eight cores with no loss, so the aim
+    needs a trip search with fewer reads or fewer runs; the CI time stays on signoff/pending.
 
 Largest time step of the trip reads
     A largest step of 2 ns in the trip search's reads, in place of 0.5 ns, cut a read by 30%, but

@@ -123,7 +123,7 @@ VDD_OK
 VDD reaches only gates. A 20 um PMOS from VCORE with VDD on its gate pulls a node up, and two
 20/1 NMOS in series, one with VDD on its gate and one as a diode, pull it down. The PMOS turns
 off as VDD approaches VCORE, and the stack of two thresholds then wins. On a VDD ramp of
-13.3 mV/us VDD_OK rises at 0.95 V (sf) to 1.56 V (fs), which includes the lag of the detector on
+13.3 mV/us VDD_OK rises at 0.95 V (sf) to 1.55 V (fs), which includes the lag of the detector on
 the ramp. A higher trip needs a weaker stack, which at ss and -40 C settles in hundreds of
 microseconds, so VDD_OK is a coarse guard behind the chip's power-good input. It draws only
 leakage once VDD is up.
@@ -188,27 +188,27 @@ the VDD_OK rise.
 Results
 -------
 
-Figures from `signoff sim signoff/efuse128.toml switch` at commit c43ced5 (every corner, VDD at
-1.62 and 3.6 V for the rows that ask for it, 30 mismatch samples at tt, seeds 1 to 30). Where a row runs at both VDD values
-the worse is given.
+Figures from the clean-clone CI run at commit 6feb938 (`signoff run signoff/efuse128.toml`, every
+corner, VDD at 1.62 and 3.6 V for the rows that ask for it, 30 mismatch samples at tt, seeds 1 to
+30). Where a row runs at both VDD values the worse is given.
 
-======  ==========  ===========  ===========  ========  ==========  ============  ==========  ===========
-Corner  cross_      cross_       reverse_     reverse_  well_       interlock_    vdd_ok_     switch_
-        program_ua  fallback_ua  contention   peak_ma   forward_mv  trip_v        rise_v      idle_ua
-                                 _us
-======  ==========  ===========  ===========  ========  ==========  ============  ==========  ===========
-tt      1.5e-4      2.5e-4       0.98         7.5       220         0.090, 0.100  1.20        0.098
-slow    9.9e-5      1.4e-4       1.13         9.7       207         0.084, 0.097  1.48        0.061
-fast    1.4e-4      2.4e-4       0.90         6.4       245         0.096, 0.117  1.34        0.164
-sf      1.6e-4      2.8e-4       1.07         7.5       243         0.098, 0.112  0.95        0.072
-fs      1.2e-4      2.0e-4       1.12         9.7       223         0.087, 0.096  1.56        0.061
-======  ==========  ===========  ===========  ========  ==========  ============  ==========  ===========
+======  ==========  ===========  ===========  ========  ==========  ============  ==========  ===========  ==========
+Corner  cross_      cross_       reverse_     reverse_  well_       interlock_    vdd_ok_     switch_      vdd_ok_
+        program_ua  fallback_ua  contention   peak_ma   forward_mv  trip_v        rise_v      idle_ua      power_up
+                                 _us                                                                       _mv
+======  ==========  ===========  ===========  ========  ==========  ============  ==========  ===========  ==========
+tt      1.5e-4      2.5e-4       0.98         7.5       220         0.090, 0.105  1.20        0.098        48
+slow    9.9e-5      1.4e-4       1.13         9.7       207         0.084, 0.097  1.48        0.061        54
+fast    1.4e-4      2.4e-4       0.90         6.4       245         0.096, 0.117  1.34        0.164        39
+sf      1.6e-4      2.8e-4       1.07         7.5       243         0.098, 0.112  0.95        0.072        38
+fs      1.2e-4      2.0e-4       1.12         9.7       223         0.087, 0.096  1.55        0.061        53
+======  ==========  ===========  ===========  ========  ==========  ============  ==========  ===========  ==========
 
 The two trip values are at 3.6 V and at 1.62 V. The longest contention is always with 50 Ohm and
 VDD at 3.6 V, where the pad rises only 1 V over its 2 us edge; with VDD at 1.62 V it is 0.35 to
 0.43 us. VPGM_HI stayed at VCORE (reverse_flag_fraction 1) in every run. In the 30 mismatch
 samples at tt (seeds 1 to 30) the interlock trip has a mean of 0.100 V and a sigma of 9.3 mV
-(0.072 to 0.128 V at three sigma), and VDD_OK rises at 1.201 V with a sigma of 3.1 mV.
+(0.072 to 0.128 V at three sigma), and VDD_OK rises at 1.19 to 1.21 V at three sigma.
 
 The bench was checked against broken copies of the block (scratch runs of `signoff sim` on a
 copy of the circuits, slow corner). The first design, whose fine interlock

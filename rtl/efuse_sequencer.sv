@@ -100,6 +100,24 @@ module efuse_sequencer (
     endcase
   endfunction
 
+  // state entries
+  task automatic enter_program();
+    state_next  = PROGRAM;
+    switch_next = 1'b0;
+    ra_next     = test_row;
+    ca_next     = test_col;
+    din_next    = test_din;
+  endtask
+
+  task automatic enter_verify();
+    state_next   = VERIFY;
+    count_next   = 6'd0;
+    pending_next = 1'b0;
+    ra_next      = test_row;
+    pvr_next     = 1'b1;
+    {pre_next, rd_next, bl_loadb_next, saen_next} = read_controls(3'd0);
+  endtask
+
   always_comb begin
     state_next  = state;
     count_next  = count;
@@ -117,12 +135,9 @@ module efuse_sequencer (
     cycle_next   = cycle;
     pending_next = pending | (request_s & ~request_last);
 
+    // program mode is entered from the wait and idle states alike
     if (pgm_en_s && (state == WAIT_POWER || state == IDLE)) begin
-      state_next  = PROGRAM;
-      switch_next = 1'b0;
-      ra_next     = test_row;
-      ca_next     = test_col;
-      din_next    = test_din;
+      enter_program();
     end else case (state)
       // a verify waits here with the request held: the switch is open and the pad may be driven
       WAIT_POWER: begin
@@ -178,12 +193,7 @@ module efuse_sequencer (
           state_next  = WAIT_POWER;
           switch_next = 1'b0;
         end else if (pending) begin
-          state_next   = VERIFY;
-          count_next   = 6'd0;
-          pending_next = 1'b0;
-          ra_next      = test_row;
-          pvr_next     = 1'b1;
-          {pre_next, rd_next, bl_loadb_next, saen_next} = read_controls(3'd0);
+          enter_verify();
         end
       end
 

@@ -110,3 +110,9 @@ def test_access_fails_a_read_that_starts_above_vss():
     values = access_values(start_mv=(0, 0, 820, 0, 0, 0))
     with pytest.raises(bench.BenchError, match="starts a read at 0.820 V"):
         access.figures(types.SimpleNamespace(vdd=1.8, vcore=1.8), values)
+
+
+def test_drawn_tells_the_extraction_from_the_schematic_column():
+    assert column.drawn((ROOT / "tests/cases/blown_extracted.spice").read_text())
+    assert not column.drawn((ROOT / "circuits/efuse_column.spice").read_text())
+    assert not column.drawn((ROOT / "circuits/efuse_cell.spice").read_text())

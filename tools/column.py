@@ -30,8 +30,17 @@ LINES = {"rwl0": "RWL0", "rwl1": "RWL1", "rwlr_pvr": "RWLR_PVR", "rwlr_read": "R
 
 
 def drawn(text):
-    """True when the cells that sign-off gives hold the column itself, as its flat extraction."""
-    return "efuse_column" in blown.subcircuits(blown.logical_lines(text))
+    """True when the cells that sign-off gives hold the column as its flat extraction.
+
+    With --schematic sign-off gives the schematic column, whose cells are still instances.
+    """
+    lines = blown.logical_lines(text)
+    found = blown.subcircuits(lines).get("efuse_column")
+    if found is None:
+        return False
+    first, last, _ = found
+    body = [line.split() for line in lines[first + 1:last]]
+    return not any(words and words[0].lower().startswith("x") and words[-1].lower() == "efuse_cell" for words in body)
 
 
 def inner(text, instance, *path):

@@ -1,0 +1,306 @@
+efuse128 datasheet
+==================
+
+efuse128 is a 128-bit eFuse one-time-programmable macro in SKY130, built from the kit's 5 V
+devices nfet_g5v0d10v5 and pfet_g5v0d10v5 only. It holds eight rows of sixteen dual-port cells,
+each an n+ poly link (res_generic_po, 0.7 um by 3.8 um) with a small read NMOS and a wide program
+NMOS. Links are blown once at wafer test from a 4.6 V pad. After packaging the pad is open and a
+power switch feeds the program rail VPGM from VDD (1.62 to 3.6 V, -40 to 85 C). A sequencer on
+the 1.8 V core rail (rtl/efuse_sequencer.sv) reads all rows in read mode into 128 shadow
+registers at power-up.
+
+Each bit line is compared with a reference leg of its own column. Both legs are precharged to
+VSS and pulled up by identical mode-selected loads, so the trip is a resistance ratio. The trip
+is near 9.9 kOhm in program-verify-read (PVR) and near 3.2 kOhm in read, so a link that passed
+PVR can drift by a factor of three before it reads zero. All trip figures are untrimmed.
+
+Block diagram
+-------------
+
+::
+
+                 VPGM pad (4.6 V at wafer test, else open)
+                    |
+   VDD --------[power switch]---- VPGM rail --+-------------------+---------------------+
+                 | VDD_OK VPGM_HI             |                   |                     |
+                 |                      [row driver] x8    [ref row driver] x2    [SL driver] x16
+                 |                      RWL0..7, WWL0..7   RWLR_PVR, RWLR_READ    SL per column
+ sequencer       |                            |                   |                     |
+ (VCORE) --RA,RD,PGM------------------------->|                   |                     |
+         --PVR--------------------------------------------------->|                     |
+         --CA,DIN,PGM------------------------------------------------------------------>|
+         --PRE,BL_LOADB,PVR,SAEN-->[control shifters]--> VDD level
+         <--DOUT[15:0]---------------------------------------------------------+
+                                                                               |
+        column x16 (drawn): 8 cells (MR, MP, link) + PVR and read reference cells
+                            + SL driver + sense amplifier
+
+Each reference cell has a word line and a row driver of its own, decoded from PVR, so only the
+reference of the selected mode loads REF when the comparator strobes. Every control crosses from
+VCORE to its rail through a level shifter that a VCORE-absent detector forces low.
+
+Pins
+----
+
+The pins are those of ``.subckt efuse128`` in circuits/efuse128.spice, in this order.
+
+===============  ======  =========  ==============================================================
+Pin              Domain  Direction  Function
+===============  ======  =========  ==============================================================
+RA2 to RA0       VCORE   in         row address of a read, verify or program pulse
+CA3 to CA0       VCORE   in         column address of a program pulse
+DIN              VCORE   in         program data, 1 blows the addressed link
+PGM              VCORE   in         program pulse, high while the link is stressed
+RD               VCORE   in         read word-line enable
+PRE              VCORE   in         precharge of BL and REF to VSS, high to precharge
+BL_LOADB         VCORE   in         bit-line and reference loads, active low
+PVR              VCORE   in         1 selects the PVR load and reference, 0 the read ones
+SAEN             VCORE   in         comparator strobe
+PWSW_EN          VCORE   in         1 asks for VPGM = VDD through the power switch
+DOUT15 to DOUT0  VCORE   out        data of row RA, valid after the strobe
+VDD_OK           VCORE   out        VDD is high enough to read
+VPGM_HI          VCORE   out        VPGM is above VDD, so the switch is held open
+VDD              supply  in         1.62 to 3.6 V, the read supply and the fallback source of VPGM
+VCORE            supply  in         1.62 to 1.98 V, decoding and output stages
+VPGM             supply  in/out     the program rail and the pad, 4.6 V at wafer test, else open
+VSS              supply  in         ground
+===============  ======  =========  ==============================================================
+
+Modes
+-----
+
+================  =====  =======  ========================================================================
+Mode              PVR    PWSW_EN  Operation
+================  =====  =======  ========================================================================
+Read              0      1        both loads of each leg in parallel, read reference (8.7 squares of
+                                  res_high_po, 3.2 kOhm), VPGM from VDD
+Program-verify    1      1        weak load alone, PVR reference (29.3 squares, 9.9 kOhm), pad released
+Program           0      0        pad at 4.6 V, switch open, WWL and SL of the addressed bit from VPGM
+Standby           0      1        PRE high, RD, SAEN and PGM low, loads off
+================  =====  =======  ========================================================================
+
+Sequences
+---------
+
+The sequencer runs from a 20 MHz clock, so one cycle is 50 ns. Its ports and the full rules of
+its test port are in the sequencer page.
+
+Power-up
+~~~~~~~~
+
+The load waits until VDD_OK and the chip's power-good are high and VPGM_HI is low. PWSW_EN then
+rises on the third clock edge, and the switch closes within 0.5 us (0.41 us at ss, -40 C and
+1.62 V, from the power switch page). After 40 cycles (2 us) for VPGM to settle, rows 0 to 7 are read in read mode, one every
+six cycles. ``ready`` rises at the capture of row 7, 87 cycles (4.35 us) after PWSW_EN. In the
+macro bench of run CI (below) the shadow registers were loaded 7.08 us (tt) to 8.23 us (slow)
+after the start of the power-up. A fall of VDD_OK or power-good, or a rise of VPGM_HI, stops the
+load and starts it again from the wait.
+
+Read and verify
+~~~~~~~~~~~~~~~
+
+A read takes five cycles, and a precharge cycle separates two reads of a load. A verify read is
+the same with PVR high, and is served only from the idle state with the pad released.
+
+=====  ===  ==  ========  ====  =========================================================
+Cycle  PRE  RD  BL_LOADB  SAEN  Event
+=====  ===  ==  ========  ====  =========================================================
+0      0    0   1         0     RA is set (and PVR for a verify read)
+1      0    1   0         0     word line and loads on, the legs rise
+2      0    1   0         1     strobe
+3      0    1   0         1
+4      0    1   0         0     DOUT is captured on the clock edge that ends this cycle
+5      1    0   1         0     precharge, between rows of the load only
+=====  ===  ==  ========  ====  =========================================================
+
+.. figure:: datasheet_read.png
+
+   A read at tt (1.8 V, 27 C) of a 300 Ohm and a 20 kOhm link on the extracted column with its
+   drive chain. SAEN is the strobe at the column's end of its wire. In the read of the 300 Ohm
+   link, whose latch is preset to the opposite answer as in the trip bench, DOUT spikes for a few
+   nanoseconds at the strobe before it settles low. DOUT was 0.000 V and 1.800 V 255 ns after
+   the start. Generated by tools/datasheet_plots.py from
+   the deck of the trip bench in run CI.
+
+Program
+~~~~~~~
+
+Program mode (``test_pgm_en`` at the sequencer) holds PWSW_EN low and keeps PRE, RD, BL_LOADB
+and SAEN idle. RA, CA and DIN are frozen from the cycle before PGM rises to the cycle after it
+falls, and PGM follows the tester's pulse two to three cycles late. A pulse with DIN high drives
+WWL of the row and SL of the column to VPGM, and the program NMOS pulls the link's other end to
+VSS. A pulse with the pad open or at the level of VDD blows nothing.
+
+.. figure:: datasheet_program.png
+
+   A 1 us program pulse at slow, 1.62 V, 85 C with VPGM 4.6 V, into a link of 358 Ohm (the
+   product link at that corner), through one row driver and the SL driver on the schematic. At
+   600 ns the link saw 3.874 V with 4.578 V at the pad. Generated by tools/datasheet_plots.py
+   from the deck of the program bench in run CI.
+
+Pad protocol
+~~~~~~~~~~~~
+
+1. Enter program mode, so that PWSW_EN falls.
+2. Wait at least 5 us before the pad is driven. Without a trip the switch opens within 4.5 us of
+   the fall of PWSW_EN (slow corner, power switch page).
+3. Drive the pad to 4.6 V. VPGM_HI rises once VPGM exceeds VDD by the interlock trip (0.084 to
+   0.117 V over the corners), holds the switch open and clears ``ready``.
+4. Give the program pulses, then verify. A verify asked for while the pad is driven is held and
+   answered after the pad is released and the rows are loaded again.
+5. Release the pad by driving it to the level of VDD and opening it, or by opening it and
+   waiting for the bleed, which brings 20 pF from 3.6 V down to the interlock's release within
+   19 us at every corner (power switch page).
+
+On a misuse the macro protects itself as follows.
+
+* A pad driven against the closed switch trips the interlock, which is always on while VCORE is
+  present. VPGM_HI rises, the switch opens in tens of nanoseconds and the sequencer keeps
+  PWSW_EN low. The current into VDD stayed above 1 uA for at most 1.13 us (slow, 3.6 V, 50 Ohm
+  tester, switch bench of run CI).
+* A strobe with the pad driven leaves the latches as they were, and the sequencer never makes
+  such a read (verify_held_while_pad_driven, 0 answers at every corner).
+* A pad held below VDD once VPGM_HI has fallen is not caught. The switch then turns on into the
+  tester, VPGM sits near VSS with VDD_OK high, and every read gives ones. The tester must never
+  do this.
+
+Electrical characteristics
+--------------------------
+
+Each figure is the worst over the corners that its row runs at, with its corner. The corners
+are the specification's, and each fixes process, supply and temperature together.
+
+======  =======  ======  =========  ======  ==============
+Corner  Process  VDD     VCORE      Temp    Resistors, caps
+======  =======  ======  =========  ======  ==============
+tt      tt       1.8 V   1.8 V      27 C    nominal
+slow    ss       1.62 V  1.62 V     -40 C   high
+fast    ff       3.6 V   1.98 V     85 C    low
+sf      sf       1.62 V  1.62 V     85 C    nominal
+fs      fs       1.62 V  1.62 V     -40 C   nominal
+======  =======  ======  =========  ======  ==============
+
+VPGM is 4.6 V wherever the pad is driven. The runs that made the figures are listed below. In run
+CI the column in every bench that holds it is Magic's extraction of the drawn layout, with the
+fingers of each transistor merged. The power switch, VCORE detectors, row drivers, control
+shifters and kit buffers are schematic. Note that spec/values.csv of that run marks every row
+"schematic" because the configuration is of kind models; each run folder's cells.spice holds the
+extracted column.
+
+=====  ================================================================================================
+Run    Command and commit
+=====  ================================================================================================
+CI     ``signoff run signoff/efuse128.toml`` in the clean-clone CI run at commit 6feb938, eight cores
+CI-X   ``signoff run signoff/crossings.toml``, same CI run
+CI-C   ``signoff run signoff/efuse_column.toml``, same CI run (the drawn column alone)
+MODEL  ``signoff sim signoff/efuse128.toml model --corner C --samples 0 -j 1``, one corner at a time,
+       with the files of the model page over commit 6feb938
+=====  ================================================================================================
+
+=====================================  ================  ==============  ===============================  =========  ======
+Parameter                              Limit             Figure          Conditions                       Netlist    Run
+=====================================  ================  ==============  ===============================  =========  ======
+PVR trip                               8 to 12 kOhm      8.79 to 10.81   fast, slow                       extracted  CI
+Read trip                              2 to 5 kOhm       2.83 to 3.47    fast, slow                       extracted  CI
+Read trip over unblown link            5 or more         10.77           sf                               extracted  CI
+Read trip, 3 sigma (stretch)           2 to 5 kOhm       2.99 to 3.38    tt, 30 samples, seeds 1 to 30    extracted  CI
+Read trip, 3 sigma at the extremes     2 to 5 kOhm       2.73 to 3.72    fast and slow, 30 samples each   extracted  CI
+PVR trip, 3 sigma at the extremes      8 to 12 kOhm      8.59 to 11.29   fast and slow, 30 samples each   extracted  CI
+PVR trip, crossed corners              8 to 12 kOhm      8.10 to 11.73   see below                        extracted  CI-X
+Read trip, crossed corners             2 to 5 kOhm       2.58 to 3.79    see below                        extracted  CI-X
+Selected link over VPGM                0.6 or more       0.809           slow, 85 C, link 22% low         schematic  CI
+Unselected link                        under 50 mV       16.3 mV         slow, -40 C                      schematic  CI
+Standby current                        under 1 uA        0.354 uA        fast, after a read               extracted  CI
+VPGM-to-VDD cross-conduction, program  under 1 uA        0.00016 uA      sf                               schematic  CI
+VPGM-to-VDD cross-conduction, VDD      under 1 uA        0.00028 uA      sf                               schematic  CI
+Read access, RWL to DOUT               under 200 ns      54.4 ns         slow                             extracted  CI
+Read access, column alone              under 200 ns      55.8 ns         slow                             extracted  CI-C
+Row read supply current                under 15 mA       2.82 mA         tt                               extracted  CI
+Row read supply current, largest       none              10.2 mA         fast                             extracted  CI
+Unblown link current                   under 2 mA        0.519 mA        fast                             extracted  CI
+Pattern of 20 kOhm links, both modes   0 bits            0               all five, whole macro            extracted  CI
+6 kOhm drifted link in read            0 bits            0               all five, whole macro            extracted  CI
+Interlock trip, VPGM over VDD          0 to 0.5 V        0.084 to 0.117  all five, 1.62 and 3.6 V         schematic  CI
+VDD_OK rise on a VDD ramp              under 1.62 V      1.55 V          fs, 13.3 mV/us                   schematic  CI
+VDD_OK with VDD absent                 under 100 mV      54 mV           slow, VCORE up in 100 ns         schematic  CI
+=====================================  ================  ==============  ===============================  =========  ======
+
+The crossed corners are ss with resistors low at 1.62 V and -40 C, and ff with resistors high at
+3.6 V and 85 C. The selected-link row steps the link over its 3-sigma range (0.779 to 1.221 of
+the product link), and its worst case is the low link.
+
+.. figure:: datasheet_trip.png
+
+   Trip resistance in both modes at the five corners, where temperature is part of each corner.
+   Filled circles are the transient trips, bars the 3-sigma bounds of 30 mismatch samples
+   (seeds 1 to 30), and open squares the crossed resistor corners. Dashed lines are the
+   specification's limits. Extracted column, runs CI and CI-X. Generated by
+   tools/datasheet_plots.py from spec/values.csv of those runs.
+
+Read model
+----------
+
+The model predicts the read trip, its spread and the 128-bit failure rate from block
+simulations at its own corner (the model page). All of it comes from run MODEL, with the
+extracted column and the other blocks' schematics. The transistor trip is the transient trip of
+the column with its drive chain, as the trip bench searches it.
+
+================================  ======  ======  ======  ======  ======
+Figure (model.)                   tt      slow    fast    sf      fs
+================================  ======  ======  ======  ======  ======
+read_trip_kohm                    3.264   3.479   2.827   3.384   3.179
+transistor_read_trip_kohm         3.168   3.470   2.833   3.230   3.070
+read_trip_error_pct               3.05    0.27    0.20    4.77    3.55
+read_trip_sigma_pct               1.82    2.23    0.94    2.30    2.53
+read_noise_sigma_pct              0.19    0.24    0.06    0.45    0.21
+pvr_trip_kohm                     9.895   10.663  8.751   10.212  9.565
+pvr_trip_sigma_pct                1.15    1.42    0.72    1.31    1.57
+unblown_link_ohm                  284     321     253     300     268
+read_fail_log10 (128 bits)        -7.68   -7.42   -8.63   -7.44   -7.72
+pvr_fail_log10 (128 bits)         -1.85   -1.44   -2.59   -1.68   -2.04
+================================  ======  ======  ======  ======  ======
+
+The read failure rate is set by drifted blown links, so it follows the assumed drift and not
+the circuit. The blown link is taken as lognormal with a median of 30 kOhm and a sigma of ln R of
+0.3, and the ten-year drift factor as lognormal with a sigma of ln of 0.19. The figure below
+moves the drift median and keeps every other term of each corner's run. At the assumed median of
+1.25 it gives the rates of the table.
+
+===================  ======  ======  ======  ======  ======
+Drift median         tt      slow    fast    sf      fs
+===================  ======  ======  ======  ======  ======
+1.00                 -10.56  -10.30  -11.58  -10.29  -10.56
+1.25                 -7.68   -7.42   -8.63   -7.44   -7.72
+1.50                 -5.72   -5.45   -6.61   -5.51   -5.79
+2.00                 -3.30   -3.03   -4.09   -3.12   -3.40
+2.50                 -1.91   -1.65   -2.62   -1.75   -2.02
+3.00                 -1.04   -0.80   -1.65   -0.90   -1.13
+===================  ======  ======  ======  ======  ======
+
+.. figure:: datasheet_drift.png
+
+   log10 of the 128-bit read failure rate against the median ten-year drift factor, model,
+   run MODEL at each corner. Generated by tools/datasheet_plots.py from the command.log of each
+   run.
+
+Layout
+------
+
+One column is drawn: the sense amplifier, the load and reference resistors, the two reference
+cells, the eight cells and the SL driver, 47.3 um by 357 um. Its cell area is 16805 um2 in run
+CI-C (efuse_column.area_um2), and it passed DRC (the kit's KLayout deck and Magic's full rules)
+and LVS against its schematic there. The macro holds sixteen such columns.
+
+.. figure:: layout.png
+
+   The drawn column, on its side. Made by layout/plot.py from build/layout/efuse_column.gds
+   (``make layout-plot``).
+
+Plots
+-----
+
+The datasheet_*.png files are generated by tools/datasheet_plots.py (``make datasheet-plots``)
+from the spec/ folder of a run of signoff/efuse128.toml, which gives values.csv and the decks
+of the trip and program benches. The read and the program pulse are simulated again in ngspice
+from those decks, with the run's header and netlist. The plots of this page were made from run
+CI, with ``--crossings`` on run CI-X and ``--model`` on the five folders of run MODEL.
