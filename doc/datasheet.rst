@@ -190,11 +190,13 @@ extracted column.
 =====  ================================================================================================
 Run    Command and commit
 =====  ================================================================================================
-CI     ``signoff run signoff/efuse128.toml`` in the clean-clone CI run at commit 6feb938, eight cores
+CI     ``signoff run signoff/efuse128.toml`` in the clean-clone CI run at commit 6feb938, eight cores;
+       the run at 48f14dd gave the same figure for every row
 CI-X   ``signoff run signoff/crossings.toml``, same CI run
 CI-C   ``signoff run signoff/efuse_column.toml``, same CI run (the drawn column alone)
 MODEL  ``signoff sim signoff/efuse128.toml model --corner C --samples 0 -j 1``, one corner at a time,
-       with the files of the model page over commit 6feb938
+       with the files of the model page over commit 6feb938; the model bench of the clean-clone
+       CI run at 48f14dd printed the same read_trip_error_pct and failure rates
 =====  ================================================================================================
 
 =====================================  ================  ==============  ===============================  =========  ======

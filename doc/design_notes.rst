@@ -397,6 +397,8 @@ Third round of cuts
     check, took 0.9 to 2.8 minutes each beside the other benches. The sum of the benches' run
     times alone is about 240 core-minutes, 30 minutes on eight cores with no loss, so the aim
     needs a trip search with fewer reads or fewer runs; the CI time stays on signoff/pending.
+    With the model, logic, reset and flow benches added, the run at 48f14dd took 46 minutes
+    (2750 s), its spec check 37.5 minutes.
 
 Largest time step of the trip reads
     A largest step of 2 ns in the trip search's reads, in place of 0.5 ns, cut a read by 30%, but

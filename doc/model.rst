@@ -146,6 +146,11 @@ pvr_fail_log10 (128 bits)        -1.85        -1.44
 run time                         46 s         50 s
 ===============================  ===========  ===========
 
+In the clean-clone CI run at commit 48f14dd (``signoff run signoff/efuse128.toml``) the bench
+ran at all five corners: read_trip_error_pct was 3.05 (tt), 0.27 (slow), 0.20 (fast), 4.77 (sf)
+and 3.55 (fs), against the specification's 15, and read_fail_log10 was -7.68, -7.42, -8.63,
+-7.44 and -7.72.
+
 The largest mismatch terms of the read trip are the comparator offset (46 and 60 Ohm) and the
 read device against its replica (28 and 40 Ohm). The read failure rate is set by the drifted
 blown links in both runs, so it follows the assumption above and not the circuit. The trip

@@ -193,7 +193,7 @@ corner, VDD at 1.62 and 3.6 V for the rows that ask for it, 30 mismatch samples 
 30). Where a row runs at both VDD values the worse is given.
 
 ======  ==========  ===========  ===========  ========  ==========  ============  ==========  ===========  ==========
-Corner  cross_      cross_       reverse_     reverse_  well_       interlock_    vdd_ok_     switch_      vdd_ok_
+Corner  cross       cross        reverse      reverse   well        interlock     vdd_ok      switch       vdd_ok
         program_ua  fallback_ua  contention   peak_ma   forward_mv  trip_v        rise_v      idle_ua      power_up
                                  _us                                                                       _mv
 ======  ==========  ===========  ===========  ========  ==========  ============  ==========  ===========  ==========

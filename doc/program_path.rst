@@ -73,16 +73,16 @@ about half of VHI. The second inverter drives the FORCE inputs.
 The decks of the shifter check ramped VHI from 0 in 2 us with VCORE at 0, then
 raised VCORE, then removed it. ABSENT carried a 300 fF load.
 
-=====  =====  ======  ====  =======================  ===============  ================  ============================
-Corner Temp   VCORE   VHI   ABSENT at 90 % of VHI     VCORE up to low  VCORE down to high IVHI, VCORE present / absent
-=====  =====  ======  ====  =======================  ===============  ================  ============================
-ss     -40    1.62    1.62  2.18 us                  68 ns            625 ns            0.0 / 0.0 nA
-ss     -40    1.62    4.6   1.80 us (with VHI)       65 ns            13 ns             325 / 0.01 nA
-ff     85     1.62    1.62  1.80 us (with VHI)       30 ns            542 ns            0.1 / 0.19 nA
-ff     85     1.98    3.6   1.80 us (with VHI)       15 ns            116 ns            49.6 / 0.37 nA
-ff     85     1.62    3.6   1.80 us (with VHI)       35 ns            86 ns             96.7 / 0.37 nA
-ff     85     1.62    4.6   1.80 us (with VHI)       45 ns            43 ns             307 / 0.50 nA
-=====  =====  ======  ====  =======================  ===============  ================  ============================
+======  =====  ======  ====  =======================  ===============  ==================  ============================
+Corner  Temp   VCORE   VHI   ABSENT at 90 % of VHI    VCORE up to low  VCORE down to high  IVHI, VCORE present / absent
+======  =====  ======  ====  =======================  ===============  ==================  ============================
+ss      -40    1.62    1.62  2.18 us                  68 ns            625 ns              0.0 / 0.0 nA
+ss      -40    1.62    4.6   1.80 us (with VHI)       65 ns            13 ns               325 / 0.01 nA
+ff      85     1.62    1.62  1.80 us (with VHI)       30 ns            542 ns              0.1 / 0.19 nA
+ff      85     1.98    3.6   1.80 us (with VHI)       15 ns            116 ns              49.6 / 0.37 nA
+ff      85     1.62    3.6   1.80 us (with VHI)       35 ns            86 ns               96.7 / 0.37 nA
+ff      85     1.62    4.6   1.80 us (with VHI)       45 ns            43 ns               307 / 0.50 nA
+======  =====  ======  ====  =======================  ===============  ==================  ============================
 
 The fast corner of the specification (ff, 85 C, VDD 3.6 V, VCORE 1.98 V) gives
 50 nA for each detector. The crossing with VCORE at 1.62 V gives 97 nA. During
@@ -99,13 +99,13 @@ with RD and with PGM, and two level shifters carry both to VPGM. RWL and WWL
 are driven by single inverters on VPGM from the shifters' OUTB, so FORCE drives
 both word lines low.
 
-========================  =================  ==============================================================
-Device                    Size (um)          Reason
-========================  =================  ==============================================================
-decode NMOS (series)      3 / 0.5            three in series at 1.62 V on VCORE
-RWL driver PMOS, NMOS     40 / 0.5, 12 / 0.5 about 1 pF of read gates and wire, 2 ns edge at VPGM 1.62 V, slow
-WWL driver PMOS, NMOS     4 / 0.5, 2 / 0.5   weak on purpose: 2.5 pF of program gates gives a 7 to 10 ns edge
-========================  =================  ==============================================================
+========================  ==================  ==============================================================
+Device                    Size (um)           Reason
+========================  ==================  ==============================================================
+decode NMOS (series)      3 / 0.5             three in series at 1.62 V on VCORE
+RWL driver PMOS, NMOS     40 / 0.5, 12 / 0.5  about 1 pF of read gates and wire, 2 ns edge at VPGM 1.62 V, slow
+WWL driver PMOS, NMOS     4 / 0.5, 2 / 0.5    weak on purpose: 2.5 pF of program gates gives a 7 to 10 ns edge
+========================  ==================  ==============================================================
 
 With VPGM at 1.62 V (read), RD to RWL at the far end of an estimated 30 Ohm,
 50 fF wire with sixteen read gates took 3.65 ns at ss and -40 C and 3.58 ns at
@@ -180,18 +180,18 @@ prints the series resistance of the program path from the pad (series_ohm)
 and the shortest SL edges (sl_rise_ns, sl_fall_ns). The figures below come
 from `signoff sim signoff/efuse128.toml program --corner CORNER`.
 
-======  =====  =======================  =====================  ==========  =========  =========
-Corner  Temp   selected_link_fraction   unselected_link_max_mv series_ohm  SL rise    SL fall
-======  =====  =======================  =====================  ==========  =========  =========
-slow    -40    0.840                    16.3                   47.6        9.1 ns     8.3 ns
-slow    27     0.823                    14.4                   57.1        12.7 ns    10.6 ns
-slow    85     0.809                    13.0                   65.9        16.1 ns    12.5 ns
-tt      27     0.798                    15.9                   56.1        11.8 ns    9.8 ns
-fast    85     0.756                    15.4                   63.5        14.2 ns    11.1 ns
-fast    -40    0.793                    19.7                   46.2        7.9 ns     7.1 ns
-sf      85     0.785                    14.4                   64.1        14.5 ns    12.0 ns
-fs      -40    0.816                    17.8                   47.2        8.8 ns     7.4 ns
-======  =====  =======================  =====================  ==========  =========  =========
+======  =====  =======================  ======================  ==========  =========  =========
+Corner  Temp   selected_link_fraction   unselected_link_max_mv  series_ohm  SL rise    SL fall
+======  =====  =======================  ======================  ==========  =========  =========
+slow    -40    0.840                    16.3                    47.6        9.1 ns     8.3 ns
+slow    27     0.823                    14.4                    57.1        12.7 ns    10.6 ns
+slow    85     0.809                    13.0                    65.9        16.1 ns    12.5 ns
+tt      27     0.798                    15.9                    56.1        11.8 ns    9.8 ns
+fast    85     0.756                    15.4                    63.5        14.2 ns    11.1 ns
+fast    -40    0.793                    19.7                    46.2        7.9 ns     7.1 ns
+sf      85     0.785                    14.4                    64.1        14.5 ns    12.0 ns
+fs      -40    0.816                    17.8                    47.2        8.8 ns     7.4 ns
+======  =====  =======================  ======================  ==========  =========  =========
 
 The lowest fraction is always with the low link (250 Ohm at slow and -40 C, 279
 Ohm at slow and 85 C). The unselected peak is set by the cell on the same row

@@ -36,8 +36,9 @@ architecture's plan had one ninth row driver for both.
 
 ## Results
 
-Figures from `.ci/run` on a clean clone at commit 6feb938 (`signoff run` of each configuration in
-signoff/, eight cores). In every bench of signoff/efuse128.toml that holds the column, the
+Figures from `.ci/run` on a clean clone at commit 48f14dd (`signoff run` of each configuration in
+signoff/, eight cores), which ended in SIGNOFF PASS on all three; the run at 6feb938 gave the same
+figure for every row that it had. In every bench of signoff/efuse128.toml that holds the column, the
 column is Magic's extraction of the drawn layout, with the fingers of each transistor merged and
 every extracted capacitance kept. The power switch, VCORE detectors, row drivers, control
 shifters and the sequencer's kit buffers stay schematic. Where a row runs at several corners,
@@ -61,7 +62,12 @@ the worst value and its corner are given. Rows not yet met or built stand in sig
 | startup_fallback | under 100 mV | 0.36 mV | sf | extracted | met |
 | startup_quiet | under 50 mV | 0.34 mV | fs | extracted | met |
 | read_access | under 200 ns | 54.4 ns | slow | extracted | met |
-| model_agreement, logic_bench, logic_reset, flow rows | | not built | | | pending |
+| model_agreement | under 15% | 4.77% | sf | extracted | met |
+| logic_bench (logic.failures) | 0 | 0 of 341 checks | Icarus, no corner | RTL | met |
+| logic_reset (reset.unknown_outputs) | 0 | 0 of 198 samples | Icarus, no corner | RTL | met |
+| flow_route | 0 | 0 | stock OpenROAD flow, sky130hd | routed sequencer | met |
+| flow_setup_slack | 0 ns or more | 3.71 ns | ss, 100 C, 1.60 V library, 5% derate | routed sequencer | met |
+| flow_hold_slack | 0 ns or more | 0.123 ns | ff, -40 C, 1.95 V library, 5% derate | routed sequencer | met |
 
 Rows of the project's own configuration, from the same run:
 
@@ -83,8 +89,11 @@ Rows of the project's own configuration, from the same run:
 
 The drawn column (signoff/efuse_column.toml) passed DRC (the kit's KLayout deck and Magic's full
 rules) and LVS against its schematic, in 16805 um2 (doc/layout.png, made by layout/plot.py).
-Both planted faults were caught: the reference select entered at a tenth of its width moves
-pvr_trip out of its window, and the serpentine joint drawn at the wrong end fails LVS.
+The four planted faults were caught in the same run: the reference select entered at a tenth of
+its width moves pvr_trip out of its window, the serpentine joint drawn at the wrong end fails
+LVS, the read reference entered with the PVR length moves read_trip (and the model's read trip)
+out of its window, and a load that restarts on VDD_OK alone, not on the combined power-good,
+fails the logic bench.
 
 The selected link saw at least 0.815 of the pad voltage in every program pulse of the macro
 bench (fast). The shadow registers were loaded 7.08 us (tt) to 8.23 us (slow) after the start of
@@ -100,24 +109,27 @@ were right at tt, slow and fs.
 
 ### Time
 
-The whole CI run at commit 6feb938 took 47 minutes (2849 s) on eight cores, over the aim of 30
-minutes; the spec check of signoff/efuse128.toml took 42 minutes of it, and its planted fault
-2 minutes. The earlier runs at e4d4609 and 618c27b took 51 and 48 minutes. Times of each bench in
-the run at 6feb938, with up to thirteen ngspice processes sharing the eight cores:
+The whole CI run at commit 48f14dd took 46 minutes (2750 s) on eight cores, over the aim of 30
+minutes; the spec check of signoff/efuse128.toml took 37.5 minutes of it and its three planted
+faults 3.7 minutes. The runs at 6feb938, 618c27b and e4d4609 took 47, 48 and 51 minutes. Times of
+each bench in the run at 48f14dd, with up to thirteen ngspice processes sharing the eight cores:
 
 | Bench | Runs | Wall time of one run | Sum over runs |
 |---|---|---|---|
-| macro (two ngspice runs side by side) | 5 corners | 18 to 19 min | 93 min |
-| trip | 5 corners and 90 mismatch samples | 2.2 to 2.5 min at a corner, 0.9 to 2.8 min a sample | 162 min |
-| startup | 5 corners | 4.9 to 13 min | 38 min |
-| switch | 15 corner runs and 30 samples | 0.7 to 0.9 min, 0.4 to 0.6 min a sample | 28 min |
-| standby | fast | 5.9 min | 5.9 min |
-| access | slow | 1.9 min | 1.9 min |
+| macro (two ngspice runs side by side) | 5 corners | 18 to 19 min | 94 min |
+| trip | 5 corners and 90 mismatch samples | 2.5 to 2.9 min at a corner, 0.8 to 2.1 min a sample | 127 min |
+| startup | 5 corners | 4.8 to 11.8 min | 35 min |
+| switch | 15 corner runs and 30 samples | 0.7 to 0.9 min, 0.4 min a sample | 24 min |
+| standby | fast | 5.4 min | 5.4 min |
+| model | 5 corners | 0.7 to 0.9 min | 3.8 min |
+| flow (two threads) | once | 3.2 min | 3.2 min |
+| access | slow | 1.7 min | 1.7 min |
 | program | slow at three temperatures | 0.2 to 0.3 min | 0.7 min |
+| logic, reset | once each | under 1 s | |
 
 `make macro` took 7.5 minutes at tt on commit 5de141e with only the macro bench's xtrtol setting
-of 6feb938 added, with at most one other simulation running beside it. The causes and what was tried are in doc/design_notes.rst
-(Sign-off time); the CI time stands on signoff/pending.
+of 6feb938 added, with at most one other simulation running beside it. The causes and what was
+tried are in doc/design_notes.rst (Sign-off time); the CI time stands on signoff/pending.
 
 doc/datasheet.rst is the reference manual of the macro: pins, modes, sequences and their timing,
 the electrical characteristics with the run that made each figure, the read model and the
