@@ -3,7 +3,9 @@
 
 The link of row 0 is a bench resistor. A .dc sweep of that resistor finds where BL crosses REF,
 which only brackets the search. The trip is the resistance at which the transient read through
-the real drive chain turns DOUT from 0 to 1, found by bisection to 0.5%.
+the real drive chain turns DOUT from 0 to 1, found by bisection to 0.5%. A read ends 1 ns after
+the strobe, with DOUT and the comparator taken 1 ns before its end; the macro and access benches
+capture DOUT where the sequencer does.
 """
 
 import math
@@ -27,6 +29,7 @@ DECIDED = 0.2
 # largest time step of a read: 2 ns moved a trip near the comparator's balance by a whole 0.5%
 # search step against 0.5 ns (tests/test_trip.py, known leg asymmetry)
 MAX_STEP = 0.5e-9
+LINK = "r.xcol.xcell0.rlink_blown"
 
 
 def dc_deck(run):
@@ -52,33 +55,34 @@ def dc_deck(run):
         control += [f"alter vpvr dc={pvr * run.vdd}", f"alter vpvrb dc={(1 - pvr) * run.vdd}",
                     f"alter vrwlrp dc={pvr * run.vdd}", f"alter vrwlrr dc={(1 - pvr) * run.vdd}",
                     # a bracket only: 200 ohm steps place the crossing within 0.05% by interpolation
-                    "dc r.xcol.xcell0.rlink_blown 500 30000 200",
+                    f"dc {LINK} 500 30000 200",
                     f"meas dc {mode}_dc_trip when v(xcol.bl)=v(xcol.ref) cross=1",
                     f"meas dc {mode}_leg_v find v(xcol.ref) when v(xcol.bl)=v(xcol.ref) cross=1"]
     control.append(".endc")
     return "\n".join(lines + control)
 
 
-def reads_deck(run, mode):
-    """The column with its drive chain in one mode, the latch preset by a parameter."""
+def reads_deck(run, mode, preset):
+    """The column with its drive chain in one mode, the latch preset to one side."""
     lines = column.drive_chain(run, MODES[mode], [(0, 0)], [READ_START])
     cells = run.cells()
     q, qb = (column.inner(cells, "xcol", "xsa", net) for net in ("q", "qb"))
-    lines += [".param preset=0", f".ic v({q})={{preset*vdd}} v({qb})={{(1-preset)*vdd}}"]
+    lines += [f".param preset={preset}", f".ic v({q})={{preset*vdd}} v({qb})={{(1-preset)*vdd}}"]
     return "\n".join(lines)
 
 
-def read_commands(run, static, resistances):
-    """One transient read for each resistance, with the latch preset against the static prediction."""
+def read_commands(run, reads):
+    """One transient read for each (index, resistance), the link altered in place."""
     cells = run.cells()
     outm, outp = (column.inner(cells, "xcol", "xsa", net) for net in ("outm", "outp"))
+    decided_at = STROBE_END - 1e-9
     lines = [f"save v(dout) v({outm}) v({outp}) v(xcol.bl) v(xcol.ref)"]
-    for index, ohms in enumerate(resistances):
-        lines += [f"alterparam rx={ohms:.6g}", f"alterparam preset={1 if ohms < static else 0}", "reset",
-                  f"tran 0.5n {CAPTURE:.4g} 0 {MAX_STEP:.4g}",
-                  f"meas tran dout{index} find v(dout) at={CAPTURE - 5e-9:.4g}",
-                  f"meas tran outm{index} find v({outm}) at={STROBE_END - 1e-9:.4g}",
-                  f"meas tran outp{index} find v({outp}) at={STROBE_END - 1e-9:.4g}",
+    for index, ohms in reads:
+        lines += [f"alter {LINK} {ohms:.6g}",
+                  f"tran 0.5n {STROBE_END + 1e-9:.4g} 0 {MAX_STEP:.4g}",
+                  f"meas tran dout{index} find v(dout) at={decided_at:.4g}",
+                  f"meas tran outm{index} find v({outm}) at={decided_at:.4g}",
+                  f"meas tran outp{index} find v({outp}) at={decided_at:.4g}",
                   f"meas tran bl_before{index} find v(xcol.bl) at={STROBE:.4g}",
                   f"meas tran ref_before{index} find v(xcol.ref) at={STROBE:.4g}"]
     # each read is a plot of its own; none is needed after its measures
@@ -88,25 +92,34 @@ def read_commands(run, static, resistances):
 class Reader:
     """DOUT of transient reads, checked against the comparator that set it, or None where it stayed undecided.
 
-    All reads of a search run in one ngspice session, which is closed on leaving a with block.
+    The latch starts against the static prediction, so that a read below the static trip starts
+    at 1 and one above it at 0. Reads of each preset run in one ngspice session, which loads the
+    column once; an alter of the link needs no reload. Both close on leaving a with block.
     """
 
     def __init__(self, run, mode, static):
         self.run, self.mode, self.static = run, mode, static
         self.reads = []
-        self.session = None
+        self.sessions = {}
 
     def __enter__(self):
         return self
 
     def __exit__(self, *raised):
-        if self.session is not None:
-            self.session.close()
+        for session in self.sessions.values():
+            session.close()
 
     def __call__(self, resistances):
-        if self.session is None:
-            self.session = bench.Session(self.run, f"{self.mode}_reads", reads_deck(self.run, self.mode))
-        return self.judge(self.session(read_commands(self.run, self.static, resistances)), resistances)
+        values = {}
+        for preset in (0, 1):
+            reads = [(index, ohms) for index, ohms in enumerate(resistances) if (ohms < self.static) == preset]
+            if not reads:
+                continue
+            if preset not in self.sessions:
+                self.sessions[preset] = bench.Session(self.run, f"{self.mode}_reads_preset{preset}",
+                                                      reads_deck(self.run, self.mode, preset))
+            values |= self.sessions[preset](read_commands(self.run, reads))
+        return self.judge(values, resistances)
 
     def judge(self, values, resistances):
         bits = []

@@ -1,5 +1,6 @@
 import os
 import types
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -125,12 +126,16 @@ def test_known_leg_asymmetry_moves_the_trip(tmp_path, monkeypatch):
     assert netlist.count(line) == 1
     skewed = netlist.replace(line, f"rskew SLX SLR {ASYMMETRY_OHMS}\nxref FNR SLX VSS sky130_fd_pr__res_high_po")
 
-    run = make_run(tmp_path / "even", netlist, monkeypatch)
-    static = run.simulate("trip_dc", trip.dc_deck(run))["read_dc_trip"]
-    with trip.Reader(run, "read", static) as reader:
-        even = trip.search(reader, static)
-    run = make_run(tmp_path / "skewed", skewed, monkeypatch)
-    with trip.Reader(run, "read", static) as reader:
-        moved = trip.search(reader, static)
+    even_run = make_run(tmp_path / "even", netlist, monkeypatch)
+    static = even_run.simulate("trip_dc", trip.dc_deck(even_run))["read_dc_trip"]
+    skewed_run = make_run(tmp_path / "skewed", skewed, monkeypatch)
+
+    def searched(run):
+        with trip.Reader(run, "read", static) as reader:
+            return trip.search(reader, static)
+
+    # the two searches side by side, one ngspice thread each
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        even, moved = pool.map(searched, (even_run, skewed_run))
 
     assert moved - even == pytest.approx(ASYMMETRY_OHMS, abs=0.006 * even)

@@ -203,7 +203,7 @@ def read_plot(spec, work, target, pyplot):
     folder = Path(spec) / "trip/tt"
     static = printed(folder / "command.log")["read_static_trip_kohm"] * 1e3
     vectors = ["v(xcol.bl)", "v(xcol.ref)", "v(saen_h_3)", "v(dout)"]
-    lines = body(folder / "read_reads.sp") + [".control", "set num_threads=1", "save " + " ".join(vectors)]
+    lines = body(folder / "read_reads_preset0.sp") + [".control", "set num_threads=1", "save " + " ".join(vectors)]
     for index, ohms in enumerate(READ_LINKS):
         # the latch starts against the expected answer, as in the trip bench
         lines += [f"alterparam rx={ohms:g}", f"alterparam preset={1 if ohms < static else 0}", "reset",
