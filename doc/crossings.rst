@@ -2,7 +2,7 @@ Crossings
 =========
 
 Each block's shortest bench was run once at the crossings that the specification's ranges allow,
-outside CI, by ``make crossings`` at commit 2931722, with the extracted column and the
+outside CI, by ``make crossings`` at commit bd984bb, with the extracted column and the
 other blocks' schematics. Figures and rows are listed as ``signoff sim`` printed them,
 failures too; its words 'on the schematic' mean that some blocks are not drawn.
 
@@ -26,22 +26,23 @@ ss, -40 C, resistors high, VDD 3.6 V.
     row program_unselected: met on the schematic: 16.284 mV (at most 50) at slow temp=-40 vdd=3.6; 3 values from 12.965 to 16.284
 
 ``switch``
-    idle=-3.7004e-06, late=1.3532e-10..1.4539e-10, program=8.3974e-11..8.7642e-11, reset=6.1334e-11..6.321e-11, open_v=3.5999, hi_late=1.62, hi_reset=1.62, trip_at=4.3402e-05, release_at=0.0001441, trip_vpgm=3.684, release_vpgm=3.6179, ok_at=0.00011617, ok_vdd=1.4823, cross_program_ua=8.7642e-05, cross_fallback_ua=0.00014539, switch_idle_ua=0.1005, fallback_drop_mv=0.097, reverse_contention_us=1.1322, reverse_peak_ma=9.6995, vpgm_hi_fallback_v=1.62, reverse_flag_fraction=1, well_forward_mv=203.45, well_float_mv=690.38, interlock_trip_v=0.083961, interlock_release_v=0.017929, vdd_ok_rise_v=1.4823
-    row switch_cross_program: met on the schematic: 8.76415e-05 uA (at most 1) at slow vdd=3.6
-    row switch_cross_fallback: met on the schematic: 0.00014539 uA (at most 1) at slow vdd=3.6
+    trip_at=4.3402e-05, release_at=0.0001441, trip_vpgm=3.684, release_vpgm=3.6179, ok_at=0.00011625, ok_vdd=1.4833, ok_power_up=0.054067, interlock_trip_v=0.083961, interlock_release_v=0.017929, well_float_mv=690.38, vdd_ok_rise_v=1.4833, vdd_ok_power_up_mv=54.067, idle=-3.7004e-06, late=1.3533e-10..1.4539e-10, program=8.3975e-11..8.7643e-11, reset=6.1334e-11..6.3211e-11, open_v=3.5999, hi_late=1.62, hi_reset=1.62, cross_program_ua=8.7643e-05, cross_fallback_ua=0.00014539, switch_idle_ua=0.1005, fallback_drop_mv=0.097, reverse_contention_us=1.1322, reverse_peak_ma=9.6995, vpgm_hi_fallback_v=1.62, reverse_flag_fraction=1, well_forward_mv=203.45
+    row switch_cross_program: met on the schematic: 8.76434e-05 uA (at most 1) at slow vdd=3.6
+    row switch_cross_fallback: met on the schematic: 0.000145393 uA (at most 1) at slow vdd=3.6
     row switch_reverse_contention: met on the schematic: 1.13223 us (at most 2) at slow vdd=3.6
     row switch_reverse_flag: met on the schematic: 1 (at least 0.9) at slow vdd=3.6
     row switch_well_bias: met on the schematic: 203.452 mV (at most 400) at slow vdd=3.6
     row switch_interlock_trip: met on the schematic: 0.083961 V (at least 0, at most 0.5) at slow vdd=3.6
-    row vdd_ok_rise: met on the schematic: 1.48228 V (at most 1.62) at slow vdd=3.6
+    row vdd_ok_rise: met on the schematic: 1.48335 V (at most 1.62) at slow vdd=3.6
+    row vdd_ok_power_up: met on the schematic: 54.0668 mV (at most 100) at slow vdd=3.6
 
 ``startup``
-    hi_order=1.62..1.62, link_peak_mv=0.26333, open_vpgm=3.6, open_vdd=3.6, open_ok=1.6198, trap_release=2.0651e-05, trap_vpgm=1.62, trap_vdd=1.62, fallback_error_mv=0.024, trapped_release_us=20.651, vdd_ok_v=1.6198
+    hi_order=1.62..1.62, link_peak_mv=0.30112, open_vpgm=3.6, open_vdd=3.6, open_ok=1.6197, trap_release=2.0722e-05, trap_vpgm=1.62, trap_vdd=1.62, fallback_error_mv=0.024, trapped_release_us=20.722, vdd_ok_v=1.6197
     row startup_fallback: met on the schematic: 0.024 mV (at most 100) at slow vdd=3.6
-    row startup_quiet: met on the schematic: 0.26333 mV (at most 50) at slow vdd=3.6
+    row startup_quiet: met on the schematic: 0.301123 mV (at most 50) at slow vdd=3.6
 
 ``standby``
-    idd_vdd=-2.6477e-07, idd_vcore=-5.0938e-10, vpgm_idle=3.6, idd=0.26528, idd_ua=0.26528
+    idd_vdd=-2.6477e-07, idd_vcore=-5.0939e-10, vpgm_idle=3.6, idd=0.26528, idd_ua=0.26528
     row standby_current: met on the schematic: 0.26528 uA (at most 1) at slow vdd=3.6
 
 fast 1v62
@@ -64,19 +65,20 @@ ff, 85 C, resistors low, VDD 1.62 V.
     row program_unselected: met on the schematic: 19.6899 mV (at most 50) at fast temp=-40 vdd=1.62; 3 values from 15.386 to 19.69
 
 ``switch``
-    idle=-1.7525e-06, late=3.1216e-10..3.1236e-10, program=1.9216e-10..1.9221e-10, reset=1.4717e-10..1.4719e-10, open_v=1.6199, hi_late=1.98, hi_reset=1.98, trip_at=4.6686e-05, release_at=0.00014097, trip_vpgm=1.7368, release_vpgm=1.7005, ok_at=0.00010532, ok_vdd=1.3376, cross_program_ua=0.00019221, cross_fallback_ua=0.00031236, switch_idle_ua=0.13264, fallback_drop_mv=0.142, reverse_contention_us=0.34742, reverse_peak_ma=4.3697, vpgm_hi_fallback_v=1.98, reverse_flag_fraction=1, well_forward_mv=157.7, well_float_mv=168.27, interlock_trip_v=0.1168, interlock_release_v=0.080495, vdd_ok_rise_v=1.3376
-    row switch_cross_program: met on the schematic: 0.000192213 uA (at most 1) at fast vdd=1.62
-    row switch_cross_fallback: met on the schematic: 0.000312362 uA (at most 1) at fast vdd=1.62
+    trip_at=4.6686e-05, release_at=0.00014097, trip_vpgm=1.7368, release_vpgm=1.7005, ok_at=0.00010544, ok_vdd=1.3392, ok_power_up=0.038986, interlock_trip_v=0.1168, interlock_release_v=0.080495, well_float_mv=168.27, vdd_ok_rise_v=1.3392, vdd_ok_power_up_mv=38.986, idle=-1.7525e-06, late=3.1216e-10..3.1236e-10, program=1.9216e-10..1.9221e-10, reset=1.4717e-10..1.4719e-10, open_v=1.6199, hi_late=1.98, hi_reset=1.98, cross_program_ua=0.00019221, cross_fallback_ua=0.00031236, switch_idle_ua=0.13264, fallback_drop_mv=0.142, reverse_contention_us=0.34742, reverse_peak_ma=4.3697, vpgm_hi_fallback_v=1.98, reverse_flag_fraction=1, well_forward_mv=157.7
+    row switch_cross_program: met on the schematic: 0.000192214 uA (at most 1) at fast vdd=1.62
+    row switch_cross_fallback: met on the schematic: 0.000312363 uA (at most 1) at fast vdd=1.62
     row switch_reverse_contention: met on the schematic: 0.347419 us (at most 2) at fast vdd=1.62
     row switch_reverse_flag: met on the schematic: 1 (at least 0.9) at fast vdd=1.62
     row switch_well_bias: met on the schematic: 157.699 mV (at most 400) at fast vdd=1.62
     row switch_interlock_trip: met on the schematic: 0.116802 V (at least 0, at most 0.5) at fast vdd=1.62
-    row vdd_ok_rise: met on the schematic: 1.33757 V (at most 1.62) at fast vdd=1.62
+    row vdd_ok_rise: met on the schematic: 1.33924 V (at most 1.62) at fast vdd=1.62
+    row vdd_ok_power_up: met on the schematic: 38.986 mV (at most 100) at fast vdd=1.62
 
 ``startup``
-    hi_order=1.98..1.98, link_peak_mv=0.20336, open_vpgm=1.62, open_vdd=1.62, open_ok=1.98, trap_release=9.7305e-06, trap_vpgm=1.62, trap_vdd=1.62, fallback_error_mv=0.023, trapped_release_us=9.7305, vdd_ok_v=1.98
-    row startup_fallback: met on the schematic: 0.023 mV (at most 100) at fast vdd=1.62
-    row startup_quiet: met on the schematic: 0.203355 mV (at most 50) at fast vdd=1.62
+    hi_order=1.98..1.98, link_peak_mv=0.19989, open_vpgm=1.62, open_vdd=1.62, open_ok=1.9799, trap_release=9.8287e-06, trap_vpgm=1.62, trap_vdd=1.62, fallback_error_mv=0.025, trapped_release_us=9.8287, vdd_ok_v=1.9799
+    row startup_fallback: met on the schematic: 0.025 mV (at most 100) at fast vdd=1.62
+    row startup_quiet: met on the schematic: 0.199887 mV (at most 50) at fast vdd=1.62
 
 ``standby``
     idd_vdd=-1.6981e-07, idd_vcore=-2.6984e-08, vpgm_idle=1.62, idd=0.19679, idd_ua=0.19679
@@ -102,21 +104,22 @@ ff, 85 C, resistors and capacitors high, VDD 1.62 V.
     row program_unselected: met on the schematic: 17.3173 mV (at most 50) at ff_res_high temp=-40; 3 values from 13.876 to 17.317
 
 ``switch``
-    idle=-1.6926e-06, late=3.1225e-10..3.1246e-10, program=1.9219e-10..1.9225e-10, reset=1.4718e-10..1.4721e-10, open_v=1.6199, hi_late=1.62, hi_reset=1.62, trip_at=4.6012e-05, release_at=0.00014217, trip_vpgm=1.73, release_vpgm=1.6766, ok_at=8.6268e-05, ok_vdd=1.0836, cross_program_ua=0.00019225, cross_fallback_ua=0.00031246, switch_idle_ua=0.072774, fallback_drop_mv=0.138, reverse_contention_us=0.39236, reverse_peak_ma=5.0435, vpgm_hi_fallback_v=1.62, reverse_flag_fraction=1, well_forward_mv=209.81, well_float_mv=161.93, interlock_trip_v=0.11005, interlock_release_v=0.056643, vdd_ok_rise_v=1.0836
-    idle=-1.6926e-06, late=3.1225e-10..3.1246e-10, program=1.9219e-10..1.9225e-10, reset=1.4718e-10..1.4721e-10, open_v=1.6199, hi_late=1.62, hi_reset=1.62, trip_at=4.6012e-05, release_at=0.00014217, trip_vpgm=1.73, release_vpgm=1.6766, ok_at=8.6268e-05, ok_vdd=1.0836, cross_program_ua=0.00019225, cross_fallback_ua=0.00031246, switch_idle_ua=0.072774, fallback_drop_mv=0.138, reverse_contention_us=0.39236, reverse_peak_ma=5.0435, vpgm_hi_fallback_v=1.62, reverse_flag_fraction=1, well_forward_mv=209.81, well_float_mv=161.93, interlock_trip_v=0.11005, interlock_release_v=0.056643, vdd_ok_rise_v=1.0836
-    idle=-3.7207e-06, late=2.3889e-10..2.4014e-10, program=1.4241e-10..1.4279e-10, reset=1.0529e-10..1.0547e-10, open_v=3.5999, hi_late=1.62, hi_reset=1.62, trip_at=4.49e-05, release_at=0.00014344, trip_vpgm=3.6989, release_vpgm=3.6311, ok_at=8.6268e-05, ok_vdd=1.0836, cross_program_ua=0.00014279, cross_fallback_ua=0.00024014, switch_idle_ua=0.12083, fallback_drop_mv=0.125, reverse_contention_us=1.0374, reverse_peak_ma=7.4684, vpgm_hi_fallback_v=1.62, reverse_flag_fraction=1, well_forward_mv=270.87, well_float_mv=502.68, interlock_trip_v=0.098915, interlock_release_v=0.031066, vdd_ok_rise_v=1.0836
+    trip_at=4.6012e-05, release_at=0.00014217, trip_vpgm=1.73, release_vpgm=1.6766, ok_at=8.6268e-05, ok_vdd=1.0836, ok_power_up=0.038725, interlock_trip_v=0.11005, interlock_release_v=0.056643, well_float_mv=161.93, vdd_ok_rise_v=1.0836, vdd_ok_power_up_mv=38.725, idle=-1.6926e-06, late=3.1225e-10..3.1246e-10, program=1.9219e-10..1.9225e-10, reset=1.4718e-10..1.4721e-10, open_v=1.6199, hi_late=1.62, hi_reset=1.62, cross_program_ua=0.00019225, cross_fallback_ua=0.00031246, switch_idle_ua=0.072774, fallback_drop_mv=0.138, reverse_contention_us=0.39236, reverse_peak_ma=5.0435, vpgm_hi_fallback_v=1.62, reverse_flag_fraction=1, well_forward_mv=209.81
+    trip_at=4.6012e-05, release_at=0.00014217, trip_vpgm=1.73, release_vpgm=1.6766, ok_at=8.6268e-05, ok_vdd=1.0836, ok_power_up=0.038725, interlock_trip_v=0.11005, interlock_release_v=0.056643, well_float_mv=161.93, vdd_ok_rise_v=1.0836, vdd_ok_power_up_mv=38.725, idle=-1.6926e-06, late=3.1225e-10..3.1246e-10, program=1.9219e-10..1.9225e-10, reset=1.4718e-10..1.4721e-10, open_v=1.6199, hi_late=1.62, hi_reset=1.62, cross_program_ua=0.00019225, cross_fallback_ua=0.00031246, switch_idle_ua=0.072774, fallback_drop_mv=0.138, reverse_contention_us=0.39236, reverse_peak_ma=5.0435, vpgm_hi_fallback_v=1.62, reverse_flag_fraction=1, well_forward_mv=209.81
+    trip_at=4.49e-05, release_at=0.00014344, trip_vpgm=3.6989, release_vpgm=3.6311, ok_at=8.6268e-05, ok_vdd=1.0836, ok_power_up=0.038725, interlock_trip_v=0.098915, interlock_release_v=0.031066, well_float_mv=502.68, vdd_ok_rise_v=1.0836, vdd_ok_power_up_mv=38.725, idle=-3.7207e-06, late=2.3889e-10..2.4014e-10, program=1.4241e-10..1.4279e-10, reset=1.0529e-10..1.0547e-10, open_v=3.5999, hi_late=1.62, hi_reset=1.62, cross_program_ua=0.0001428, cross_fallback_ua=0.00024014, switch_idle_ua=0.12083, fallback_drop_mv=0.125, reverse_contention_us=1.0374, reverse_peak_ma=7.4684, vpgm_hi_fallback_v=1.62, reverse_flag_fraction=1, well_forward_mv=270.87
     row switch_cross_program: met on the schematic: 0.00019225 uA (at most 1) at ff_res_high
     row switch_cross_fallback: met on the schematic: 0.000312463 uA (at most 1) at ff_res_high
-    row switch_reverse_contention: met on the schematic: 1.03739 us (at most 2) at ff_res_high vdd=3.6; 2 values from 0.39236 to 1.0374
+    row switch_reverse_contention: met on the schematic: 1.03738 us (at most 2) at ff_res_high vdd=3.6; 2 values from 0.39236 to 1.0374
     row switch_reverse_flag: met on the schematic: 1 (at least 0.9) at ff_res_high vdd=1.62; 2 values from 1 to 1
-    row switch_well_bias: met on the schematic: 270.869 mV (at most 400) at ff_res_high vdd=3.6; 2 values from 209.81 to 270.87
+    row switch_well_bias: met on the schematic: 270.868 mV (at most 400) at ff_res_high vdd=3.6; 2 values from 209.81 to 270.87
     row switch_interlock_trip: met on the schematic: 0.098915 V (at least 0, at most 0.5) at ff_res_high vdd=3.6; 2 values from 0.098915 to 0.11005
     row vdd_ok_rise: met on the schematic: 1.08357 V (at most 1.62) at ff_res_high
+    row vdd_ok_power_up: met on the schematic: 38.7246 mV (at most 100) at ff_res_high
 
 ``startup``
-    hi_order=1.62..1.62, link_peak_mv=0.22207, open_vpgm=1.6205, open_vdd=1.62, open_ok=1.62, trap_release=1.6454e-05, trap_vpgm=1.62, trap_vdd=1.62, fallback_error_mv=0.472, trapped_release_us=16.454, vdd_ok_v=1.62
-    row startup_fallback: met on the schematic: 0.472 mV (at most 100) at ff_res_high
-    row startup_quiet: met on the schematic: 0.22207 mV (at most 50) at ff_res_high
+    hi_order=1.62..1.62, link_peak_mv=0.2246, open_vpgm=1.6196, open_vdd=1.62, open_ok=1.62, trap_release=1.707e-05, trap_vpgm=1.62, trap_vdd=1.62, fallback_error_mv=0.362, trapped_release_us=17.07, vdd_ok_v=1.62
+    row startup_fallback: met on the schematic: 0.362 mV (at most 100) at ff_res_high
+    row startup_quiet: met on the schematic: 0.224599 mV (at most 50) at ff_res_high
 
 ``standby``
     idd_vdd=-1.0975e-07, idd_vcore=-1.3618e-08, vpgm_idle=1.62, idd=0.12337, idd_ua=0.12337
@@ -142,21 +145,22 @@ ss, -40 C, resistors and capacitors low, VDD 1.62 V.
     row program_unselected: met on the schematic: 18.5276 mV (at most 50) at ss_res_low temp=-40; 3 values from 14.36 to 18.528
 
 ``switch``
-    idle=-1.6807e-06, late=3.5198e-11..1.4391e-10, program=3.3184e-11..9.9079e-11, reset=3.1484e-11..7.6847e-11, open_v=1.6199, hi_late=1.62, hi_reset=1.62, trip_at=4.4664e-05, release_at=0.00014252, trip_vpgm=1.7166, release_vpgm=1.6697, ok_at=0.00011617, ok_vdd=1.4823, cross_program_ua=9.9079e-05, cross_fallback_ua=0.00014391, switch_idle_ua=0.06085, fallback_drop_mv=0.148, reverse_contention_us=0.4345, reverse_peak_ma=5.6752, vpgm_hi_fallback_v=1.62, reverse_flag_fraction=1, well_forward_mv=206.55, well_float_mv=420.95, interlock_trip_v=0.096604, interlock_release_v=0.049663, vdd_ok_rise_v=1.4823
-    idle=-1.6807e-06, late=3.5198e-11..1.4391e-10, program=3.3184e-11..9.9079e-11, reset=3.1484e-11..7.6847e-11, open_v=1.6199, hi_late=1.62, hi_reset=1.62, trip_at=4.4664e-05, release_at=0.00014252, trip_vpgm=1.7166, release_vpgm=1.6697, ok_at=0.00011617, ok_vdd=1.4823, cross_program_ua=9.9079e-05, cross_fallback_ua=0.00014391, switch_idle_ua=0.06085, fallback_drop_mv=0.148, reverse_contention_us=0.4345, reverse_peak_ma=5.6752, vpgm_hi_fallback_v=1.62, reverse_flag_fraction=1, well_forward_mv=206.55, well_float_mv=420.95, interlock_trip_v=0.096604, interlock_release_v=0.049663, vdd_ok_rise_v=1.4823
-    idle=-3.7004e-06, late=1.3532e-10..1.4539e-10, program=8.3974e-11..8.7642e-11, reset=6.1334e-11..6.321e-11, open_v=3.5999, hi_late=1.62, hi_reset=1.62, trip_at=4.3402e-05, release_at=0.0001441, trip_vpgm=3.684, release_vpgm=3.6179, ok_at=0.00011617, ok_vdd=1.4823, cross_program_ua=8.7642e-05, cross_fallback_ua=0.00014539, switch_idle_ua=0.1005, fallback_drop_mv=0.097, reverse_contention_us=1.1322, reverse_peak_ma=9.6995, vpgm_hi_fallback_v=1.62, reverse_flag_fraction=1, well_forward_mv=203.45, well_float_mv=690.38, interlock_trip_v=0.083961, interlock_release_v=0.017929, vdd_ok_rise_v=1.4823
-    row switch_cross_program: met on the schematic: 9.90788e-05 uA (at most 1) at ss_res_low
-    row switch_cross_fallback: met on the schematic: 0.000143911 uA (at most 1) at ss_res_low
-    row switch_reverse_contention: met on the schematic: 1.13223 us (at most 2) at ss_res_low vdd=3.6; 2 values from 0.4345 to 1.1322
+    trip_at=4.4664e-05, release_at=0.00014252, trip_vpgm=1.7166, release_vpgm=1.6697, ok_at=0.00011625, ok_vdd=1.4833, ok_power_up=0.054067, interlock_trip_v=0.096604, interlock_release_v=0.049663, well_float_mv=420.95, vdd_ok_rise_v=1.4833, vdd_ok_power_up_mv=54.067, idle=-1.6807e-06, late=3.5198e-11..1.438e-10, program=3.3183e-11..9.9031e-11, reset=3.1484e-11..7.682e-11, open_v=1.6199, hi_late=1.62, hi_reset=1.62, cross_program_ua=9.9031e-05, cross_fallback_ua=0.0001438, switch_idle_ua=0.06085, fallback_drop_mv=0.148, reverse_contention_us=0.43449, reverse_peak_ma=5.6752, vpgm_hi_fallback_v=1.62, reverse_flag_fraction=1, well_forward_mv=206.55
+    trip_at=4.4664e-05, release_at=0.00014252, trip_vpgm=1.7166, release_vpgm=1.6697, ok_at=0.00011625, ok_vdd=1.4833, ok_power_up=0.054067, interlock_trip_v=0.096604, interlock_release_v=0.049663, well_float_mv=420.95, vdd_ok_rise_v=1.4833, vdd_ok_power_up_mv=54.067, idle=-1.6807e-06, late=3.5198e-11..1.438e-10, program=3.3183e-11..9.9031e-11, reset=3.1484e-11..7.682e-11, open_v=1.6199, hi_late=1.62, hi_reset=1.62, cross_program_ua=9.9031e-05, cross_fallback_ua=0.0001438, switch_idle_ua=0.06085, fallback_drop_mv=0.148, reverse_contention_us=0.43449, reverse_peak_ma=5.6752, vpgm_hi_fallback_v=1.62, reverse_flag_fraction=1, well_forward_mv=206.55
+    trip_at=4.3402e-05, release_at=0.0001441, trip_vpgm=3.684, release_vpgm=3.6179, ok_at=0.00011625, ok_vdd=1.4833, ok_power_up=0.054067, interlock_trip_v=0.083961, interlock_release_v=0.017929, well_float_mv=690.38, vdd_ok_rise_v=1.4833, vdd_ok_power_up_mv=54.067, idle=-3.7004e-06, late=1.3533e-10..1.4539e-10, program=8.3975e-11..8.7643e-11, reset=6.1334e-11..6.3211e-11, open_v=3.5999, hi_late=1.62, hi_reset=1.62, cross_program_ua=8.7643e-05, cross_fallback_ua=0.00014539, switch_idle_ua=0.1005, fallback_drop_mv=0.097, reverse_contention_us=1.1322, reverse_peak_ma=9.6995, vpgm_hi_fallback_v=1.62, reverse_flag_fraction=1, well_forward_mv=203.45
+    row switch_cross_program: met on the schematic: 9.90314e-05 uA (at most 1) at ss_res_low
+    row switch_cross_fallback: met on the schematic: 0.000143804 uA (at most 1) at ss_res_low
+    row switch_reverse_contention: met on the schematic: 1.13223 us (at most 2) at ss_res_low vdd=3.6; 2 values from 0.43449 to 1.1322
     row switch_reverse_flag: met on the schematic: 1 (at least 0.9) at ss_res_low vdd=1.62; 2 values from 1 to 1
-    row switch_well_bias: met on the schematic: 206.547 mV (at most 400) at ss_res_low vdd=1.62; 2 values from 203.45 to 206.55
+    row switch_well_bias: met on the schematic: 206.548 mV (at most 400) at ss_res_low vdd=1.62; 2 values from 203.45 to 206.55
     row switch_interlock_trip: met on the schematic: 0.083961 V (at least 0, at most 0.5) at ss_res_low vdd=3.6; 2 values from 0.083961 to 0.096604
-    row vdd_ok_rise: met on the schematic: 1.48228 V (at most 1.62) at ss_res_low
+    row vdd_ok_rise: met on the schematic: 1.48335 V (at most 1.62) at ss_res_low
+    row vdd_ok_power_up: met on the schematic: 54.0668 mV (at most 100) at ss_res_low
 
 ``startup``
-    hi_order=1.62..1.62, link_peak_mv=0.24052, open_vpgm=1.62, open_vdd=1.62, open_ok=1.6198, trap_release=1.8801e-05, trap_vpgm=1.62, trap_vdd=1.62, fallback_error_mv=0.023, trapped_release_us=18.801, vdd_ok_v=1.6198
-    row startup_fallback: met on the schematic: 0.023 mV (at most 100) at ss_res_low
-    row startup_quiet: met on the schematic: 0.240516 mV (at most 50) at ss_res_low
+    hi_order=1.62..1.62, link_peak_mv=0.26384, open_vpgm=1.6201, open_vdd=1.62, open_ok=1.6198, trap_release=1.8783e-05, trap_vpgm=1.62, trap_vdd=1.62, fallback_error_mv=0.096, trapped_release_us=18.783, vdd_ok_v=1.6198
+    row startup_fallback: met on the schematic: 0.096 mV (at most 100) at ss_res_low
+    row startup_quiet: met on the schematic: 0.263841 mV (at most 50) at ss_res_low
 
 ``standby``
     idd_vdd=-6.2863e-08, idd_vcore=-1.3584e-09, vpgm_idle=1.62, idd=0.064221, idd_ua=0.064221
@@ -180,18 +184,19 @@ tt, -40 C, VDD 3.6 V.
     row program_unselected: met on the schematic: 18.0223 mV (at most 50) at tt temp=-40.0 vdd=3.6
 
 ``switch``
-    idle=-3.7492e-06, late=1.5255e-10..1.5513e-10, program=8.9729e-11..9.0587e-11, reset=6.4066e-11..6.4487e-11, open_v=3.5999, hi_late=1.8, hi_reset=1.8, trip_at=4.2202e-05, release_at=0.00014357, trip_vpgm=3.672, release_vpgm=3.6286, ok_at=0.000112, ok_vdd=1.4267, cross_program_ua=9.0587e-05, cross_fallback_ua=0.00015513, switch_idle_ua=0.14928, fallback_drop_mv=0.094, reverse_contention_us=0.89427, reverse_peak_ma=7.7972, vpgm_hi_fallback_v=1.8, reverse_flag_fraction=1, well_forward_mv=192.05, well_float_mv=666.86, interlock_trip_v=0.071952, interlock_release_v=0.028606, vdd_ok_rise_v=1.4267
-    row switch_cross_program: met on the schematic: 9.05869e-05 uA (at most 1) at tt temp=-40.0 vdd=3.6
-    row switch_cross_fallback: met on the schematic: 0.000155132 uA (at most 1) at tt temp=-40.0 vdd=3.6
-    row switch_reverse_contention: met on the schematic: 0.894269 us (at most 2) at tt temp=-40.0 vdd=3.6
+    trip_at=4.2202e-05, release_at=0.00014357, trip_vpgm=3.672, release_vpgm=3.6286, ok_at=0.00011137, ok_vdd=1.4183, ok_power_up=0.052665, interlock_trip_v=0.071952, interlock_release_v=0.028606, well_float_mv=666.86, vdd_ok_rise_v=1.4183, vdd_ok_power_up_mv=52.666, idle=-3.7492e-06, late=1.5255e-10..1.5513e-10, program=8.9727e-11..9.0587e-11, reset=6.4065e-11..6.4487e-11, open_v=3.5999, hi_late=1.8, hi_reset=1.8, cross_program_ua=9.0587e-05, cross_fallback_ua=0.00015513, switch_idle_ua=0.14928, fallback_drop_mv=0.094, reverse_contention_us=0.89427, reverse_peak_ma=7.7972, vpgm_hi_fallback_v=1.8, reverse_flag_fraction=1, well_forward_mv=192.05
+    row switch_cross_program: met on the schematic: 9.05867e-05 uA (at most 1) at tt temp=-40.0 vdd=3.6
+    row switch_cross_fallback: met on the schematic: 0.000155131 uA (at most 1) at tt temp=-40.0 vdd=3.6
+    row switch_reverse_contention: met on the schematic: 0.894268 us (at most 2) at tt temp=-40.0 vdd=3.6
     row switch_reverse_flag: met on the schematic: 1 (at least 0.9) at tt temp=-40.0 vdd=3.6
-    row switch_well_bias: met on the schematic: 192.047 mV (at most 400) at tt temp=-40.0 vdd=3.6
+    row switch_well_bias: met on the schematic: 192.046 mV (at most 400) at tt temp=-40.0 vdd=3.6
     row switch_interlock_trip: met on the schematic: 0.071952 V (at least 0, at most 0.5) at tt temp=-40.0 vdd=3.6
-    row vdd_ok_rise: met on the schematic: 1.42669 V (at most 1.62) at tt temp=-40.0 vdd=3.6
+    row vdd_ok_rise: met on the schematic: 1.41829 V (at most 1.62) at tt temp=-40.0 vdd=3.6
+    row vdd_ok_power_up: met on the schematic: 52.6655 mV (at most 100) at tt temp=-40.0 vdd=3.6
 
 ``startup``
-    hi_order=1.8..1.8, link_peak_mv=0.25717, open_vpgm=3.6, open_vdd=3.6, open_ok=1.8, trap_release=1.1226e-05, trap_vpgm=1.62, trap_vdd=1.62, fallback_error_mv=0.013, trapped_release_us=11.226, vdd_ok_v=1.8
-    row startup_fallback: met on the schematic: 0.013 mV (at most 100) at tt temp=-40.0 vdd=3.6
+    hi_order=1.8..1.8, link_peak_mv=0.25717, open_vpgm=3.6, open_vdd=3.6, open_ok=1.7999, trap_release=1.1367e-05, trap_vpgm=1.62, trap_vdd=1.62, fallback_error_mv=0.014, trapped_release_us=11.367, vdd_ok_v=1.7999
+    row startup_fallback: met on the schematic: 0.014 mV (at most 100) at tt temp=-40.0 vdd=3.6
     row startup_quiet: met on the schematic: 0.257168 mV (at most 50) at tt temp=-40.0 vdd=3.6
 
 ``standby``
@@ -216,19 +221,20 @@ ff, -40 C, resistors low, VDD 3.6 V.
     row program_unselected: met on the schematic: 19.6899 mV (at most 50) at fast temp=-40.0 vdd=3.6
 
 ``switch``
-    idle=-3.8264e-06, late=1.5708e-10..1.5792e-10, program=9.07e-11..9.0969e-11, reset=6.4302e-11..6.443e-11, open_v=3.5999, hi_late=1.98, hi_reset=1.98, trip_at=4.1509e-05, release_at=0.00014329, trip_vpgm=3.665, release_vpgm=3.6341, ok_at=0.00010932, ok_vdd=1.3909, cross_program_ua=9.0969e-05, cross_fallback_ua=0.00015792, switch_idle_ua=0.22649, fallback_drop_mv=0.091, reverse_contention_us=0.75615, reverse_peak_ma=6.6041, vpgm_hi_fallback_v=1.98, reverse_flag_fraction=1, well_forward_mv=189.78, well_float_mv=648.32, interlock_trip_v=0.064985, interlock_release_v=0.034054, vdd_ok_rise_v=1.3909
-    row switch_cross_program: met on the schematic: 9.09689e-05 uA (at most 1) at fast temp=-40.0 vdd=3.6
+    trip_at=4.1509e-05, release_at=0.00014329, trip_vpgm=3.665, release_vpgm=3.6341, ok_at=0.0001089, ok_vdd=1.3853, ok_power_up=0.052148, interlock_trip_v=0.064985, interlock_release_v=0.034054, well_float_mv=648.31, vdd_ok_rise_v=1.3853, vdd_ok_power_up_mv=52.148, idle=-3.8264e-06, late=1.5708e-10..1.5792e-10, program=9.07e-11..9.0968e-11, reset=6.4302e-11..6.443e-11, open_v=3.5999, hi_late=1.98, hi_reset=1.98, cross_program_ua=9.0968e-05, cross_fallback_ua=0.00015792, switch_idle_ua=0.22649, fallback_drop_mv=0.091, reverse_contention_us=0.75615, reverse_peak_ma=6.6041, vpgm_hi_fallback_v=1.98, reverse_flag_fraction=1, well_forward_mv=189.78
+    row switch_cross_program: met on the schematic: 9.09684e-05 uA (at most 1) at fast temp=-40.0 vdd=3.6
     row switch_cross_fallback: met on the schematic: 0.000157923 uA (at most 1) at fast temp=-40.0 vdd=3.6
     row switch_reverse_contention: met on the schematic: 0.756148 us (at most 2) at fast temp=-40.0 vdd=3.6
     row switch_reverse_flag: met on the schematic: 1 (at least 0.9) at fast temp=-40.0 vdd=3.6
     row switch_well_bias: met on the schematic: 189.777 mV (at most 400) at fast temp=-40.0 vdd=3.6
     row switch_interlock_trip: met on the schematic: 0.064985 V (at least 0, at most 0.5) at fast temp=-40.0 vdd=3.6
-    row vdd_ok_rise: met on the schematic: 1.39091 V (at most 1.62) at fast temp=-40.0 vdd=3.6
+    row vdd_ok_rise: met on the schematic: 1.38533 V (at most 1.62) at fast temp=-40.0 vdd=3.6
+    row vdd_ok_power_up: met on the schematic: 52.1485 mV (at most 100) at fast temp=-40.0 vdd=3.6
 
 ``startup``
-    hi_order=1.98..1.98, link_peak_mv=0.22557, open_vpgm=3.6, open_vdd=3.6, open_ok=1.98, trap_release=7.7072e-06, trap_vpgm=1.6205, trap_vdd=1.62, fallback_error_mv=0.454, trapped_release_us=7.7072, vdd_ok_v=1.98
-    row startup_fallback: met on the schematic: 0.454 mV (at most 100) at fast temp=-40.0 vdd=3.6
-    row startup_quiet: met on the schematic: 0.225575 mV (at most 50) at fast temp=-40.0 vdd=3.6
+    hi_order=1.98..1.98, link_peak_mv=0.28619, open_vpgm=3.6, open_vdd=3.6, open_ok=1.9799, trap_release=7.5756e-06, trap_vpgm=1.6201, trap_vdd=1.62, fallback_error_mv=0.15, trapped_release_us=7.5756, vdd_ok_v=1.98
+    row startup_fallback: met on the schematic: 0.15 mV (at most 100) at fast temp=-40.0 vdd=3.6
+    row startup_quiet: met on the schematic: 0.286187 mV (at most 50) at fast temp=-40.0 vdd=3.6
 
 ``standby``
     idd_vdd=-3.2694e-07, idd_vcore=-1.0036e-09, vpgm_idle=3.6, idd=0.32795, idd_ua=0.32795

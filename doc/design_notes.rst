@@ -406,6 +406,30 @@ Largest time step of the trip reads
     series with the reference the search reported a move of 180 Ohm against 163 Ohm, and the
     known-asymmetry test in tests/test_trip.py failed. The reads keep 0.5 ns.
 
+Fourth round of cuts
+    At commit bd984bb the trip reads alter the link in place instead of reloading the column, run
+    in one ngspice session for each preset of the latch, and end 1 ns after the strobe with DOUT
+    and the comparator taken 1 ns before its end (473 time points a read against 582). The slow
+    and tt corners and the first two mismatch samples at slow printed the same figures as before
+    to the last digit. The known-asymmetry test runs its two searches side by side, and make test
+    took 80 s against 121 s. A search needs 4.8 reads on average over the 160 searches of the run
+    at 48f14dd, close to the fewest that a bisection to 0.5% over their spread of -6.5 to +5.4%
+    can need, and a first bracket of 0.35 to 2% gave 4.7 to 5.5 reads on the same trips.
+
+    The macro's runs were timed over the first 2.5 us of the program run at slow (136 s). Its
+    matrix has 15506 equations and a time point costs about 80 ms, 74% of it in device evaluation,
+    and 961 of its 1546 time points fall within 4 ns after an edge of the sequencer's clock, since
+    ngspice cuts the step to a tenth after each breakpoint of the clock source. Tried and dropped:
+    the clock from an XSPICE oscillator and from a delay inside the Verilog wrapper (Icarus reported
+    time reversals, where ngspice went back from a rejected analog step to before a clock edge
+    that Icarus had already taken), clock edges of 5 ns (the same time reversal), a sawtooth clock with two
+    breakpoints a cycle (19% fewer time points but no shorter run), and ngspice's device bypass,
+    which cut a run by about 8% but moved ready 150 ns later at slow and the peaks on unselected
+    links by up to 15% (495 and 600 s for the two runs at slow with it, beside few other runs). The
+    macro's ten runs therefore take about 100 core-minutes even without contention, and with
+    the 150 mismatch searches of the trip bench, the startup and switch benches and the planted
+    faults, the aim of 30 minutes is out of reach without a shorter macro bench.
+
 Open failures
 ~~~~~~~~~~~~~
 

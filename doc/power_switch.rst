@@ -251,11 +251,11 @@ Crossings
 
 ``make crossings`` runs the switch and startup benches, with the other blocks' shortest benches,
 at six crossings of process, supply, temperature and resistor corner; its figures are in the
-crossings page (doc/crossings.rst), made at commit 2931722. Every switch and startup row was met
+crossings page (doc/crossings.rst), made at commit bd984bb. Every switch and startup row was met
 there. The longest contention was 1.13 us (ss, -40 C, VDD 3.6 V), the largest well bias 271 mV
 (ff with resistors and capacitors high, 85 C, VDD 3.6 V), the interlock tripped at 0.065 to
-0.117 V above VDD, VDD_OK rose at 1.08 to 1.48 V, and the link peak at power-up stayed under
-0.27 mV.
+0.117 V above VDD, VDD_OK rose at 1.08 to 1.48 V and stayed under 55 mV while VCORE came up
+alone, and the link peak at power-up stayed under 0.31 mV.
 
 Limits
 ------

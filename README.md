@@ -101,7 +101,7 @@ the power-up, and the supply current of a row read was at most 10.2 mA (fast; th
 at tt). The transient trips at each corner (read, PVR) were 3.17 and 9.87 kOhm at tt, 3.47 and
 10.81 at slow, 2.83 and 8.79 at fast, 3.23 and 10.19 at sf, and 3.07 and 9.60 at fs.
 
-Runs outside CI, at commit 2931722 with the extracted column: each block's shortest bench at six
+Runs outside CI, at commit bd984bb with the extracted column: each block's shortest bench at six
 crossings of process, supply, temperature and resistor corner (`make crossings`, doc/crossings.rst),
 where every row was met, and the power-up load under a VDD dip during row 3 and under a slow
 VDD ramp with VDD_OK early (`make supply`, doc/supply_cases.rst), where all 128 shadow registers
