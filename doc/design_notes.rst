@@ -430,6 +430,12 @@ Fourth round of cuts
     the 150 mismatch searches of the trip bench, the startup and switch benches and the planted
     faults, the aim of 30 minutes is out of reach without a shorter macro bench.
 
+    The clean-clone CI run at commit 3007514 took 45 minutes (2723 s) and printed the same figure
+    for every row as the run at 48f14dd. Its trip runs took longer than in that run (131 against
+    120 minutes in all) with the same number of reads, and its macro runs
+    less time (76 against 85 minutes), which fits a machine whose speed varies: the same read took
+    8.9 to 10.9 s alone in four repeated runs, and 8.3 to 12.0 s with eight side by side.
+
 Open failures
 ~~~~~~~~~~~~~
 

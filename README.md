@@ -109,23 +109,28 @@ were right at tt, slow and fs.
 
 ### Time
 
-The whole CI run at commit 48f14dd took 46 minutes (2750 s) on eight cores, over the aim of 30
-minutes; the spec check of signoff/efuse128.toml took 37.5 minutes of it and its three planted
-faults 3.7 minutes. The runs at 6feb938, 618c27b and e4d4609 took 47, 48 and 51 minutes. Times of
-each bench in the run at 48f14dd, with up to thirteen ngspice processes sharing the eight cores:
+The whole CI run at commit 3007514 took 45 minutes (2723 s) on eight cores, over the aim of 30
+minutes; the spec check of signoff/efuse128.toml took 36.7 minutes of it and its three planted
+faults 6.0 minutes. It printed the same figure for every row as the run at 48f14dd, which took
+46 minutes (2750 s); the runs at 6feb938, 618c27b and e4d4609 took 47, 48 and 51 minutes. Times
+of each bench in the run at 3007514, with up to thirteen ngspice processes sharing the eight
+cores:
 
 | Bench | Runs | Wall time of one run | Sum over runs |
 |---|---|---|---|
-| macro (two ngspice runs side by side) | 5 corners | 18 to 19 min | 94 min |
-| trip | 5 corners and 90 mismatch samples | 2.5 to 2.9 min at a corner, 0.8 to 2.1 min a sample | 127 min |
-| startup | 5 corners | 4.8 to 11.8 min | 35 min |
-| switch | 15 corner runs and 30 samples | 0.7 to 0.9 min, 0.4 min a sample | 24 min |
-| standby | fast | 5.4 min | 5.4 min |
-| model | 5 corners | 0.7 to 0.9 min | 3.8 min |
-| flow (two threads) | once | 3.2 min | 3.2 min |
-| access | slow | 1.7 min | 1.7 min |
-| program | slow at three temperatures | 0.2 to 0.3 min | 0.7 min |
+| macro (two ngspice runs side by side) | 5 corners | 14.5 to 15.6 min | 76 min |
+| trip | 5 corners and 90 mismatch samples | 1.4 to 1.9 min at a corner, 0.6 to 2.5 min a sample | 131 min |
+| startup | 5 corners | 4.5 to 12.8 min | 37 min |
+| switch | 15 corner runs and 30 samples | 0.7 to 1.0 min, 0.4 to 0.6 min a sample | 28 min |
+| standby | fast | 5.6 min | 5.6 min |
+| model | 5 corners | 0.6 to 0.9 min | 3.9 min |
+| flow (two threads) | once | 3.4 min | 3.4 min |
+| access | slow | 1.8 min | 1.8 min |
+| program | slow at three temperatures | 0.3 min | 0.9 min |
 | logic, reset | once each | under 1 s | |
+
+The same trip read took 8.9 to 10.9 s alone in four repeated runs on this machine, so a bench's time
+can vary by a fifth from one CI run to the next.
 
 `make macro` took 7.5 minutes at tt on commit 5de141e with only the macro bench's xtrtol setting
 of 6feb938 added, with at most one other simulation running beside it. The causes and what was
