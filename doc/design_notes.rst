@@ -434,7 +434,9 @@ Fourth round of cuts
     for every row as the run at 48f14dd. Its trip runs took longer than in that run (131 against
     120 minutes in all) with the same number of reads, and its macro runs
     less time (76 against 85 minutes), which fits a machine whose speed varies: the same read took
-    8.9 to 10.9 s alone in four repeated runs, and 8.3 to 12.0 s with eight side by side.
+    8.9 to 10.9 s alone in four repeated runs, and 8.3 to 12.0 s with eight side by side. The
+    next run, at 723a926, which changed only documents, took 54 minutes (3223 s) with the same
+    figures, its macro runs 21.9 to 22.8 minutes each.
 
 Open failures
 ~~~~~~~~~~~~~

@@ -129,8 +129,9 @@ cores:
 | program | slow at three temperatures | 0.3 min | 0.9 min |
 | logic, reset | once each | under 1 s | |
 
-The same trip read took 8.9 to 10.9 s alone in four repeated runs on this machine, so a bench's time
-can vary by a fifth from one CI run to the next.
+The same trip read took 8.9 to 10.9 s alone in four repeated runs on this machine, and the CI
+run at 723a926, which changed only documents, took 54 minutes (3223 s) with the same figures
+for every row, its macro runs 21.9 to 22.8 minutes each.
 
 `make macro` took 7.5 minutes at tt on commit 5de141e with only the macro bench's xtrtol setting
 of 6feb938 added, with at most one other simulation running beside it. The causes and what was
