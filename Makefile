@@ -4,21 +4,27 @@ JOBS ?= 2
 export TMPDIR := /tmp
 export TERM ?= xterm
 
-.PHONY: macro test build signoff clean layout layout-plot crossings supply datasheet-plots flow
+# the python packages that the tests and plots import live in a virtual environment under build/;
+# the benches and tools need the standard library only
+VENV := build/venv
+VENV_PYTHON := $(VENV)/bin/python
 
-# the whole macro at typical: programs the pattern, loads the shadow registers, prints them
-macro: build/requirements.stamp
+.PHONY: macro test build signoff clean layout layout-plot crossings supply mismatch datasheet-plots flow
+
+# the whole macro at typical, with the column as extracted from its layout: programs the pattern,
+# loads the shadow registers and ends with one line that says whether they match the pattern
+macro: layout
 	$(SIGNOFF) sim signoff/efuse128.toml macro --corner tt
 	@cat build/signoff/efuse128.sim.macro/spec/macro/tt/shadow.txt
 
-# the python packages that the project imports, installed once per change of the list
-build/requirements.stamp: requirements.txt
-	mkdir -p $(@D)
-	$(PYTHON) -m pip install -q -r requirements.txt
+# installed once per change of the list
+$(VENV)/requirements.stamp: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV_PYTHON) -m pip install -q -r requirements.txt
 	touch $@
 
-test: build/requirements.stamp
-	$(PYTHON) -m pytest -q tests
+test: $(VENV)/requirements.stamp
+	$(VENV_PYTHON) -m pytest -q tests
 
 build: build/sequencer/efuse_sequencer_tb.vvp build/sequencer/synth.log layout
 
@@ -62,10 +68,10 @@ flow:
 DATASHEET_SPEC ?= build/signoff/efuse128/spec
 CROSSINGS_SPEC ?= build/signoff/crossings/spec
 MODEL_SPEC ?= $(DATASHEET_SPEC)
-datasheet-plots: build/requirements.stamp
-	$(PYTHON) tools/datasheet_plots.py $(DATASHEET_SPEC) --crossings $(CROSSINGS_SPEC) --model $(MODEL_SPEC) --out doc
+datasheet-plots: $(VENV)/requirements.stamp
+	$(VENV_PYTHON) tools/datasheet_plots.py $(DATASHEET_SPEC) --crossings $(CROSSINGS_SPEC) --model $(MODEL_SPEC) --out doc
 
-signoff: build/requirements.stamp
+signoff: layout
 	$(SIGNOFF) run signoff/efuse128.toml
 
 clean:
@@ -77,3 +83,7 @@ crossings: layout
 
 supply: layout
 	$(PYTHON) tools/long_runs.py supply -j $(JOBS)
+
+# 30 mismatch samples of the trip bench at slow, fast and the crossed resistor corners, JOBS runs at once
+mismatch: layout
+	$(PYTHON) tools/long_runs.py mismatch -j $(JOBS)

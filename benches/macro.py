@@ -19,9 +19,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tools import bench, blown, column, cosim  # noqa: E402
 
-# one or two blown bits a column, so that every column reads 0 after 1 and 1 after 0
-PATTERN = sorted({(1 + col % 6, col) for col in range(16)} | {(2 + col % 5, col) for col in (0, 9)})
-DRIFTED = {(3, 2), (5, 10)}
+# A blown bit in every row and column and a different word in every row, so that a dead word
+# line or row of the read path fails. Two more bits give columns 0 and 15 a 1 after a 0 and a 0
+# after a 1 within the load; the verifies that follow the load give the others the missing edge.
+PATTERN = sorted({(col % 8, col) for col in range(16)} | {(6, 0), (2, 15)})
+DRIFTED = {(7, 15), (3, 11)}
 BLOWN_OHMS = 20000
 DRIFTED_OHMS = 6000
 ROWS, COLUMNS = 8, 16
@@ -42,8 +44,8 @@ RELAY_OPEN = 2600 * NS
 # verifies of rows 1 to 7 from 500 ns after ready, when the held verify has been answered; the
 # tester's clock is a timer that runs at 1 V/us from the rise of ready
 VERIFY_AFTER_READY = 500 * NS
-VERIFY_SLOT = 500 * NS
-# answers come about 500 ns into a slot; the registers are read again 100 ns after the last
+VERIFY_SLOT = 700 * NS
+# answers come about 650 ns into a slot; the registers are read again 100 ns after the last
 VERIFY_END = VERIFY_AFTER_READY + (ROWS - 1) * VERIFY_SLOT + 100 * NS
 # a guard: with no ready the run ends here and its measures fail
 READ_GUARD = 20000 * NS
@@ -82,7 +84,7 @@ def sequencer(run, tester):
     inputs = {"clk": "clk", "rst_n": "rst_n", "vdd_ok": "vdd_ok", "vdd_good": "vdd_good", "vpgm_hi": "vpgm_hi"}
     inputs |= {f"dout[{c}]": f"dout{c}" for c in range(16)} | dict(tester)
     monitors = {f"trim[{i}]": f"trim{i}" for i in range(128)} | {f"test_data[{c}]": f"td{c}" for c in range(16)}
-    monitors |= {"ready": "ready", "busy": "busy", "test_valid": "tvalid"}
+    monitors |= {"ready": "ready", "busy": "busy", "test_valid": "tvalid", "load_error": "lerr"}
     return cosim.instance_lines(run.folder, inputs, outputs, "vcoreseq", "0", monitors=monitors)
 
 
@@ -206,10 +208,10 @@ def read_deck(run):
         f"vrst rst_n 0 {pwl([(0, 0), (200 * NS, 0), (201 * NS, run.vcore)])}",
         f"vgood vdd_good 0 {pwl([(0, 0), (1500 * NS, 0), (1501 * NS, run.vcore)])}",
     ]
-    # Every latch starts against the PVR answer of row 0, so a verify answered before the pad is
-    # released, when the comparators cannot decide, reads wrong.
+    # Every latch starts against the PVR answer of row 0, drifted links included, so a verify
+    # answered before the pad is released, when the comparators cannot decide, reads wrong.
     for col in range(COLUMNS):
-        held = 0 if (0, col) in PATTERN else 1
+        held = 0 if (0, col) in PATTERN and (0, col) not in DRIFTED else 1
         lines.append(f".ic v({column_net(run, col, 'xsa', 'q')})={held * run.vdd:.4g} "
                      f"v({column_net(run, col, 'xsa', 'qb')})={(1 - held) * run.vdd:.4g}")
     # xtrtol as in the program run
@@ -292,7 +294,7 @@ def figures(run, program, read):
                 write_errors += program[f"peak_{row}_{col}"] >= DISTURB_LIMIT
     half = run.vcore / 2
     read_errors = drift_errors = verify_errors = unchanged_errors = 0
-    table = []
+    table, wrong = [], []
     for row in range(ROWS):
         line = []
         for col in range(COLUMNS):
@@ -308,10 +310,17 @@ def figures(run, program, read):
             verify_errors += verified != (blown_bit and (row, col) not in DRIFTED)
             unchanged_errors += after != got
             line.append(f"{int(got)}{'d' if (row, col) in DRIFTED else ('*' if blown_bit else ' ')}")
+            if got != blown_bit:
+                wrong.append(f"({row}, {col})")
         table.append(f"row {row}: " + " ".join(line))
+    if wrong:
+        count = "1 shadow bit differs" if len(wrong) == 1 else f"{len(wrong)} shadow bits differ"
+        verdict = f"{count} from the pattern at (row, column) {', '.join(wrong)}"
+    else:
+        verdict = f"all 128 shadow bits match the pattern at {run.corner}"
     (run.folder / "shadow.txt").write_text(
         f"shadow registers at {run.corner} after the power-up load (* blown at 20 kOhm, d drifted to 6 kOhm)\n"
-        "column:  " + " ".join(f"{c:<2}" for c in range(COLUMNS)) + "\n" + "\n".join(table) + "\n")
+        "column:  " + " ".join(f"{c:<2}" for c in range(COLUMNS)) + "\n" + "\n".join(table) + "\n" + verdict + "\n")
     return {"write_errors": write_errors, "selected_fraction_min": min(fractions), "read_errors": read_errors,
             "drift_errors": drift_errors, "verify_errors": verify_errors, "shadow_changed_by_pvr": unchanged_errors,
             "pad_verify_answers": int(read["held_valid_max"] > half),

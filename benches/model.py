@@ -273,6 +273,10 @@ def main():
         sigmas[mode] = model.root_sum_square(mismatch, noise)
 
         figures[f"{mode}_trip_kohm"] = trips[mode] / 1e3
+        # mismatch alone, as the trip bench's samples see it, since ngspice's transients make no noise
+        low, high = model.three_sigma(trips[mode], mismatch)
+        figures[f"{mode}_trip_3sigma_low_kohm"] = low / 1e3
+        figures[f"{mode}_trip_3sigma_high_kohm"] = high / 1e3
         figures[f"{mode}_trip_sigma_pct"] = sigmas[mode] / trips[mode] * 100
         figures[f"{mode}_mismatch_sigma_pct"] = mismatch / trips[mode] * 100
         figures[f"{mode}_noise_sigma_pct"] = noise / trips[mode] * 100

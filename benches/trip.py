@@ -32,6 +32,20 @@ MAX_STEP = 0.5e-9
 LINK = "r.xcol.xcell0.rlink_blown"
 
 
+def column_first(lines):
+    """Deck lines with the column's instance moved ahead of every other, right after the cells.
+
+    A mismatch sample is drawn device by device in the order of the flattened netlist. With the
+    column first in the static deck and in the reads deck, a sample draws the same column in both,
+    whatever else each deck holds.
+    """
+    found = [index for index, line in enumerate(lines) if line.lower().startswith("xcol ")]
+    if len(found) != 1 or ".subckt efuse_column " not in lines[0].lower():
+        raise bench.BenchError("the deck holds no single column instance after the cells")
+    rest = lines[:found[0]] + lines[found[0] + 1:]
+    return rest[:1] + [lines[found[0]]] + rest[1:]
+
+
 def dc_deck(run):
     text = column.netlist(run)
     lines = [text, ".param rx=3000", column.supplies()]
@@ -49,6 +63,7 @@ def dc_deck(run):
     lines.append("* a lone virgin cell, for the unblown link resistance at this corner")
     lines += ["xlinkcell lbl lsl vdd 0 0 efuse_cell", "vlbl lbl 0 0.2", "vlsl lsl 0 0"]
     lines.append(bench.kit_cells("sky130_fd_sc_hd__buf_2"))
+    lines = column_first(lines)
     control = [".control", "set num_threads=1", "save v(xcol.bl) v(xcol.ref) v(xlinkcell.fn) i(vlsl)", "op",
                "let rlink = v(xlinkcell.fn)/i(vlsl)", "print rlink"]
     for mode, pvr in MODES.items():
@@ -64,7 +79,7 @@ def dc_deck(run):
 
 def reads_deck(run, mode, preset):
     """The column with its drive chain in one mode, the latch preset to one side."""
-    lines = column.drive_chain(run, MODES[mode], [(0, 0)], [READ_START])
+    lines = column_first(column.drive_chain(run, MODES[mode], [(0, 0)], [READ_START]))
     cells = run.cells()
     q, qb = (column.inner(cells, "xcol", "xsa", net) for net in ("q", "qb"))
     lines += [f".param preset={preset}", f".ic v({q})={{preset*vdd}} v({qb})={{(1-preset)*vdd}}"]

@@ -26,5 +26,5 @@ xdummy5 REF VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=
 
 * source-line driver and sense amplifier
 xsl CA0 CA1 CA2 CA3 DIN PGM FORCE SL VCORE VPGM VSS sl_driver
-xsa BL REF PRE BL_LOADB PVR SAEN DOUT VDD VCORE VSS sense_amp
+xsa BL REF PRE BL_LOADB PVR PVRB SAEN DOUT VDD VCORE VSS sense_amp
 .ends efuse_column

@@ -1,5 +1,5 @@
 * sense_amp
-.subckt sense_amp BL REF PRE BL_LOADB PVR SAEN DOUT VDD VCORE VSS
+.subckt sense_amp BL REF PRE BL_LOADB PVR PVRB SAEN DOUT VDD VCORE VSS
 
 * precharge to vss
 xprebl BL PRE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -56,6 +56,17 @@ xqbp1 QBM SETH VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd
 xqbp2 QB Q QBM VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xqbn1 QB SETH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xqbn2 QB Q VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Latch presets: a strobe during precharge leaves the comparator idle, its inputs at vss, and
+* drives the latch to the value of pvr instead. pre sits next to the latch so that the stacks
+* are cut off from q and qb during a read.
+* three 4 um in series beat the nor's two 4 um pmos in series by about four to one at slow
+xp0pre Q PRE P0S VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp0saen P0S SAEN P0V VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp0pvrb P0V PVRB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp1pre QB PRE P1S VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp1saen P1S SAEN P1V VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp1pvr P1V PVR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * dout stage on vcore
 xo1p DB Q VCORE VCORE sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -90,28 +90,37 @@ Power-up
 
 The load waits until VDD_OK and the chip's power-good are high and VPGM_HI is low. PWSW_EN then
 rises on the third clock edge, and the switch closes within 0.5 us (0.41 us at ss, -40 C and
-1.62 V, from the power switch page). After 40 cycles (2 us) for VPGM to settle, rows 0 to 7 are read in read mode, one every
-six cycles. ``ready`` rises at the capture of row 7, 87 cycles (4.35 us) after PWSW_EN. In the
-macro bench of run CI (below) the shadow registers were loaded 7.08 us (tt) to 8.23 us (slow)
-after the start of the power-up. A fall of VDD_OK or power-good, or a rise of VPGM_HI, stops the
-load and starts it again from the wait.
+1.62 V, from the power switch page). After 40 cycles (2 us) for VPGM to settle, rows 0 to 7 are
+read in read mode. Each row is read twice, with the sense latches preset to 0 before the first
+read and to 1 before the second, and is written into the shadow registers only when both words
+agree. A column whose comparator did not decide keeps its preset, so the two words differ and
+the row is read again. ``ready`` rises at the capture of row 7, 152 cycles (7.6 us) after
+PWSW_EN when no row is read again. After the fourth disagreement on one row the sequencer's
+``load_error`` rises and the row is still read again as long as the supplies are good, so
+``ready`` never rises with a word that did not decide. A fall of VDD_OK or power-good, or a rise
+of VPGM_HI, stops the load and starts it again from the wait. The power-up times of run CI are
+given under Electrical characteristics.
 
 Read and verify
 ~~~~~~~~~~~~~~~
 
-A read takes five cycles, and a precharge cycle separates two reads of a load. A verify read is
-the same with PVR high, and is served only from the idle state with the pad released.
+A read takes seven cycles. A strobe while PRE is high finds both legs at VSS, so the comparator
+stays idle, and the sense amplifier then presets its latch to the level of PVR. PVR keeps the
+preset's level until RD rises, so it never moves while SAEN falls. A verify read is one read
+with the latches preset to 0 and PVR high from cycle 3, so a verify that does not decide
+answers 0. It is served only from the idle state with the pad released.
 
-=====  ===  ==  ========  ====  =========================================================
-Cycle  PRE  RD  BL_LOADB  SAEN  Event
-=====  ===  ==  ========  ====  =========================================================
-0      0    0   1         0     RA is set (and PVR for a verify read)
-1      0    1   0         0     word line and loads on, the legs rise
-2      0    1   0         1     strobe
-3      0    1   0         1
-4      0    1   0         0     DOUT is captured on the clock edge that ends this cycle
-5      1    0   1         0     precharge, between rows of the load only
-=====  ===  ==  ========  ====  =========================================================
+=====  ===  ==  ========  ====  ===========  ==================================================
+Cycle  PRE  RD  BL_LOADB  SAEN  PVR          Event
+=====  ===  ==  ========  ====  ===========  ==================================================
+0      1    0   1         0     preset       precharge, RA is set
+1      1    0   1         1     preset       latch preset
+2      0    0   1         0     preset
+3      0    1   0         0     mode         word line and loads on, the legs rise
+4      0    1   0         1     mode         strobe
+5      0    1   0         1     mode
+6      0    1   0         0     mode         DOUT is captured on the clock edge that ends this cycle
+=====  ===  ==  ========  ====  ===========  ==================================================
 
 .. figure:: datasheet_read.png
 
@@ -127,7 +136,9 @@ Program
 
 Program mode (``test_pgm_en`` at the sequencer) holds PWSW_EN low and keeps PRE, RD, BL_LOADB
 and SAEN idle. RA, CA and DIN are frozen from the cycle before PGM rises to the cycle after it
-falls, and PGM follows the tester's pulse two to three cycles late. A pulse with DIN high drives
+falls, and PGM follows the tester's pulse two to three cycles late. A pulse starts only on an
+edge of the tester's pulse seen with VPGM_HI high, and ends when VPGM_HI falls, so nothing is
+pulsed with the pad open. A pulse with DIN high drives
 WWL of the row and SL of the column to VPGM, and the program NMOS pulls the link's other end to
 VSS. A pulse with the pad open or at the level of VDD blows nothing.
 

@@ -113,6 +113,21 @@ Access bench read without precharge
     of fifteen more columns on the macro's wire estimate. With the BL precharge device removed
     on a copy, the bench fails with BL at 1.77 V at the start of a read.
 
+Latch presets routed across the comparator
+    The latch presets (six nmos in two stacks on Q and QB) were first placed in the row of the
+    precharge devices, and then in the latch's own row with the DOUT stage moved out. Both times
+    the channel router took Q, QB and the DOUT stage's inner node past the comparator, with
+    couplings of 1.06 fF from Q to X1 and 1.93 fF from DB to OUTM where the earlier layout had a
+    few aF, and the outputs' loads 2.3 fF apart against 1.0 fF. The static trip at slow stayed at
+    3.513 kOhm, but the transient read trip fell from 3.470 to 3.310 kOhm (-5.8% from the static
+    crossing against -1.2%) and then to 3.277 kOhm, and the PVR trip at the slow, resistors-low
+    crossing to 7.90 kOhm, under its 8 kOhm limit. The trip bench at slow found it. Smaller
+    preset devices on SAEN or on PRE, and stacks cut off from the latch, left the trip where it
+    was, so the loads on the control lines were not the cause. Fix: the presets sit in a row of
+    their own below the latch, which keeps Q and QB clear of the comparator (couplings under
+    0.1 fF again) and brought the read trip at slow to 3.436 kOhm (-2.2%) and the PVR trip at
+    the crossing to 8.02 kOhm. The column is 14.7 um taller for it (369.84 um).
+
 Program path
 ~~~~~~~~~~~~
 

@@ -5,8 +5,13 @@ The plan was reviewed before design work by reviewers who had only the requireme
 plan. Each fault they could show with a concrete case is listed below with its severity, the
 fix taken into the plan, and the bench or run of this project that covers it. A later review of
 the plan added the cases R12 and R13, and a review of the first circuit, with each case simulated
-on the kit models, added R14 to R18. A review of that repair and of the second reference word line added R19 to R22. Where the covering part is not built yet, the entry says
-which part will cover it, and the part stands on the pending list.
+on the kit models, added R14 to R18. A review of that repair and of the second reference word
+line added R19 to R22. A review of the drawn column and of the sign-off added R23 to R28. The
+decision check and the program rule that answer R24 and R26 were reviewed before they were built
+by a reviewer who had no part in them, given the specification and the new sequences, and that
+review added R34 to R37 (R29 to R33 are held by later work on the model, the datasheet and the
+drawn macro). Where the covering part is not built yet, the entry says which part will cover
+it, and the part stands on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -204,3 +209,82 @@ which part will cover it, and the part stands on the pending list.
      - deadlock under a tester misuse
      - Program mode ends once test_pgm_en and pgm have fallen, whatever test_pgm does.
      - the sequencer's Icarus bench (test_pgm left high, verify served)
+   * - R23
+     - The macro bench programmed rows 1 to 6 only, so a dead WWL0 or WWL7, or a row-0 read path
+       stuck at 0, passed write_pattern, read_pattern and verify_pattern at every corner.
+     - blind spot on the pattern rows
+     - The pattern has the bits (col % 8, col), a blown bit in every row and every column and a
+       different word in every row, and two more bits that give columns 0 and 15 both edges
+       within the load, in the same 18 program slots. One drifted link is in row 7 and one in
+       row 3. The row-0 latch presets of the read run follow the PVR answer, drifted links
+       included.
+     - macro bench at the five corners; on a copy with WWL7 cut at its driver the macro bench
+       gave 2 write errors at tt and missed write_pattern
+   * - R25
+     - In a mismatch sample the trip bench's static trip and its transient trip came from
+       different draws, because the reads deck placed about 90 drive-chain instances ahead of the
+       column; the two correlated at -0.46 (read) and +0.41 (PVR) over ten samples at slow.
+     - static trip and trip shift described another circuit
+     - Both decks place the column's instance first after the cells, so a sample draws the same
+       column in both. The reads deck's own circuit swept at DC then gives the static deck's trip
+       exactly (3439.067 and 3655.187 Ohm in samples 1 and 6).
+     - ten samples at slow, seeds 1 to 10: correlation +0.69 (read) and +0.60 (PVR), against
+       about 0.72 and 0.64 that the comparator's offset, which the DC sweep cannot see, leaves;
+       tests/test_trip.py (every deck places the column first)
+   * - R26
+     - A program request with the pad open pulsed row 5, column 5 from the floating rail at
+       slow, and after the pulse SL5 and the fuse nodes of column 5 drifted above VDD.
+     - pulse with the pad open
+     - A pulse starts only on an edge of test_pgm seen with VPGM_HI high, and ends when
+       VPGM_HI falls. The drift was traced: after a pulse the SL driver's slow gate edges leave
+       the 300 um pull-up in weak inversion for microseconds while the pull-down is still off,
+       so the floating SL and every fuse node of its column, whose program devices are off,
+       charge toward the rail; the links see no voltage. With no pulse it no longer arises.
+     - the logic bench (pad open, no pulse); the open-pad run of benches/stall.py at fast,
+       3.6 V (``make supply``); the drift in a run of the old sequencer at slow
+   * - R27
+     - A verify queued behind program mode took test_row when it was served, and answered row
+       0's word for a request of row 5 with test_valid high.
+     - wrong verify answer
+     - test_row passes the request's synchroniser and is latched on the request's edge, and the
+       verify reads the latched row.
+     - the logic bench (a verify of row 5 held behind a pulse on row 0, test_row moved after the
+       request)
+   * - R28
+     - ``make macro`` failed in a fresh clone, printed no verdict and called the extracted column
+       a schematic; the README named neither OpenROAD nor FLOW_HOME, and pip installed into the
+       system Python.
+     - a user's first command fails
+     - ``make macro`` builds the drawn column first and ends with one line that says whether the
+       shadow registers match the pattern, or lists the bits that do not. The packages of the
+       tests and plots go into a virtual environment under build/. The README lists the tools
+       and says which blocks are extracted.
+     - ``make macro`` in a clean clone; tests/test_measure.py (the verdict line)
+   * - R35
+     - A request whose edge came in the cycle that a held verify started was lost: the verify
+       cleared the pending request and answered the older row with test_valid high (1 of 60
+       timings in a scratch bench of the proposed sequencer).
+     - wrong verify answer
+     - A request that arrives in the cycle a verify starts stays pending and is read next, with
+       its own row.
+     - the logic bench (requests at six offsets around the start of a held verify)
+   * - R36
+     - VPGM_HI stays high for 5.7 us (ff, 1.8 V) to 11.9 us (fs) after the pad is opened from
+       4.6 V, so a test_pgm in that window passes the VPGM_HI rule and empties the trapped rail
+       into a link; and a test_pgm already high when VPGM_HI rises would start a pulse late and
+       short.
+     - damaged link under a tester misuse
+     - A pulse starts only on an edge of test_pgm seen with VPGM_HI high. The trapped charge
+       cannot be told from a driven pad, so the tester rule stands: the pad is released at the
+       level of VDD, or the tester waits for the bleed before a pulse, and the macro model counts
+       a pulse from a pad that is not driven as a damaged link.
+     - the logic bench (test_pgm high before the pad, pad released mid-pulse); the macro model's
+       rules
+   * - R37
+     - The decision check doubles the reads of a load and adds a compare, against the CI time
+       and the sequencer's cell budget of 600.
+     - risk to the CI aim and the cell budget
+     - Measured, not avoided: the load is 152 cycles with the settle, the macro's read run is
+       longer by that, and the sequencer maps to more than 600 cells (doc/sequencer.rst, Size).
+       The cell budget is the architecture's and gates no row of the specification.
+     - the clean-clone CI time in the README; ``make build`` (Yosys cell count)

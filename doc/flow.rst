@@ -38,38 +38,38 @@ rst_n, vdd_ok, vdd_good, vpgm_hi, test_pvr_read,         10 in      0 in       a
 test_pgm_en, test_pgm
 test_row, test_col, test_din                             10 in      0 in       held steady by the tester while sampled, hold cut
 pwsw_en, pre, rd, bl_loadb, saen, pvr, pgm, din, ra, ca  20 out     0 out      the macro's level shifters take up to 20 ns at slow
-test_data, test_valid, trim, ready, busy                 10 out     0 out      a fifth of the period
+test_data, test_valid, trim, ready, busy, load_error     10 out     0 out      a fifth of the period
 =======================================================  =========  =========  =========================================================
 
-The hold check of ``dout`` is cut because the sense-amplifier latches move only while ``saen`` is high. ``saen`` falls one cycle before each capture edge and rises again three cycles or more after it. The asynchronous inputs and the tester's address and data have no hold or removal relation to ``clk``. Their setup and recovery checks stay, with 10 ns of input delay, to bound their wires. The same port delays bound the combinational path from ``vpgm_hi`` and ``test_pgm_en`` to ``pwsw_en`` to 20 ns. The SDC stops the flow with an error if a port of the RTL belongs to none of the groups above.
+The hold check of ``dout`` is cut because the sense-amplifier latches move only while ``saen`` is high. ``saen`` falls one cycle before each capture edge and rises again one cycle after it, for the preset strobe of the next read. The asynchronous inputs and the tester's address and data have no hold or removal relation to ``clk``. Their setup and recovery checks stay, with 10 ns of input delay, to bound their wires. The same port delays bound the combinational path from ``vpgm_hi`` and ``test_pgm_en`` to ``pwsw_en`` to 20 ns. The SDC stops the flow with an error if a port of the RTL belongs to none of the groups above.
 
 The floorplan is set by a core utilisation of 40% with an aspect ratio of 1 and a 2 um margin.
 
 Results
 -------
 
-The figures below are from ``signoff sim`` of the bench ``flow`` in a copy of signoff/efuse128.toml, on this machine with two threads. The RTL had git blob 83b1dd6. A run of benches/flow.py alone gave the same figures.
+The figures below are from one run of benches/flow.py on this machine with two threads, on the uncommitted tree on top of commit bd3343a. The RTL had git blob 7c6e3dd, with the seven-cycle read of Sequencer (Power-up load), and the SDC listed ``load_error`` among the chip outputs. ``signoff sim`` of the bench ``flow`` was not run on this tree.
 
 =====================  ==========  ==========  ==============
 Figure                 Slow        Fast        Bench figure
 =====================  ==========  ==========  ==============
-setup slack            3.7122 ns   4.5305 ns   3.7122 ns
-hold slack             0.3432 ns   0.1227 ns   0.1227 ns
+setup slack            0.2642 ns   3.4027 ns   0.2642 ns
+hold slack             0.4066 ns   0.1169 ns   0.1169 ns
 route violations                               0
 =====================  ==========  ==========  ==============
 
-The worst setup path runs at slow from ``dout[2]`` through its input buffer and a mux2 to ``trim[18]``, within the 5 ns that DOUT leaves. The worst hold check is the removal of the reset synchroniser's output at ``trim[93]`` at fast. Detailed routing ended with no violation after four iterations (278, 48, 39 and 0), and no net breaks the antenna rule. The final report counts no slew, capacitance or fanout violation.
+The worst setup path runs at slow from ``dout[13]`` through its input buffer, the comparison of the two words of a row, the write enable of row 1 and a mux2 to ``trim[21]``, within the 5 ns that DOUT leaves. The worst hold check is the removal of the reset synchroniser's output at ``trim[84]`` at fast. Detailed routing ended with no violation after four iterations (292, 128, 96 and 0), and no net breaks the antenna rule. The final report counts no slew, capacitance or fanout violation.
 
 ===============================  ==========================================
 Item                             Value
 ===============================  ==========================================
-instances after synthesis        512, 7,511 um2 (the flow's Yosys script)
-flip-flops                       189
-combinational cells, inverters   299
-port and repair buffers          211
-clock buffers and inverters      32
-die                              141 by 141 um, core 18,580 um2
-wall time                        178 s alone, 196 s under signoff sim
+instances after synthesis        649, 8,979 um2 (the flow's Yosys script)
+flip-flops                       220
+combinational cells, inverters   388
+port and repair buffers          250
+clock buffers and inverters      44
+die                              154 by 154 um, core 21,959 um2
+wall time                        157 s
 ===============================  ==========================================
 
 The bench fails when the timing is wrong. In a copy of the project whose SDC set a 2 ns clock, the flow ran for 327 s and the bench printed ``setup_slack_ns = -20.4775`` (slow, -19.0417 at fast), with ``route_violations = 0``, and ``signoff sim`` reported the row flow_setup_slack as missed. tests/test_flow.py checks the parsing with a known run and refuses runs with a missing corner line, a corner without a path, a missing route report or key, a missing hold figure, a missing derate, an unparsed line, and corner figures that disagree with the flow's own.

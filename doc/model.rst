@@ -70,6 +70,13 @@ term.
 The variance adds up to the trip's sigma. The corner is the run's own, and the worst case is
 the worst of the five corner runs.
 
+The bench also prints the trip less and plus three times the mismatch part of that sigma in
+each mode (read_trip_3sigma_low_kohm, read_trip_3sigma_high_kohm, pvr_trip_3sigma_low_kohm and
+pvr_trip_3sigma_high_kohm). Noise is left out of these figures because they stand for the trip
+bench's mismatch samples, whose transient reads make no noise. At slow and fast they are
+stretch rows of the sign-off, judged against the windows of the trip rows, in place of 30
+mismatch samples at each of those corners, which run outside CI (Trip under mismatch).
+
 Sense noise
 -----------
 
@@ -156,3 +163,17 @@ read device against its replica (28 and 40 Ohm). The read failure rate is set by
 blown links in both runs, so it follows the assumption above and not the circuit. The trip
 bench's 30 mismatch samples at tt gave a 3-sigma read trip of 2.99 to 3.38 kOhm (README), a
 sigma near 2.0%, against the model's 1.82%.
+
+The 3-sigma figures were run with ``signoff sim`` of the bench at slow and at fast, on commit
+bd3343a with the files of this page. They are given below, trips in kOhm, with the sigmas of the
+trip bench's 30 mismatch samples at the same corners (Trip under mismatch), which ran on a working
+tree whose sense amplifier differed from that commit.
+
+=====================================  ================  ================
+Figure                                 slow              fast
+=====================================  ================  ================
+read trip, 3 sigma (model)             3.248 to 3.711    2.748 to 2.907
+read mismatch sigma, model / samples   2.22% / 2.16%     0.94% / 1.06%
+PVR trip, 3 sigma (model)              10.210 to 11.115  8.563 to 8.939
+PVR mismatch sigma, model / samples    1.41% / 1.54%     0.72% / 0.85%
+=====================================  ================  ================

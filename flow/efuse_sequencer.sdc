@@ -17,7 +17,7 @@ set asynchronous [get_ports {rst_n vdd_ok vdd_good vpgm_hi test_pvr_read test_pg
 set macro_data [get_ports {dout[*]}]
 set tester_static [get_ports {test_row[*] test_col[*] test_din}]
 set macro_controls [get_ports {pwsw_en pre rd bl_loadb saen pvr pgm din ra[*] ca[*]}]
-set chip_outputs [get_ports {test_data[*] test_valid trim[*] ready busy}]
+set chip_outputs [get_ports {test_data[*] test_valid trim[*] ready busy load_error}]
 
 # A port of the RTL that is in no group stops the flow, so that a renamed or added port is never
 # left without a delay.

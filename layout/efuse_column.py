@@ -49,6 +49,9 @@ def cell_row(row):
 # rows from the bottom: (kind, orientation, entries, widest finger in nm). An "up" row reaches the
 # channel above it, a "down" row is mirrored and reaches the channel below it.
 FLOORPLAN = [
+    # latch presets below the latch, so that q and qb stay clear of the comparator
+    ("n", "up", ["tap", "xsa.xp0pvrb", "xsa.xp0saen", "xsa.xp0pre", "tap", "xsa.xp1pre", "xsa.xp1saen", "xsa.xp1pvr",
+                 "tap"], 5000),
     ("n", "up", ["tap", "xsa.xqn1", "xsa.xqn2", "xsa.xqbn1", "xsa.xqbn2", "xsa.xo1n", "xsa.xo2n", "tap"], 5000),
     ("p", "down", ["tap", "xsa.xqp1", "xsa.xqp2", "xsa.xqbp1", "xsa.xqbp2", "tap", "gap:1500", "tap", "xsa.xo1p",
                    "xsa.xo2p", "tap"], 5000),

@@ -125,6 +125,15 @@ def root_sum_square(*sigmas):
     return math.sqrt(sum(sigma * sigma for sigma in sigmas))
 
 
+def three_sigma(trip_ohms, sigma_ohms):
+    """Trip less and plus three sigma, the ends that a row under mismatch judges."""
+    _positive(trip_ohms=trip_ohms)
+    _finite(sigma_ohms=sigma_ohms)
+    if sigma_ohms < 0:
+        raise ModelError(f"negative spread {sigma_ohms}")
+    return trip_ohms - 3 * sigma_ohms, trip_ohms + 3 * sigma_ohms
+
+
 # noise
 
 def noise_ohms(noise_v, slope_v_per_ohm):

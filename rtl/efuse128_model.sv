@@ -9,9 +9,12 @@ module efuse128 #(
   parameter real UNBLOWN_OHMS        = 275.0,
   parameter real BLOWN_OHMS          = 20000.0,
 
-  // supplies and power switch
-  parameter real VDD_OK_VOLTS        = 1.2,
-  parameter real VDD_READ_VOLTS      = 1.62,
+  // Supplies and power switch. VDD_OK rises at 1.2 V at tt in the switch bench and falls at the
+  // same level, since the detector has no hysteresis. VDD_DECIDE_VOLTS is the lowest VDD at which
+  // every read of the macro bench's pattern decides at tt.
+  parameter real VDD_OK_RISE_VOLTS   = 1.2,
+  parameter real VDD_OK_FALL_VOLTS   = 1.2,
+  parameter real VDD_DECIDE_VOLTS    = 1.06,
   parameter real INTERLOCK_VOLTS     = 0.1,
   parameter real PROGRAM_VOLTS       = 4.6,
   parameter real CLOSE_NS            = 500.0,
@@ -57,6 +60,7 @@ module efuse128 #(
   // counts
   int violations = 0;
   int strobes = 0;
+  int presets = 0;
   int undecided = 0;
   int pulses = 0;
 
@@ -67,6 +71,7 @@ module efuse128 #(
 
   // supplies
   logic core_on, pad_driven, pad_high, pad_low;
+  logic vdd_above = 1'b0, strobe_starved = 1'b0;
   real  vdd_level, pad_level;
 
   task automatic update_supplies();
@@ -76,6 +81,13 @@ module efuse128 #(
     pad_level  = VPGM === 1'b1 ? pad_volts : 0.0;
     pad_high   = pad_driven && pad_level > vdd_level + INTERLOCK_VOLTS;
     pad_low    = pad_driven && pad_level < vdd_level - INTERLOCK_VOLTS;
+
+    // detector with hysteresis
+    if (vdd_level >= VDD_OK_RISE_VOLTS) vdd_above = 1'b1;
+    else if (vdd_level < VDD_OK_FALL_VOLTS) vdd_above = 1'b0;
+
+    // a strobe that meets VDD under VDD_DECIDE_VOLTS before its decision does not decide
+    if (vdd_level < VDD_DECIDE_VOLTS) strobe_starved = 1'b1;
   endtask
 
   initial update_supplies();
@@ -107,7 +119,7 @@ module efuse128 #(
   end
 
   // detector and interlock, inverters on VCORE
-  assign VDD_OK  = core_on && vdd_level >= VDD_OK_VOLTS;
+  assign VDD_OK  = core_on && vdd_above;
   assign VPGM_HI = core_on && (pad_high || trapped);
 
   // power switch
@@ -180,48 +192,89 @@ module efuse128 #(
 
   // sense amplifiers and their latches
   logic [15:0] latch = 'x;
-  realtime     control_changed = 0.0;
-  logic        strobe_disturbed = 1'b0;
+  realtime     control_changed = 0.0, pvr_changed = 0.0, strobe_rose = -1.0, strobe_fell = -1.0e9, moved_at = 0.0;
+  logic        strobe_proper = 1'b0, strobe_preset = 1'b0, strobe_unsettled = 1'b0, strobe_disturbed = 1'b0;
 
   assign DOUT = core_on ? latch : 16'h0000;
 
   always @(negedge core_on) latch = 'x;
 
+  // A change on the edge that raises SAEN can come after the strobe has been taken, and is then
+  // caught here. A change on the edge that lowers it is no disturbance.
   always @(RD, PRE, BL_LOADB, PVR, RA) begin
     control_changed = $realtime;
-    if (SAEN === 1'b1) strobe_disturbed = 1'b1;
+    if (SAEN === 1'b1 && $realtime == strobe_rose) begin
+      if (strobe_proper && !strobe_unsettled)
+        violation("SAEN less than SHIFT_NS after a change of RD, PRE, BL_LOADB, RA or PVR");
+      strobe_unsettled = 1'b1;
+      strobe_preset    = PRE === 1'b1 && RD === 1'b0 && BL_LOADB === 1'b1;
+    end else if (SAEN === 1'b1 && $realtime > strobe_rose && !strobe_disturbed) begin
+      strobe_disturbed = 1'b1;
+      moved_at         = $realtime;
+    end
+  end
+
+  // PVR and SAEN come through shifters of their own, so PVR must also hold for SHIFT_NS after a
+  // preset strobe falls, or the skew could let the preset take the new level.
+  always @(PVR) begin
+    pvr_changed = $realtime;
+    if (strobe_preset && SAEN !== 1'b1 && $realtime - strobe_fell < SHIFT_NS)
+      violation("PVR moved less than SHIFT_NS after a preset");
+  end
+
+  always @(negedge SAEN) begin
+    strobe_fell = $realtime;
+    if (strobe_disturbed && moved_at < $realtime) violation("RD, PRE, BL_LOADB, RA or PVR moved while SAEN was high");
+    if (strobe_preset && pvr_changed == $realtime) violation("PVR moved less than SHIFT_NS after a preset");
   end
 
   always @(posedge SAEN) begin : strobe
-    logic        settled, proper;
+    logic        preset, proper;
     logic [2:0]  row;
     logic        verify;
     logic [15:0] result;
 
     strobes++;
+    strobe_rose      = $realtime;
     strobe_disturbed = 1'b0;
+    strobe_starved   = vdd_level < VDD_DECIDE_VOLTS;
     row      = RA;
     verify   = PVR;
-    settled  = $realtime - control_changed >= SHIFT_NS;
+    preset   = PRE === 1'b1 && RD === 1'b0 && BL_LOADB === 1'b1;
     proper   = RD === 1'b1 && PRE === 1'b0 && BL_LOADB === 1'b0 && ^{RA, PVR} !== 1'bx;
-    if (!proper) violation($sformatf("SAEN outside a read (RD %b PRE %b BL_LOADB %b)", RD, PRE, BL_LOADB));
-    else if (!settled) violation("SAEN less than SHIFT_NS after a change of RD, PRE, BL_LOADB, RA or PVR");
+    strobe_preset    = preset;
+    strobe_proper    = preset || proper;
+    strobe_unsettled = $realtime - control_changed < SHIFT_NS;
+    if (preset) begin
+      presets++;
+      if (PVR !== 1'b0 && PVR !== 1'b1) violation("preset with PVR unknown");
+    end else if (!proper) begin
+      violation($sformatf("SAEN outside a read or a preset (RD %b PRE %b BL_LOADB %b)", RD, PRE, BL_LOADB));
+    end
+    if (strobe_proper && strobe_unsettled)
+      violation("SAEN less than SHIFT_NS after a change of RD, PRE, BL_LOADB, RA or PVR");
     if (PGM !== 1'b0) violation("SAEN during a program pulse");
 
     #(DECIDE_NS);
     if (SAEN !== 1'b1) violation("SAEN shorter than DECIDE_NS");
-    if (strobe_disturbed) violation("RD, PRE, BL_LOADB, RA or PVR moved during SAEN");
 
-    // with the rail above VDD the legs stay under the comparator's threshold and the latch holds
-    case (rail())
-      RAIL_HIGH: result = latch;
-      RAIL_LOW:  result = 16'hffff;
-      RAIL_VDD:  result = compare(row, verify);
-      default:   result = 'x;
-    endcase
-    if (!core_on || vdd_level < VDD_READ_VOLTS || !proper || !settled || SAEN !== 1'b1 || strobe_disturbed)
-      result = 'x;
-    if (rail() != RAIL_VDD || ^result === 1'bx) undecided++;
+    // During precharge the comparators stay idle and the preset devices drive every latch to PVR.
+    // In a read, a rail above VDD keeps the legs under the comparator's threshold, and so does a
+    // VDD under VDD_DECIDE_VOLTS: the latch then holds its preset or its older value.
+    if (preset) begin
+      result = {16{verify}};
+      if (!core_on || VDD !== 1'b1 || SAEN !== 1'b1 || strobe_unsettled || strobe_disturbed) result = 'x;
+    end else begin
+      case (rail())
+        RAIL_HIGH: result = latch;
+        RAIL_LOW:  result = 16'hffff;
+        RAIL_VDD:  result = compare(row, verify);
+        default:   result = 'x;
+      endcase
+      if (strobe_starved) result = latch;
+      if (!core_on || !proper || strobe_unsettled || SAEN !== 1'b1 || strobe_disturbed) result = 'x;
+      if (rail() != RAIL_VDD || strobe_starved || ^result === 1'bx) undecided++;
+    end
     latch <= #(DOUT_NS - DECIDE_NS) result;
   end
 

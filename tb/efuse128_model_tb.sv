@@ -16,7 +16,9 @@ module efuse128_model_tb #(parameter LINKS_FILE = "");
   assign vss_rail   = 1'b0;
   assign vpgm_pad   = pad;
 
-  efuse128 macro (
+  // levels of their own, so that the hysteresis and the decision limit are exercised whatever
+  // figures the circuit gives the defaults
+  efuse128 #(.VDD_OK_RISE_VOLTS(1.45), .VDD_OK_FALL_VOLTS(1.40), .VDD_DECIDE_VOLTS(1.3)) macro (
     .RA(ra), .CA(ca), .DIN(din), .PGM(pgm), .RD(rd), .PRE(pre), .BL_LOADB(bl_loadb), .PVR(pvr), .SAEN(saen),
     .PWSW_EN(pwsw_en), .DOUT(dout), .VDD_OK(vdd_ok), .VPGM_HI(vpgm_hi),
     .VDD(vdd_rail), .VCORE(vcore_rail), .VPGM(vpgm_pad), .VSS(vss_rail));
@@ -44,12 +46,21 @@ module efuse128_model_tb #(parameter LINKS_FILE = "");
     end
   endtask
 
-  // one read in the sequencer's rhythm, 50 ns a cycle
-  task automatic read(input logic [2:0] row, input logic verify);
+  // the sequencer's preset: a cycle of precharge with ra and pvr set, then the strobe
+  task automatic preset(input logic [2:0] row, input logic level);
     ra = row;
-    pvr = verify;
+    pvr = level;
+    #50 saen = 1'b1;
+    #50 saen = 1'b0;
+  endtask
+
+  // one read in the sequencer's rhythm, 50 ns a cycle, after a preset to 0 or 1 if asked for
+  task automatic read(input logic [2:0] row, input logic verify, input int preset_level = -1);
+    if (preset_level >= 0) preset(row, preset_level[0]);
+    ra = row;
     pre = 1'b0;
-    #50 rd = 1'b1;
+    #50 pvr = verify;
+    rd = 1'b1;
     bl_loadb = 1'b0;
     #50 saen = 1'b1;
     #100 saen = 1'b0;
@@ -57,6 +68,22 @@ module efuse128_model_tb #(parameter LINKS_FILE = "");
     bl_loadb = 1'b1;
     pre = 1'b1;
     pvr = 1'b0;
+  endtask
+
+  // a preset strobe with pvr at level, moved to the other level moved_ns after the strobe rose
+  task automatic preset_moved(input logic level, input real moved_ns);
+    pvr = level;
+    if (moved_ns < 0.0) begin
+      #(50.0 + moved_ns) pvr = ~level;
+      #(-moved_ns) saen = 1'b1;
+      #50 saen = 1'b0;
+    end else begin
+      #50 saen = 1'b1;
+      fork
+        #(moved_ns) pvr = ~level;
+        #50 saen = 1'b0;
+      join
+    end
     #50;
   endtask
 
@@ -70,7 +97,7 @@ module efuse128_model_tb #(parameter LINKS_FILE = "");
     #50;
   endtask
 
-  int violations_before;
+  int violations_before, count_before;
 
   initial begin
     $timeformat(-9, 1, " ns", 0);
@@ -89,11 +116,17 @@ module efuse128_model_tb #(parameter LINKS_FILE = "");
                "links preset from the file");
     end
 
-    // detector and switch
-    macro.vdd_volts = 1.15;
-    #1 check(vdd_ok === 1'b0, "vdd_ok low at 1.15 V");
-    macro.vdd_volts = 1.25;
-    #1 check(vdd_ok === 1'b1, "vdd_ok high at 1.25 V");
+    // detector with hysteresis, and switch
+    macro.vdd_volts = 1.39;
+    #1 check(vdd_ok === 1'b0, "vdd_ok low at 1.39 V");
+    macro.vdd_volts = 1.42;
+    #1 check(vdd_ok === 1'b0, "vdd_ok still low at 1.42 V on the way up");
+    macro.vdd_volts = 1.46;
+    #1 check(vdd_ok === 1'b1, "vdd_ok high at 1.46 V");
+    macro.vdd_volts = 1.42;
+    #1 check(vdd_ok === 1'b1, "vdd_ok still high at 1.42 V on the way down");
+    macro.vdd_volts = 1.39;
+    #1 check(vdd_ok === 1'b0, "vdd_ok low again at 1.39 V");
     macro.vdd_volts = 1.8;
     pwsw_en = 1'b1;
     #490 check(macro.switch_closed === 1'b0, "switch still open 490 ns after pwsw_en");
@@ -108,6 +141,75 @@ module efuse128_model_tb #(parameter LINKS_FILE = "");
           $sformatf("verify decisions %b", dout[6:0]));
     read(3'd0, 1'b0);
     check(dout === 16'h0000, "virgin row reads zero");
+
+    // presets: the latches follow PVR, and a read that decides overwrites them
+    violations_before = macro.violations;
+    preset(3'd1, 1'b1);
+    #50 check(dout === 16'hffff, "preset to one");
+    preset(3'd1, 1'b0);
+    #50 check(dout === 16'h0000 && macro.violations == violations_before, "preset to zero, no violation");
+
+    // PVR steady from SHIFT_NS before a preset strobe to SHIFT_NS after it, and nothing moving under a strobe
+    violations_before = macro.violations;
+    preset_moved(1'b1, 100.0);
+    check(macro.violations == violations_before && dout === 16'hffff, "pvr moved a cycle after a preset");
+    preset_moved(1'b0, -10.0);
+    check(macro.violations == violations_before + 1 && dout === 16'hxxxx, "pvr moved 10 ns before a preset");
+    preset_moved(1'b1, 40.0);
+    check(macro.violations == violations_before + 2, "pvr moved under a preset strobe");
+    preset_moved(1'b0, 50.0);
+    check(macro.violations == violations_before + 3, "pvr moved on the edge that ends a preset");
+    preset_moved(1'b1, 60.0);
+    check(macro.violations == violations_before + 4, "pvr moved 10 ns after a preset");
+
+    // the preset of a six-cycle read: pre rises, rd and bl_loadb fall and pvr moves with saen
+    {pre, rd, bl_loadb, pvr} = 4'b0101;
+    #50 {pre, rd, bl_loadb, saen, pvr} = 5'b10110;
+    #50 saen = 1'b0;
+    pvr = 1'b1;
+    #50 check(macro.violations == violations_before + 6 && dout === 16'hxxxx, "preset on the edge that ends a read");
+    pvr = 1'b0;
+
+    // a read control moved after the decision but with saen still high
+    ra = 3'd1;
+    pre = 1'b0;
+    #50 rd = 1'b1;
+    bl_loadb = 1'b0;
+    #50 saen = 1'b1;
+    #60 ra = 3'd2;
+    #40 saen = 1'b0;
+    #50 rd = 1'b0;
+    bl_loadb = 1'b1;
+    pre = 1'b1;
+    check(macro.violations == violations_before + 7, "ra moved late under a read strobe");
+    violations_before = macro.violations;
+    read(3'd1, 1'b0, 1);
+    check(dout[0] === 1'b0 && dout[2] === 1'b1 && dout[5] === 1'b0 && dout[15:7] === 9'h000,
+          $sformatf("read after a preset to one decides %h", dout));
+
+    // between VDD_DECIDE_VOLTS and 1.62 V reads decide, under it the latch keeps its preset
+    macro.vdd_volts = 1.5;
+    read(3'd1, 1'b0, 1);
+    check(dout[0] === 1'b0 && dout[2] === 1'b1 && dout[5] === 1'b0 && dout[6] === 1'b1, "read at 1.5 V decides");
+    count_before = macro.undecided;
+    macro.vdd_volts = 1.2;
+    read(3'd1, 1'b0, 0);
+    check(dout === 16'h0000, "read at 1.2 V keeps the preset to zero");
+    read(3'd1, 1'b1, 1);
+    check(dout === 16'hffff && macro.undecided == count_before + 2, "verify at 1.2 V keeps the preset to one");
+
+    // a dip under the strobe, shorter than a cycle
+    macro.vdd_volts = 1.8;
+    fork
+      read(3'd1, 1'b0, 1);
+      begin
+        #205 macro.vdd_volts = 1.0;
+        #10 macro.vdd_volts = 1.8;
+      end
+    join
+    check(dout === 16'hffff, "dip under the strobe keeps the preset");
+    read(3'd1, 1'b0, 1);
+    check(dout[2] === 1'b1 && dout[5] === 1'b0 && macro.violations == violations_before, "read decides after the dip");
 
     // a short strobe decides nothing and is a violation
     violations_before = macro.violations;
@@ -137,6 +239,8 @@ module efuse128_model_tb #(parameter LINKS_FILE = "");
     pwsw_en = 1'b0;
     read(3'd0, 1'b0);
     check(dout[4] === 1'b1 && dout[0] === 1'b0, "strobe with the pad driven keeps the latch");
+    read(3'd0, 1'b0, 0);
+    check(dout === 16'h0000, "preset with the pad driven, then kept by the strobe");
 
     // pulses: only a full pulse at the program level with data one blows its link
     pulse(3'd2, 4'd7, 1'b1, 200.0);

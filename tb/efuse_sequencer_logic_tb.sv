@@ -20,7 +20,7 @@ module efuse_sequencer_logic_tb;
   wire  [15:0]  test_data;
   wire          test_valid;
   wire  [127:0] trim;
-  wire          ready, busy;
+  wire          ready, busy, load_error;
 
   always #(PERIOD / 2) clk = ~clk;
 
@@ -85,71 +85,206 @@ module efuse_sequencer_logic_tb;
   end
 
   // cycle monitor, 1 ns after each rising edge
-  int          read_step = -1, load_row_last = -1, loads_read = 0;
-  int          precharge_cycles = 0, switch_cycles = 0;
+  localparam logic [3:0] IDLE_CONTROLS = 4'b1010;
+
+  int          read_step = -1, switch_cycles = 0, start_switch_cycles = 0;
+  int          load_reads = 0, rows_loaded = 0, repeats = 0, disagreements = 0, load_row_last = -1;
   int          cycle_count = 0, test_pgm_cycle = 0, test_pgm_end_cycle = 0;
   logic        test_pgm_last = 1'b0;
-  logic [2:0]  reading_row, asked_row = 3'd0;
-  logic        reading_pvr;
-  logic        pre_last = 1'b1;
+  logic [2:0]  reading_row, next_row, asked_row = 3'd0, asked_before = 3'd0, asked_at_start = 3'd0;
+  logic [2:0]  row_first = 3'd0, row_second = 3'd0, taken_row = 3'd0;
+  logic        request_first = 1'b0, request_second = 1'b0, request_last = 1'b0, taking = 1'b0;
+  logic        reading_preset, reading_pvr, next_preset, error_at_start;
+  logic [15:0] reading_word, first_word, row_before, data_before;
+  bit          back_to_back = 0, continues = 0, load_done = 0, after_read = 0, error_late = 0;
+  logic        error_expected = 1'b0, ready_last = 1'b0;
+  string       error_message;
   int          pgm_rises = 0;
-  logic        pgm_last = 1'b0;
+  logic        pgm_last = 1'b0, pvr_last = 1'b0;
+  logic [2:0]  ra_last = 3'd0;
+  logic [3:0]  controls_last = IDLE_CONTROLS;
 
+  // {vdd_ok, vdd_good, vpgm_hi, test_pgm_en} through a copy of the sequencer's synchroniser
+  logic [3:0]  supply_first = 4'b0000, supply_second = 4'b0000;
+
+  // cycle 0 has the idle controls, so a read is seen from its preset strobe in cycle 1
   function automatic logic [3:0] expected_controls(input int step);
     case (step)
-      0:       return 4'b0010;
-      1, 4:    return 4'b0100;
-      2, 3:    return 4'b0101;
-      default: return 4'b1010;
+      1:       return 4'b1011;
+      2:       return 4'b0010;
+      3, 6:    return 4'b0100;
+      4, 5:    return 4'b0101;
+      default: return IDLE_CONTROLS;
     endcase
   endfunction
 
-  always @(posedge clk) begin
+  function automatic logic [15:0] trim_row(input logic [2:0] row);
+    return trim[16 * row +: 16];
+  endfunction
+
+  // A read is taken up at its preset strobe. Its cycle 0 was the sample before, so a read that
+  // follows another at once starts right after the capture, and ra must have been set in cycle 0.
+  task automatic start_read();
+    read_step           = 1;
+    reading_row         = ra;
+    reading_preset      = pvr;
+    reading_pvr         = 1'bx;
+    back_to_back        = after_read;
+    start_switch_cycles = switch_cycles - 1;
+    error_at_start      = load_error;
+    asked_at_start      = asked_before;
+    row_before          = trim_row(ra);
+    data_before         = test_data;
+    if (ra !== ra_last) fault($sformatf("ra %0d at the preset strobe, %0d in cycle 0", ra, ra_last));
+  endtask
+
+  // cycle 3 gives the mode, and with it the place of the read in a load
+  task automatic classify_read();
+    reading_pvr = pvr;
+    if (pvr) begin
+      if (reading_preset !== 1'b0) fault("verify preset to one");
+      if (back_to_back) fault("verify straight after another read");
+      if (start_switch_cycles < 40) fault($sformatf("verify %0d cycles after pwsw_en rose", start_switch_cycles));
+      if (reading_row !== asked_at_start)
+        fault($sformatf("verify of row %0d where row %0d was asked for", reading_row, asked_at_start));
+      return;
+    end
+    load_reads++;
+    if (!back_to_back) begin
+      if (reading_row !== 3'd0 || reading_preset !== 1'b0)
+        fault($sformatf("load starts at row %0d with preset %b", reading_row, reading_preset));
+      if (start_switch_cycles < 40) fault($sformatf("load %0d cycles after pwsw_en rose", start_switch_cycles));
+      if (error_at_start !== 1'b0) fault("load_error not cleared when a load starts");
+      disagreements  = 0;
+      error_expected = 1'b0;
+      load_row_last  = -1;
+    end else if (!continues) begin
+      fault("load read straight after a verify or a stopped read");
+    end else if (reading_row !== next_row || reading_preset !== next_preset) begin
+      fault($sformatf("load reads row %0d with preset %b where row %0d with preset %b was due", reading_row,
+                      reading_preset, next_row, next_preset));
+    end
+  endtask
+
+  // The edge after cycle 6 captures, unless the supplies or program mode, as the sequencer saw
+  // them through its synchroniser, stop the read on that edge. A load that goes on starts its next
+  // read at once, and two agreeing reads of row 7 raise ready.
+  task automatic finish_read();
+    bit going_on, agree;
+    going_on  = supply_second[3:1] === 3'b110 && supply_second[0] === 1'b0;
+    continues = 0;
+    if (reading_pvr === 1'b1) begin
+      if (going_on && test_data !== reading_word)
+        fault($sformatf("verify captured %h, the read gave %h", test_data, reading_word));
+      if (!going_on && test_data !== data_before) fault("stopped verify captured");
+      return;
+    end
+    if (trim_row(reading_row) !== row_before && (!going_on || reading_preset !== 1'b1))
+      fault($sformatf("row %0d written by a %s", reading_row, going_on ? "first read" : "stopped read"));
+    if (!going_on) return;
+    if (reading_preset === 1'b0) begin
+      first_word  = reading_word;
+      continues   = 1;
+      next_row    = reading_row;
+      next_preset = 1'b1;
+      return;
+    end
+    agree = !unknown(first_word) && !unknown(reading_word) && first_word == reading_word;
+    if (agree) begin
+      if (trim_row(reading_row) !== reading_word)
+        fault($sformatf("row %0d not written though both reads gave %h", reading_row, reading_word));
+      rows_loaded++;
+      disagreements = 0;
+      load_row_last = reading_row;
+      continues     = reading_row != 3'd7;
+      next_row      = reading_row + 3'd1;
+      next_preset   = 1'b0;
+      load_done     = reading_row == 3'd7;
+    end else begin
+      if (trim_row(reading_row) !== row_before)
+        fault($sformatf("row %0d written though its reads gave %h and %h", reading_row, first_word, reading_word));
+      repeats++;
+      disagreements++;
+      if (disagreements >= 4) error_expected = 1'b1;
+      continues   = 1;
+      next_row    = reading_row;
+      next_preset = 1'b0;
+    end
+  endtask
+
+  always @(posedge clk) begin : monitor
+    logic [3:0] controls;
+    bit         finished;
     #1;
+    controls = {pre, rd, bl_loadb, saen};
+    finished = 0;
     if (rst_n === 1'b1) begin
 
       // static rules
-      if (unknown({pwsw_en, pre, rd, bl_loadb, saen, pvr, pgm, din, ra, ca, ready, busy, test_valid}))
+      if (unknown({pwsw_en, pre, rd, bl_loadb, saen, pvr, pgm, din, ra, ca, ready, busy, test_valid, load_error}))
         fault("unknown control or status");
       if (pgm && (rd || pwsw_en || !pre || !bl_loadb || saen)) fault("pgm during a read or with pwsw_en high");
-      if (saen && (!rd || bl_loadb || pre)) fault("saen outside a read");
+      if (saen && !(rd && !bl_loadb && !pre) && !(pre && !rd && bl_loadb)) fault("saen outside a read or a preset");
       if (rd && pre) fault("rd with pre high");
 
-      // five-cycle reads
-      if (read_step < 0) begin
-        if (pre_last && !pre) begin
-          read_step   = 0;
-          reading_row = ra;
-          reading_pvr = pvr;
-          if ({pre, rd, bl_loadb, saen} !== expected_controls(0)) fault("bad first cycle of a read");
-          if (precharge_cycles > 1 && switch_cycles < 40)
-            fault($sformatf("read %0d cycles after pwsw_en rose", switch_cycles));
-          // rows of one load are one precharge cycle apart, and a new load starts at row 0
-          if (!pvr && precharge_cycles > 1 && ra !== 3'd0) fault($sformatf("load starts at row %0d", ra));
-          if (!pvr && precharge_cycles == 1 && ra != load_row_last + 1)
-            fault($sformatf("load reads row %0d after row %0d", ra, load_row_last));
-          if (pvr && ra !== asked_row) fault($sformatf("verify of row %0d where row %0d was asked for", ra, asked_row));
-        end
-      end else begin
+      // A preset strobe needs a full cycle of precharge with rd low and bl_loadb high before it,
+      // so that BL and REF are at VSS, and pvr steady from that cycle to the one after the strobe.
+      if (controls_last === expected_controls(1) && pvr !== pvr_last) fault("pvr moved as the preset strobe fell");
+      if (controls === expected_controls(1)) begin
+        if (controls_last !== IDLE_CONTROLS)
+          fault($sformatf("preset strobe after controls %b, not after a cycle of precharge", controls_last));
+        if (pvr !== pvr_last) fault("pvr moved as the preset strobe rose");
+      end
+
+      // seven-cycle reads
+      load_done = 0;
+      if (read_step == 6) begin
+        finish_read();
+        finished  = 1;
+        read_step = -1;
+      end else if (read_step >= 1) begin
         read_step++;
-        if ({pre, rd, bl_loadb, saen} !== expected_controls(read_step)) begin
-          if ({pre, rd, bl_loadb, saen} === 4'b1010) begin
-            load_row_last = -1;
-            read_step = -1;
-          end else begin
-            fault($sformatf("read step %0d controls %b", read_step, {pre, rd, bl_loadb, saen}));
-          end
-        end
-        if (read_step >= 0 && read_step <= 4 && (ra !== reading_row || pvr !== reading_pvr))
-          fault("address or mode moved during a read");
-        if (read_step == 5) begin
-          if (!reading_pvr) loads_read++;
-          load_row_last = reading_pvr ? -1 : reading_row;
+        if (controls !== expected_controls(read_step)) begin
+          if (controls !== IDLE_CONTROLS) fault($sformatf("read step %0d controls %b", read_step, controls));
+          continues = 0;
           read_step = -1;
+        end else begin
+          if (ra !== reading_row) fault("address moved during a read");
+          if (read_step == 3) classify_read();
+          else if (read_step > 3 && pvr !== reading_pvr) fault("mode moved during a read");
+          if (read_step == 6) reading_word = dout;
         end
       end
-      precharge_cycles = pre ? precharge_cycles + 1 : 0;
-      switch_cycles    = pwsw_en ? switch_cycles + 1 : 0;
+      if (read_step < 0) begin
+        if (controls === expected_controls(1)) start_read();
+        else if (controls !== IDLE_CONTROLS) fault($sformatf("controls %b outside a read", controls));
+      end
+      switch_cycles = pwsw_en ? switch_cycles + 1 : 0;
+
+      // The request and its row pass the sequencer's two-stage synchroniser, and the request is
+      // taken on the edge after its rise comes out. A read that starts on that edge still belongs
+      // to the request before, so asked_row moves after the read checks, and asked_before keeps it
+      // for the preset strobe that follows.
+      asked_before = asked_row;
+      if (taking) asked_row = taken_row;
+      request_last   = request_second;
+      request_second = request_first;
+      row_second     = row_first;
+      request_first  = test_pvr_read;
+      row_first      = test_row;
+      taking         = request_second && !request_last;
+      taken_row      = row_second;
+      supply_second  = supply_first;
+      supply_first   = {vdd_ok, vdd_good, vpgm_hi, test_pgm_en};
+
+      // load_error and ready against the load. A load clears load_error on the edge that starts
+      // its cycle 0, and the monitor knows the read for a load only in cycle 3, so each sample is
+      // judged one cycle late and cycles 0 to 2 of a read after a pause are not judged.
+      if (read_step == 1 && !back_to_back) error_late = 0;
+      if (error_late) fault(error_message);
+      error_late = load_error !== error_expected && !((read_step == 1 || read_step == 2) && !back_to_back);
+      error_message = $sformatf("load_error %b after %0d disagreements", load_error, disagreements);
+      if (ready && !ready_last && !load_done) fault("ready rose without the load of row 7");
 
       // pgm follows test_pgm two to three cycles late
       cycle_count++;
@@ -164,9 +299,13 @@ module efuse_sequencer_logic_tb;
           (cycle_count - test_pgm_end_cycle < 2 || cycle_count - test_pgm_end_cycle > 3))
         fault($sformatf("pgm fell %0d cycles after test_pgm", cycle_count - test_pgm_end_cycle));
     end
-    pre_last      = pre;
+    after_read    = finished;
+    controls_last = controls;
+    pvr_last      = pvr;
+    ra_last       = ra;
     pgm_last      = pgm;
     test_pgm_last = test_pgm;
+    ready_last    = ready;
   end
 
   // every row written into trim is the row that the links read in read mode
@@ -180,14 +319,17 @@ module efuse_sequencer_logic_tb;
     trim_seen = trim;
   end
 
-  // every verify answer is the row asked for, read in program-verify mode
+  // Every verify answer is the row asked for, read in program-verify mode. Where no strobe can
+  // decide, the preset makes it not blown.
   int answers = 0;
+  bit starved = 0;
 
   always @(posedge test_valid) begin
     answers++;
     #0.001;
-    if (test_data !== verify_row(asked_row))
-      fault($sformatf("verify of row %0d answered %h, links verify %h", asked_row, test_data, verify_row(asked_row)));
+    if (test_data !== (starved ? 16'h0000 : verify_row(asked_row)))
+      fault($sformatf("verify of row %0d answered %h, links verify %h%s", asked_row, test_data, verify_row(asked_row),
+                      starved ? " with VDD under the decision level" : ""));
   end
 
   // stimulus helpers, each change 2 ns after a rising edge
@@ -205,8 +347,7 @@ module efuse_sequencer_logic_tb;
   endtask
 
   task automatic pvr_request(input logic [2:0] row);
-    test_row  = row;
-    asked_row = row;
+    test_row = row;
     cycles(1);
     test_pvr_read = 1'b1;
     cycles(1);
@@ -264,31 +405,48 @@ module efuse_sequencer_logic_tb;
     macro.preset(blown);
   endtask
 
+  // Waits for a step of the read of row with the given preset. The monitor sees cycle 0 only as
+  // the cycle after the read before, or 40 cycles after pwsw_en for the first read of a load.
+  task automatic wait_read_step(input int row, input logic preset, input int step);
+    if (step > 0) `WAIT_UNTIL(read_step == step && reading_row == row && reading_preset === preset, 300)
+    else if (preset) `WAIT_UNTIL(read_step == 6 && reading_row == row && reading_preset === 1'b0, 300)
+    else if (row > 0) `WAIT_UNTIL(read_step == 6 && reading_row == row - 1 && reading_preset === 1'b1, 300)
+    else `WAIT_UNTIL(switch_cycles == 40, 300)
+    if (step == 0) cycles(1);
+  endtask
+
+  function automatic bit at_read_step(input int row, input logic preset, input int step);
+    if (step > 0) return read_step == step && reading_row == row && reading_preset === preset;
+    return read_step < 0 && {pre, rd, bl_loadb, saen} === IDLE_CONTROLS && ra === row && pvr === preset;
+  endfunction
+
   // test-port requests that a load must meet
   localparam int VERIFY_REQUEST = 0, PROGRAM_MODE = 1, PROGRAM_REQUEST = 2, STRAY_PULSE = 3, PORT_MOVES = 4;
   localparam int PAD_DRIVEN = 5;
 
   task automatic request_during_load(input int row, input int kind);
-    int at_step, reads_before, answers_before, pulses_before;
+    int at_step, rows_before, answers_before, pulses_before;
+    logic at_preset;
     string what;
 
-    at_step = (row + 2 * kind) % 5;
-    what = $sformatf("(request %0d at row %0d step %0d of the load)", kind, row, at_step);
+    at_step   = (row + 2 * kind) % 7;
+    at_preset = 1'((row + kind) % 2);
+    what = $sformatf("(request %0d at row %0d step %0d of read %0d of the load)", kind, row, at_step, at_preset);
     new_part(1 + 5 * row + kind);
     restart_load();
-    `WAIT_UNTIL(read_step == at_step && reading_row == row && !reading_pvr, 200)
-    check(read_step == at_step && reading_row == row, {"load reached its row ", what});
+    wait_read_step(row, at_preset, at_step);
+    check(at_read_step(row, at_preset, at_step), {"load reached its row ", what});
     answers_before = answers;
     pulses_before  = pgm_rises;
 
     case (kind)
       VERIFY_REQUEST: begin
-        reads_before = loads_read;
+        rows_before = rows_loaded;
         pvr_request((row + 3) % 8);
         cycles(4);
         check(busy === 1'b1 && test_valid === 1'b0, {"verify held while the load runs ", what});
         wait_loaded(what);
-        check(loads_read == reads_before + 8 - row, {"load ran on through the request ", what});
+        check(rows_loaded == rows_before + 8 - row, {"load ran on through the request ", what});
         `WAIT_UNTIL(test_valid === 1'b1 && busy === 1'b0, 40)
         check(answers == answers_before + 1 && test_valid === 1'b1, {"verify answered after the load ", what});
       end
@@ -309,21 +467,21 @@ module efuse_sequencer_logic_tb;
         test_pgm_en = 1'b1;
         program_pulse(3'(row), 4'(15 - row), 1'b1, 500.0);
         test_pgm_en = 1'b0;
-        check(pgm_rises == pulses_before + 1, {"one pulse in program mode ", what});
+        check(pgm_rises == pulses_before, {"no pulse in program mode with the pad open ", what});
         wait_loaded(what);
-        check(links_match(), {"a pulse with the pad open blows nothing ", what});
+        check(links_match(), {"links unchanged ", what});
       end
 
       STRAY_PULSE: begin
-        reads_before = loads_read;
+        rows_before = rows_loaded;
         program_pulse(3'(row), 4'(row), 1'b1, 500.0);
         wait_loaded(what);
         check(pgm_rises == pulses_before, {"test_pgm ignored outside program mode ", what});
-        check(loads_read == reads_before + 8 - row, {"load ran on through test_pgm ", what});
+        check(rows_loaded == rows_before + 8 - row, {"load ran on through test_pgm ", what});
       end
 
       PORT_MOVES: begin
-        reads_before = loads_read;
+        rows_before = rows_loaded;
         for (int i = 0; i < 12; i++) begin
           test_row = 3'(i * 5);
           test_col = 4'(i * 7);
@@ -331,7 +489,7 @@ module efuse_sequencer_logic_tb;
           cycles(1);
         end
         wait_loaded(what);
-        check(loads_read == reads_before + 8 - row, {"load ran on through the test port ", what});
+        check(rows_loaded == rows_before + 8 - row, {"load ran on through the test port ", what});
       end
 
       // a tester that drives the pad without program mode, then releases it at the level of VDD
@@ -351,7 +509,8 @@ module efuse_sequencer_logic_tb;
     endcase
   endtask
 
-  int strobes_before, undecided_before, count_before;
+  int strobes_before, undecided_before, count_before, answers_before;
+  logic [127:0] trim_before;
 
   initial begin
     $timeformat(-9, 1, " ns", 0);
@@ -364,7 +523,8 @@ module efuse_sequencer_logic_tb;
     cycles(3);
     rst_n = 1'b1;
     cycles(10);
-    check(!unknown({pwsw_en, pre, rd, bl_loadb, saen, pvr, pgm, din, ra, ca, test_data, test_valid, trim, ready, busy}),
+    check(!unknown({pwsw_en, pre, rd, bl_loadb, saen, pvr, pgm, din, ra, ca, test_data, test_valid, trim, ready, busy,
+                    load_error}),
           "no unknown output after reset");
     for (int level = 1; level <= 36; level++) begin
       set_vdd(0.05 * level);
@@ -375,8 +535,9 @@ module efuse_sequencer_logic_tb;
     end
     check(vdd_ok === 1'b1 && vdd_good === 1'b1, "supplies good at the top of the ramp");
     wait_loaded("after power-up");
-    check(loads_read == 8 && macro.undecided == 0, $sformatf("power-up load: %0d reads, %0d undecided strobes",
-          loads_read, macro.undecided));
+    check(rows_loaded == 8 && load_reads == 16 && macro.undecided == 0 && load_error === 1'b0,
+          $sformatf("power-up load: %0d rows in %0d reads, %0d undecided strobes", rows_loaded, load_reads,
+                    macro.undecided));
 
     // VDD_OK dip during the load, with a power-good that filters it
     set_vdd(1.0);
@@ -389,11 +550,11 @@ module efuse_sequencer_logic_tb;
     check(pwsw_en === 1'b0 && waited <= 4, $sformatf("pwsw_en falls %0d cycles after vdd_ok", waited));
     cycles(2);
     check(ready === 1'b0 && pre === 1'b1 && rd === 1'b0 && load_row_last < 7, "load stopped by the vdd_ok dip");
-    count_before = loads_read;
+    count_before = rows_loaded;
     cycles(8);
     set_vdd(1.8, 1'b0);
     wait_loaded("after the vdd_ok dip");
-    check(loads_read == count_before + 8, $sformatf("%0d rows read after the vdd_ok dip", loads_read - count_before));
+    check(rows_loaded == count_before + 8, $sformatf("%0d rows read after the vdd_ok dip", rows_loaded - count_before));
 
     // power-good dip during the load, with VDD_OK high through it
     restart_load();
@@ -403,12 +564,12 @@ module efuse_sequencer_logic_tb;
     check(vdd_ok === 1'b1 && vdd_good === 1'b0, "vdd_ok high at 1.45 V, power-good low");
     `WAIT_UNTIL(pwsw_en === 1'b0, 6)
     check(pwsw_en === 1'b0 && waited <= 4, $sformatf("pwsw_en falls %0d cycles after vdd_good", waited));
-    count_before = loads_read;
+    count_before = rows_loaded;
     cycles(20);
     check(ready === 1'b0 && busy === 1'b0 && pwsw_en === 1'b0, "sequencer waits while VDD is under the power-good level");
     set_vdd(1.8);
     wait_loaded("after the power-good dip");
-    check(loads_read == count_before + 8, $sformatf("%0d rows read after the power-good dip", loads_read - count_before));
+    check(rows_loaded == count_before + 8, $sformatf("%0d rows read after the power-good dip", rows_loaded - count_before));
 
     // power-good dip during the settle
     restart_load();
@@ -426,8 +587,8 @@ module efuse_sequencer_logic_tb;
     for (int dip = 0; dip < 2; dip++) begin
       count_before = answers;
       pvr_request(3'(6 - dip));
-      `WAIT_UNTIL(read_step == 1 + dip && reading_pvr, 20)
-      check(read_step == 1 + dip && reading_pvr, $sformatf("verify read under way for dip %0d", dip));
+      `WAIT_UNTIL(read_step == 3 + dip && reading_pvr === 1'b1, 20)
+      check(read_step == 3 + dip && reading_pvr === 1'b1, $sformatf("verify read under way for dip %0d", dip));
       if (dip == 0) set_vdd(1.0, 1'b0);
       else set_vdd(1.45);
       cycles(10);
@@ -460,7 +621,7 @@ module efuse_sequencer_logic_tb;
     #1;
     check(pwsw_en === 1'b0, "program mode opens the switch at once");
     #5000;
-    check(ready === 1'b1 && macro.switch_closed === 1'b0, "switch open and ready kept reads_before the pad is driven");
+    check(ready === 1'b1 && macro.switch_closed === 1'b0, "switch open and ready kept before the pad is driven");
     pad = 1'b1;
     #1;
     check(vpgm_hi === 1'b1, "vpgm_hi with the pad driven");
@@ -497,7 +658,7 @@ module efuse_sequencer_logic_tb;
     check(macro.undecided == undecided_before, $sformatf("%0d strobes could not decide at wafer test",
           macro.undecided - undecided_before));
 
-    // pad opened from 4.6 V: the rail bleeds down reads_before the sequencer may read
+    // pad opened from 4.6 V: the rail bleeds down before the sequencer may read
     test_pgm_en = 1'b1;
     #5000;
     pad = 1'b1;
@@ -512,16 +673,52 @@ module efuse_sequencer_logic_tb;
     wait_loaded("after the pad opened at 4.6 V");
     check(links_match(), "links after the second programming");
 
-    // a pulse with the pad open blows nothing
+    // program mode with the pad open: test_pgm gives no pulse, and a verify waits for the settle
+    count_before = pgm_rises;
+    answers_before = answers;
     test_pgm_en = 1'b1;
     #5000;
     program_pulse(3'd5, 4'd1, 1'b1);
+    pvr_request(3'd5);
+    cycles(4);
     test_pgm_en = 1'b0;
+    check(pgm_rises == count_before, $sformatf("%0d pulses with the pad open", pgm_rises - count_before));
+    `WAIT_UNTIL(test_valid === 1'b1 && busy === 1'b0, 60)
+    check(ready === 1'b1 && answers == answers_before + 1 && test_data === verify_row(5),
+          "verify asked for in program mode answered after the settle");
     wait_loaded("after a pulse with the pad open");
     check(links_match() && macro.link_ohms[16 * 5 + 1] < 1000.0, "no link blown with the pad open");
 
+    // the pad released at the level of VDD during a pulse ends it
+    test_pgm_en = 1'b1;
+    #5000;
+    pad = 1'b1;
+    test_row = 3'd2;
+    test_col = 4'd3;
+    test_din = 1'b0;
+    cycles(4);
+    test_pgm = 1'b1;
+    cycles(10);
+    check(pgm === 1'b1, "pulse running with the pad driven");
+    macro.pad_volts = macro.vdd_volts;
+    #1;
+    check(vpgm_hi === 1'b0, "vpgm_hi falls with the pad at VDD during the pulse");
+    cycles(3);
+    check(pgm === 1'b0, "pgm falls within three cycles of vpgm_hi");
+    cycles(10);
+    check(pgm === 1'b0, "pgm stays low with test_pgm high and the pad at VDD");
+    test_pgm = 1'b0;
+    cycles(4);
+    test_pgm_en = 1'b0;
+    #1000;
+    pad = 1'bz;
+    macro.pad_volts = 4.6;
+    wait_loaded("after a pulse ended by the pad");
+
     // program mode ends with test_pgm stuck high
     test_pgm_en = 1'b1;
+    #5000;
+    pad = 1'b1;
     cycles(4);
     test_pgm = 1'b1;
     cycles(10);
@@ -529,12 +726,107 @@ module efuse_sequencer_logic_tb;
     test_pgm_en = 1'b0;
     cycles(4);
     check(pgm === 1'b0, "pgm falls with test_pgm_en");
+    macro.pad_volts = macro.vdd_volts;
+    #1000;
+    pad = 1'bz;
+    macro.pad_volts = 4.6;
     pvr_request(3'd4);
-    cycles(4);
-    `WAIT_UNTIL(test_valid === 1'b1 && busy === 1'b0, 80)
+    wait_loaded("with test_pgm stuck high");
+    `WAIT_UNTIL(test_valid === 1'b1 && busy === 1'b0, 20)
     check(test_valid === 1'b1 && pgm === 1'b0, "verify answered with test_pgm stuck high");
     test_pgm = 1'b0;
     cycles(4);
+
+    // a verify asked for before a pulse on another row answers the row it asked for
+    test_pgm_en = 1'b1;
+    #5000;
+    pad = 1'b1;
+    pvr_request(3'd5);
+    program_links(3'd0, 4'd4, 1'b1);
+    test_row = 3'd0;
+    test_pgm_en = 1'b0;
+    macro.pad_volts = macro.vdd_volts;
+    #1000;
+    pad = 1'bz;
+    macro.pad_volts = 4.6;
+    count_before = answers;
+    wait_loaded("after a verify held behind a pulse");
+    `WAIT_UNTIL(test_valid === 1'b1 && busy === 1'b0, 20)
+    check(verify_row(5) !== verify_row(0) && answers == count_before + 1 && test_valid === 1'b1 &&
+          test_data === verify_row(5), $sformatf("verify of row 5 held behind a pulse on row 0 answered %h", test_data));
+
+    // Two requests two cycles apart, the first held behind a verify under way: at one offset the
+    // second is taken on the edge that starts the read of the first, and the second must be answered.
+    for (int offset = 0; offset < 7; offset++) begin
+      pvr_request(3'd2);
+      `WAIT_UNTIL(read_step == 2, 20)
+      check(read_step == 2 && ready === 1'b1, $sformatf("verify under way (offset %0d)", offset));
+      cycles(offset);
+      pvr_request(3'd3);
+      pvr_request(3'd7);
+      cycles(4);
+      `WAIT_UNTIL(test_valid === 1'b1 && busy === 1'b0, 40)
+      check(test_valid === 1'b1 && test_data === verify_row(7) && verify_row(7) !== verify_row(3),
+            $sformatf("last of two close requests answered (offset %0d, answer %h)", offset, test_data));
+    end
+
+    // VDD_OK high where no strobe decides: the load stalls with load_error, and ends once VDD is up
+    new_part(90);
+    trim_before = trim;
+    count_before = rows_loaded;
+    force vdd_ok = 1'b1;
+    set_vdd(1.0, 1'b0);
+    vdd_good = 1'b0;
+    cycles(4);
+    vdd_good = 1'b1;
+    `WAIT_UNTIL(repeats > 0 && read_step == 2 && reading_preset === 1'b1, 200)
+    answers_before = answers;
+    pvr_request(3'd6);
+    cycles(8);
+    check(busy === 1'b1 && test_valid === 1'b0 && answers == answers_before, "verify held while a row is read again");
+    `WAIT_UNTIL(load_error === 1'b1, 200)
+    check(load_error === 1'b1 && repeats >= 4 && ready === 1'b0, "load_error on the fourth disagreement");
+    cycles(60);
+    check(ready === 1'b0 && busy === 1'b1 && load_error === 1'b1 && trim === trim_before && rows_loaded == count_before,
+          "stalled load writes nothing");
+    set_vdd(1.8, 1'b0);
+    release vdd_ok;
+    wait_loaded("after the stall");
+    check(load_error === 1'b1, "load_error kept after the stalled load ends");
+    `WAIT_UNTIL(test_valid === 1'b1 && busy === 1'b0, 20)
+    check(answers == answers_before + 1 && test_data === verify_row(6), "verify held in the stall answered after the load");
+    restart_load();
+    `WAIT_UNTIL(read_step == 1, 60)
+    check(load_error === 1'b0, "load_error cleared when the next load starts");
+    wait_loaded("after the load that follows the stall");
+
+    // a verify where no strobe decides answers not blown
+    force vdd_ok = 1'b1;
+    starved = 1;
+    set_vdd(1.0, 1'b0);
+    count_before = answers;
+    pvr_request(3'd1);
+    cycles(4);
+    `WAIT_UNTIL(test_valid === 1'b1 && busy === 1'b0, 20)
+    check(answers == count_before + 1 && test_data === 16'h0000 && verify_row(1) !== 16'h0000,
+          $sformatf("verify with VDD at 1.0 V answered %h", test_data));
+    set_vdd(1.8, 1'b0);
+    release vdd_ok;
+    starved = 0;
+    check(ready === 1'b1 && trim === blown, "trim kept through the verify at 1.0 V");
+
+    // a dip shorter than a cycle under the strobe of a second read, which vdd_ok never passes on
+    new_part(91);
+    count_before = repeats;
+    restart_load();
+    `WAIT_UNTIL(read_step == 3 && reading_row == 4 && reading_preset === 1'b1, 200)
+    #53;
+    set_vdd(1.0, 1'b0);
+    #30;
+    set_vdd(1.8, 1'b0);
+    wait_loaded("after a dip in a second read");
+    check(repeats == count_before + 1 && load_error === 1'b0, $sformatf("row read again after the dip (%0d repeats)",
+          repeats - count_before));
 
     // every test-port request during the load, at every row
     for (int row = 0; row < 8; row++)

@@ -18,7 +18,7 @@ module efuse_sequencer_reset_tb;
   wire  [15:0]  test_data;
   wire          test_valid;
   wire  [127:0] trim;
-  wire          ready, busy;
+  wire          ready, busy, load_error;
 
   bit clock_running = 1'b0;
 
@@ -27,15 +27,15 @@ module efuse_sequencer_reset_tb;
   efuse_sequencer dut (.*);
 
   // every output bit, in port order
-  localparam int OUTPUT_BITS = 162;
+  localparam int OUTPUT_BITS = 163;
 
   wire [OUTPUT_BITS - 1:0] outputs = {pwsw_en, pre, rd, bl_loadb, saen, pvr, pgm, din, ra, ca,
-                                      test_data, test_valid, trim, ready, busy};
+                                      test_data, test_valid, trim, ready, busy, load_error};
 
   // name of an output bit, by its place in outputs
   function automatic string bit_name(input int index);
-    if (index >= 161 - 7) begin
-      case (161 - index)
+    if (index >= OUTPUT_BITS - 8) begin
+      case (OUTPUT_BITS - 1 - index)
         0: return "pwsw_en";
         1: return "pre";
         2: return "rd";
@@ -46,12 +46,16 @@ module efuse_sequencer_reset_tb;
         default: return "din";
       endcase
     end
-    if (index >= 151) return $sformatf("ra[%0d]", index - 151);
-    if (index >= 147) return $sformatf("ca[%0d]", index - 147);
-    if (index >= 131) return $sformatf("test_data[%0d]", index - 131);
-    if (index == 130) return "test_valid";
-    if (index >= 2)   return $sformatf("trim[%0d]", index - 2);
-    return index == 1 ? "ready" : "busy";
+    if (index >= 152) return $sformatf("ra[%0d]", index - 152);
+    if (index >= 148) return $sformatf("ca[%0d]", index - 148);
+    if (index >= 132) return $sformatf("test_data[%0d]", index - 132);
+    if (index == 131) return "test_valid";
+    if (index >= 3)   return $sformatf("trim[%0d]", index - 3);
+    case (index)
+      2: return "ready";
+      1: return "busy";
+      default: return "load_error";
+    endcase
   endfunction
 
   logic [OUTPUT_BITS - 1:0] ever_unknown = '0;
@@ -96,7 +100,7 @@ module efuse_sequencer_reset_tb;
     // supplies good: settle, load and idle
     dout = 16'h5a3c;
     {vdd_ok, vdd_good} = 2'b11;
-    sample_cycles(160);
+    sample_cycles(180);
 
     // reset in operation, between edges
     #7 rst_n = 1'b0;

@@ -17,7 +17,7 @@ module efuse_sequencer_tb;
   logic [15:0]  test_data;
   logic         test_valid;
   logic [127:0] trim;
-  logic         ready, busy;
+  logic         ready, busy, load_error;
 
   always #(PERIOD / 2) clk = ~clk;
 
@@ -46,12 +46,16 @@ module efuse_sequencer_tb;
 
   assign dout = model_dout;
 
-  // The latches resolve only when the strobe comes inside a proper read with the switch on. With
-  // the switch open the word lines sit at the pad's level, the comparator never decides, and the
-  // latches keep what they held.
+  // A strobe during precharge presets the latches to pvr. The latches resolve only when the strobe
+  // comes inside a proper read with the switch on. With the switch open the word lines sit at the
+  // pad's level, the comparator never decides, and the latches keep what they held, as they do
+  // while starved stands for a VDD too low to decide.
+  bit starved = 0;
+
   always @(posedge saen) begin
-    if (rd && !bl_loadb && !pre && pwsw_en) #60 model_dout = pvr ? verify_pattern[ra] : read_pattern[ra];
-    else if (!pwsw_en) model_dout = model_dout;
+    if (pre && !rd && bl_loadb) model_dout <= #60 {16{pvr}};
+    else if (rd && !bl_loadb && !pre && pwsw_en && !starved) model_dout <= #60 pvr ? verify_pattern[ra] : read_pattern[ra];
+    else if (!pwsw_en || starved) model_dout = model_dout;
     else model_dout = 16'hxxxx;
   end
 
@@ -80,20 +84,23 @@ module efuse_sequencer_tb;
   // cycle monitor, sampled 1 ns after each rising edge
   bit          allow_abort = 0;
   int          read_step = -1, read_row, reads_done = 0, verifies_done = 0, aborted_reads = 0;
-  bit          read_pvr;
-  logic [15:0] row_before;
-  int          switch_cycles = 0, settle_cycles = -1;
+  bit          read_pvr, read_preset, second_read = 0, after_read = 0;
+  logic [15:0] row_before, read_word, first_word;
+  int          switch_cycles = 0, settle_cycles = -1, idle_cycles = 1000;
   int          protocol_violations = 0, read_violations = 0;
-  logic        pre_last = 1'b1, pgm_last = 1'b0;
+  logic        pgm_last = 1'b0, pvr_last = 1'b0;
+  logic [2:0]  ra_last = 3'd0;
   logic [7:0]  address_last;
   logic [7:0]  pulse_address, last_pulse_address;
   int          pulse_cycles = 0, last_pulse_cycles = 0, pulses_done = 0;
 
+  // cycle 0 has the idle controls, so a read is seen from its preset strobe in cycle 1
   function automatic logic [3:0] expected_controls(input int step);
     case (step)
-      0:       expected_controls = 4'b0010;
-      1, 4:    expected_controls = 4'b0100;
-      2, 3:    expected_controls = 4'b0101;
+      1:       expected_controls = 4'b1011;
+      2:       expected_controls = 4'b0010;
+      3, 6:    expected_controls = 4'b0100;
+      4, 5:    expected_controls = 4'b0101;
       default: expected_controls = 4'b1010;
     endcase
   endfunction
@@ -103,27 +110,57 @@ module efuse_sequencer_tb;
     $display("READ at %t: row %0d pvr %b step %0d: %s", $time, read_row, read_pvr, read_step, what);
   endtask
 
-  always @(posedge clk) begin
+  always @(posedge clk) begin : monitor
+    bit finished;
     #1;
+    finished = 0;
     if (rst_n) begin
 
       // static rules
-      if ((pgm && (rd || pwsw_en)) || (saen && (!rd || bl_loadb || pre)) || (rd && pre) ||
-          unknown({pwsw_en, pre, rd, bl_loadb, saen, pvr, pgm, din, ra, ca, ready, busy, test_valid})) begin
+      if ((pgm && (rd || pwsw_en)) || (saen && !(rd && !bl_loadb && !pre) && !(pre && !rd && bl_loadb)) ||
+          (rd && pre) || unknown({pwsw_en, pre, rd, bl_loadb, saen, pvr, pgm, din, ra, ca, ready, busy, test_valid,
+                                  load_error})) begin
         protocol_violations++;
         $display("PROTOCOL at %t: pgm %b rd %b pre %b saen %b bl_loadb %b pwsw_en %b",
                  $time, pgm, rd, pre, saen, bl_loadb, pwsw_en);
       end
 
-      // five-cycle reads
+      // seven-cycle reads, two for each row of the load; the edge after cycle 6 captures
+      if (read_step == 6) begin
+        finished = 1;
+        if (read_pvr && allow_abort && test_valid !== 1'b1) begin
+          // stopped on its capture edge, so nothing was captured
+          aborted_reads++;
+        end else if (read_pvr) begin
+          verifies_done++;
+          if (test_data !== verify_pattern[read_row]) report_read("test_data wrong");
+          if (test_valid !== 1'b1) report_read("test_valid low after the verify");
+        end else if (!read_preset) begin
+          if (trim[16 * read_row +: 16] !== row_before) report_read("trim row written by the first read");
+          second_read = 1;
+          first_word  = read_word;
+        end else if (read_word !== first_word) begin
+          if (trim[16 * read_row +: 16] !== row_before) report_read("trim row written from reads that disagree");
+        end else if (trim[16 * read_row +: 16] === read_pattern[read_row]) begin
+          reads_done++;
+        end else if (allow_abort && pwsw_en === 1'b0 && trim[16 * read_row +: 16] === row_before) begin
+          // stopped on its capture edge, with the switch
+          aborted_reads++;
+        end else begin
+          report_read("trim row wrong");
+        end
+        read_step = -1;
+      end
       if (read_step < 0) begin
-        if (pre_last && !pre) begin
-          read_step = 0;
-          read_row  = ra;
-          read_pvr  = pvr;
-          row_before = read_pvr ? test_data : trim[16 * ra +: 16];
-          if ({pre, rd, bl_loadb, saen} !== expected_controls(0)) report_read("bad first cycle");
-          if (pvr || ra == 0) settle_cycles = switch_cycles;
+        if ({pre, rd, bl_loadb, saen} === expected_controls(1)) begin
+          read_step   = 1;
+          read_row    = ra;
+          read_preset = pvr;
+          row_before  = trim[16 * ra +: 16];
+          if (!after_read) settle_cycles = switch_cycles - 1;
+          if (read_preset && (!after_read || !second_read)) report_read("preset to one outside a load");
+          if (idle_cycles == 0 || ra !== ra_last || pvr !== pvr_last) report_read("no cycle 0 before the preset");
+          second_read = 0;
         end
       end else begin
         read_step++;
@@ -135,25 +172,18 @@ module efuse_sequencer_tb;
             report_read($sformatf("controls %b", {pre, rd, bl_loadb, saen}));
           end
         end
-        if (read_step >= 0 && read_step <= 4 && (ra !== read_row[2:0] || pvr !== read_pvr))
-          report_read("address or mode moved");
-        if (read_step == 4 && (read_pvr ? test_data : trim[16 * read_row +: 16]) !== row_before)
-          report_read("captured before the end of cycle 4");
-        if (read_step == 5) begin
-          if (read_pvr && allow_abort && test_valid !== 1'b1) begin
-            // stopped on its capture edge, so nothing was captured
-            aborted_reads++;
-          end else if (read_pvr) begin
-            verifies_done++;
-            if (test_data !== verify_pattern[read_row]) report_read("test_data wrong");
-            if (test_valid !== 1'b1) report_read("test_valid low after the verify");
-          end else begin
-            reads_done++;
-            if (trim[16 * read_row +: 16] !== read_pattern[read_row]) report_read("trim row wrong");
-          end
-          read_step = -1;
+        if (read_step == 3) begin
+          read_pvr = pvr;
+          if (read_pvr) row_before = test_data;
+          if (read_pvr && read_preset) report_read("verify preset to one");
         end
+        if (read_step >= 1 && (ra !== read_row[2:0] || pvr !== (read_step < 3 ? read_preset : read_pvr)))
+          report_read("address or mode moved");
+        if (read_step == 6 && (read_pvr ? test_data : trim[16 * read_row +: 16]) !== row_before)
+          report_read("captured before the end of cycle 6");
+        if (read_step == 6) read_word = dout;
       end
+      idle_cycles = {pre, rd, bl_loadb, saen} === 4'b1010 ? idle_cycles + 1 : 0;
 
       // program pulses
       if (pgm && !pgm_last) begin
@@ -181,8 +211,10 @@ module efuse_sequencer_tb;
 
       switch_cycles = pwsw_en ? switch_cycles + 1 : 0;
     end
-    pre_last     = pre;
+    after_read   = finished;
     pgm_last     = pgm;
+    pvr_last     = pvr;
+    ra_last      = ra;
     address_last = {ra, ca, din};
   end
 
@@ -262,7 +294,8 @@ module efuse_sequencer_tb;
     `WAIT_UNTIL(ready, 200)
     check(ready === 1'b1, "ready after the load");
     check(settle_cycles == 40, $sformatf("first read %0d cycles after pwsw_en", settle_cycles));
-    check(reads_done == 8 && read_violations == 0, $sformatf("%0d five-cycle reads, %0d faults", reads_done, read_violations));
+    check(reads_done == 8 && read_violations == 0, $sformatf("%0d rows read twice, %0d faults", reads_done, read_violations));
+    check(load_error === 1'b0, "no load error");
     check(trim === read_image(), "trim holds all eight rows");
     check(busy === 1'b0 && pwsw_en === 1'b1 && pre === 1'b1, "idle after the load");
 
@@ -285,29 +318,30 @@ module efuse_sequencer_tb;
     check(verifies_done == count_before + 1 && test_data === verify_pattern[2], "level request makes exactly one pvr read");
     check(trim === trim_before && read_violations == 0, "trim unchanged after the level request");
 
-    // program pulses with the pad open
+    // program mode with the pad open: no pulse
     count_before = pulses_done;
     test_pgm_en = 1'b1;
     #1;
     check(pwsw_en === 1'b0, "test_pgm_en drops pwsw_en at once");
     program_pulse(3'd3, 4'd9, 1'b1);
-    check(pulses_done == count_before + 1 && last_pulse_address == {3'd3, 4'd9, 1'b1}, "pulse on row 3 column 9");
-    check(last_pulse_cycles >= 19 && last_pulse_cycles <= 21, $sformatf("pgm %0d cycles for a 1 us pulse", last_pulse_cycles));
     program_pulse(3'd6, 4'd2, 1'b0);
-    check(pulses_done == count_before + 2 && last_pulse_address == {3'd6, 4'd2, 1'b0}, "pulse on row 6 column 2 with din low");
+    check(pulses_done == count_before && pgm === 1'b0, "no pulse with the pad open");
     check(pre === 1'b1 && rd === 1'b0 && bl_loadb === 1'b1 && pwsw_en === 1'b0, "sense path idle in program mode");
+
+    // a verify asked for in program mode reads its own row, wherever test_row has moved since
     count_before = verifies_done;
     pvr_request(3'd4, PERIOD);
     repeat (6) @(posedge clk);
     #2;
     check(busy === 1'b1 && verifies_done == count_before, "pvr request waits for the end of program mode");
+    test_row = 3'd0;
     test_pgm_en = 1'b0;
     `WAIT_UNTIL(pwsw_en, 10)
     check(pwsw_en === 1'b1 && ca === 4'd0 && din === 1'b0, "switch back on after program mode");
     `WAIT_UNTIL(!busy, 60)
     check(verifies_done == count_before + 1 && test_data === verify_pattern[4], "waiting pvr read served after program mode");
     check(settle_cycles >= 40, $sformatf("pvr read %0d cycles after pwsw_en returns", settle_cycles));
-    check(trim === trim_before && ready === 1'b1 && reads_done == 8, "program pulses leave trim alone");
+    check(trim === trim_before && ready === 1'b1 && reads_done == 8, "program mode leaves trim alone");
 
     // program mode asked for again during the settle after program mode
     count_before = reads_done;
@@ -326,21 +360,6 @@ module efuse_sequencer_tb;
     #2;
     check(ready === 1'b1 && reads_done == count_before && trim === trim_before, "no reload after program mode in the settle");
 
-    // test_pgm left high when program mode ends
-    count_before = verifies_done;
-    test_pgm_en = 1'b1;
-    repeat (4) @(posedge clk);
-    test_pgm = 1'b1;
-    repeat (6) @(posedge clk);
-    test_pgm_en = 1'b0;
-    pvr_request(3'd3, PERIOD);
-    `WAIT_UNTIL(!test_valid, 6)
-    `WAIT_UNTIL(test_valid, 80)
-    check(pgm === 1'b0 && test_valid === 1'b1 && verifies_done == count_before + 1 && test_data === verify_pattern[3],
-          $sformatf("a test_pgm left high does not hold the sequencer in program mode (pgm %b valid %b verifies %0d data %h state %0d)", pgm, test_valid, verifies_done - count_before, test_data, dut.state));
-    test_pgm = 1'b0;
-    repeat (4) @(posedge clk);
-
     // wafer-test programming with the pad driven, then the reload
     vpgm_hi = 1'b1;
     #1;
@@ -349,9 +368,45 @@ module efuse_sequencer_tb;
     repeat (4) @(posedge clk);
     #2;
     check(ready === 1'b0, "ready falls with vpgm_hi");
-    program_pulse(3'd1, 4'd15, 1'b1);
-    set_patterns(16'h3c96);
+    count_before = pulses_done;
+    program_pulse(3'd3, 4'd9, 1'b1);
+    check(pulses_done == count_before + 1 && last_pulse_address == {3'd3, 4'd9, 1'b1}, "pulse on row 3 column 9");
+    check(last_pulse_cycles >= 19 && last_pulse_cycles <= 21, $sformatf("pgm %0d cycles for a 1 us pulse", last_pulse_cycles));
+    program_pulse(3'd6, 4'd2, 1'b0);
+    check(pulses_done == count_before + 2 && last_pulse_address == {3'd6, 4'd2, 1'b0}, "pulse on row 6 column 2 with din low");
+
+    // the pad released during a pulse ends it two to three cycles later
+    test_pgm = 1'b1;
+    repeat (6) @(posedge clk);
+    #2;
+    check(pgm === 1'b1, "pulse under way");
+    vpgm_hi = 1'b0;
+    repeat (2) @(posedge clk);
+    #2;
+    check(pgm === 1'b1, "pgm still high two edges after vpgm_hi falls");
+    @(posedge clk);
+    #2;
+    check(pgm === 1'b0, "pgm low three edges after vpgm_hi falls");
+    repeat (6) @(posedge clk);
+    #2;
+    check(pgm === 1'b0, "no pulse with the pad released and test_pgm high");
+    test_pgm = 1'b0;
+    repeat (4) @(posedge clk);
+    vpgm_hi = 1'b1;
+    repeat (4) @(posedge clk);
+
+    // test_pgm left high when program mode ends
+    test_pgm = 1'b1;
+    repeat (6) @(posedge clk);
+    #2;
+    check(pgm === 1'b1, "pulse under way before program mode ends");
     test_pgm_en = 1'b0;
+    `WAIT_UNTIL(!pgm, 5)
+    check(pgm === 1'b0, "pgm falls with test_pgm_en");
+
+    program_pulse(3'd1, 4'd15, 1'b1);
+    check(pulses_done == count_before + 4, "no pulse outside program mode");
+    set_patterns(16'h3c96);
     count_before = verifies_done;
     pvr_request(3'd1, PERIOD);
     repeat (60) @(posedge clk);
@@ -366,6 +421,33 @@ module efuse_sequencer_tb;
     `WAIT_UNTIL(test_valid, 20)
     check(test_valid === 1'b1 && test_data === verify_pattern[1] && settle_cycles >= 40,
           "held verify served once the pad is released and the switch has settled");
+    test_pgm = 1'b0;
+
+    // reads that cannot decide: the load reads row 0 again, with load_error from the fourth try
+    starved = 1;
+    set_patterns(16'h5aa5);
+    trim_before = trim;
+    vdd_good = 1'b0;
+    repeat (4) @(posedge clk);
+    vdd_good = 1'b1;
+    `WAIT_UNTIL(ra == 3'd0 && saen && !pre, 200)
+    repeat (3 * 14) @(posedge clk);
+    #2;
+    check(load_error === 1'b0 && ready === 1'b0 && busy === 1'b1, "no load error after three disagreements");
+    repeat (14) @(posedge clk);
+    #2;
+    check(load_error === 1'b1 && ready === 1'b0 && trim === trim_before && ra === 3'd0,
+          "load_error on the fourth disagreement, nothing written");
+    repeat (40) @(posedge clk);
+    starved = 0;
+    `WAIT_UNTIL(ready, 140)
+    check(ready === 1'b1 && trim === read_image() && load_error === 1'b1, "load ends once reads decide, load_error kept");
+    vdd_good = 1'b0;
+    repeat (4) @(posedge clk);
+    vdd_good = 1'b1;
+    `WAIT_UNTIL(!pre, 60)
+    check(load_error === 1'b0, "load_error cleared when the next load starts");
+    `WAIT_UNTIL(ready, 200)
 
     // vdd_ok falls during row 3
     trim_before = trim;

@@ -23,10 +23,10 @@ def test_gates_on_each_line_of_the_column():
     assert widths(gates["RWL0"]) == [(NFET, 8)]
     assert widths(gates["RWLR_PVR"]) == [(NFET, 8)]
     assert widths(gates["RWLR_READ"]) == [(NFET, 8)]
-    assert widths(gates["PRE"]) == [(NFET, 2), (NFET, 2)]
-    assert widths(gates["SAEN"]) == [(NFET, 8)] + [(PFET, 2)] * 4
-    assert widths(gates["PVR"]) == [(NFET, 1), (NFET, 14), (PFET, 4)]
-    assert widths(gates["PVRB"]) == [(NFET, 14)]
+    assert widths(gates["PRE"]) == [(NFET, 2), (NFET, 2), (NFET, 4), (NFET, 4)]
+    assert widths(gates["SAEN"]) == [(NFET, 4), (NFET, 4), (NFET, 8)] + [(PFET, 2)] * 4
+    assert widths(gates["PVR"]) == [(NFET, 1), (NFET, 4), (NFET, 14), (PFET, 4)]
+    assert widths(gates["PVRB"]) == [(NFET, 4), (NFET, 14)]
     assert "BL" not in gates and "DOUT" not in gates
 
 

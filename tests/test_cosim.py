@@ -16,7 +16,7 @@ MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combine
 
 def test_port_order():
     inputs, outputs = cosim.bits()
-    assert len(inputs) == 32 and len(outputs) == 162
+    assert len(inputs) == 32 and len(outputs) == 163
     assert inputs[:6] == ["clk", "rst_n", "vdd_ok", "vdd_good", "vpgm_hi", "dout[15]"]
     assert inputs.index("dout[15]") + 15 == inputs.index("dout[0]")
     assert outputs.index("trim[127]") + 127 == outputs.index("trim[0]")
@@ -77,7 +77,7 @@ def test_load_in_ngspice(tmp_path):
     text = cosim.instance_lines(tmp_path, inputs, outputs, "vcore", "vss", monitors=monitors)
 
     # a clock five times faster than the product's keeps the run short
-    stop = 105 * PERIOD
+    stop = 175 * PERIOD
     deck = ["sequencer co-simulation test",
             f".lib {MODELS} tt", ".temp 27", ".param vcore=1.8",
             "vvss vss 0 0", "vvcore vcore 0 {vcore}",
@@ -91,11 +91,14 @@ def test_load_in_ngspice(tmp_path):
              "meas tran switch_on when v(pwsw_en)=0.9 rise=1",
              "meas tran pre_fall when v(pre)=0.9 fall=1",
              "meas tran rd_rise when v(rd)=0.9 rise=1",
-             "meas tran saen_rise when v(saen)=0.9 rise=1",
-             "meas tran saen_fall when v(saen)=0.9 fall=1",
+             "meas tran preset_rise when v(saen)=0.9 rise=1",
+             "meas tran saen_rise when v(saen)=0.9 rise=2",
+             "meas tran saen_fall when v(saen)=0.9 fall=2",
              "meas tran pre_rise when v(pre)=0.9 rise=1 from=$&pre_fall",
+             "meas tran pvr_rise when v(pvr)=0.9 rise=1",
+             "meas tran pvr_fall when v(pvr)=0.9 fall=1",
              "meas tran ready_rise when v(ready)=0.9 rise=1",
-             f"let row1 = pre_fall + 6.5 * {PERIOD}", f"let row6 = pre_fall + 36.5 * {PERIOD}",
+             f"let row1 = pre_fall + 19.5 * {PERIOD}", f"let row6 = pre_fall + 89.5 * {PERIOD}",
              "meas tran ra0_row1 find v(ra0) at=$&row1", "meas tran ra1_row1 find v(ra1) at=$&row1",
              "meas tran ra0_row6 find v(ra0) at=$&row6", "meas tran ra2_row6 find v(ra2) at=$&row6"]
     deck += [f"meas tran trim{i} find v(trim{i}) at={stop - 1e-9}" for i in range(128)]
@@ -105,18 +108,22 @@ def test_load_in_ngspice(tmp_path):
     log = result.stdout + result.stderr
     assert result.returncode == 0, log
     values = {m[0]: float(m[1]) for m in re.findall(r"^(\w+)\s*=\s*([-+.\deE]+)", result.stdout, re.M)}
-    missing = [name for name in ("switch_on", "pre_fall", "rd_rise", "saen_rise", "saen_fall", "pre_rise",
-                                 "ready_rise", "ra0_row1", "ra1_row1", "ra0_row6", "ra2_row6") if name not in values]
+    names = ("switch_on", "pre_fall", "rd_rise", "preset_rise", "saen_rise", "saen_fall", "pre_rise", "pvr_rise",
+             "pvr_fall", "ready_rise")
+    missing = [name for name in names + ("ra0_row1", "ra1_row1", "ra0_row6", "ra2_row6") if name not in values]
     assert not missing, log
 
-    cycles = {name: (values[name] - values["pre_fall"]) / PERIOD
-              for name in ("switch_on", "rd_rise", "saen_rise", "saen_fall", "pre_rise", "ready_rise")}
-    assert cycles["switch_on"] == pytest.approx(-40, abs=0.2)
+    # cycles from the end of the first preset strobe, when pre falls; ready comes 40 + 8 * 14 cycles after pwsw_en
+    cycles = {name: (values[name] - values["pre_fall"]) / PERIOD for name in names}
+    assert cycles["switch_on"] == pytest.approx(-42, abs=0.2)
+    assert cycles["preset_rise"] == pytest.approx(-1, abs=0.2)
     assert cycles["rd_rise"] == pytest.approx(1, abs=0.2)
     assert cycles["saen_rise"] == pytest.approx(2, abs=0.2)
     assert cycles["saen_fall"] == pytest.approx(4, abs=0.2)
     assert cycles["pre_rise"] == pytest.approx(5, abs=0.2)
-    assert cycles["ready_rise"] == pytest.approx(47, abs=0.2)
+    assert cycles["pvr_rise"] == pytest.approx(5, abs=0.2)
+    assert cycles["pvr_fall"] == pytest.approx(8, abs=0.2)
+    assert cycles["ready_rise"] - cycles["switch_on"] == pytest.approx(40 + 8 * 14, abs=0.2)
     assert values["ra0_row1"] > 1.6 and values["ra1_row1"] < 0.2
     assert values["ra0_row6"] < 0.2 and values["ra2_row6"] > 1.6
 

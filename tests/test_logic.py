@@ -56,15 +56,19 @@ def test_logic_bench_catches_planted_fault(tmp_path):
 def test_reset_test_passes(tmp_path):
     code, figures, done = run("reset.py", tmp_path)
     assert code == 0, done.stderr
-    assert figures == {"unknown_outputs": 0, "samples": 198}
+    assert figures == {"unknown_outputs": 0, "samples": 218}
 
 
-def test_reset_test_finds_missing_reset_value(tmp_path):
-    rtl = rtl_copy(tmp_path, "      test_data  <= '0;\n", "")
+@pytest.mark.parametrize("line, unknown, name", [
+    ("      test_data   <= '0;\n", 16, "test_data[15]"),
+    ("      load_error   <= 1'b0;\n", 1, "load_error"),
+])
+def test_reset_test_finds_missing_reset_value(tmp_path, line, unknown, name):
+    rtl = rtl_copy(tmp_path, line, "")
     code, figures, done = run("reset.py", tmp_path / "run", rtl)
     assert code == 0, done.stderr
-    assert figures["unknown_outputs"] == 16
-    assert "UNKNOWN after reset: test_data[15]" in done.stderr
+    assert figures["unknown_outputs"] == unknown
+    assert f"UNKNOWN after reset: {name}" in done.stderr
 
 
 def test_reset_test_finds_floating_output(tmp_path):
@@ -123,4 +127,4 @@ def test_macro_model(tmp_path):
     summary = re.findall(r"(?m)^model test: (\d+) checks, (\d+) failed$", done.stdout)
     assert summary, done.stdout[-2000:]
     checks, failed = map(int, summary[-1])
-    assert failed == 0 and checks == 24, done.stdout[-2000:]
+    assert failed == 0 and checks == 43, done.stdout[-2000:]

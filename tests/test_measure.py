@@ -106,11 +106,15 @@ def test_figures_count_each_kind_of_error(tmp_path, monkeypatch):
     monkeypatch.setattr(macro, "row_read_current", lambda *args: 3.0)
     blown = macro.PATTERN[0]
     drifted = sorted(macro.DRIFTED)[0]
+    virgin = next((row, col) for row in range(macro.ROWS) for col in range(macro.COLUMNS) if (row, col) not in macro.PATTERN)
     clean = macro.figures(run, *fake_runs(run))
+    assert (tmp_path / "shadow.txt").read_text().splitlines()[-1] == "all 128 shadow bits match the pattern at tt"
     assert [clean[k] for k in ("write_errors", "read_errors", "drift_errors", "verify_errors")] == [0, 0, 0, 0]
     assert macro.figures(run, *fake_runs(run, weak=blown))["write_errors"] == 1
-    assert macro.figures(run, *fake_runs(run, disturbed=(0, 0)))["write_errors"] == 1
-    assert macro.figures(run, *fake_runs(run, flip_read=(0, 0)))["read_errors"] == 1
+    assert macro.figures(run, *fake_runs(run, disturbed=virgin))["write_errors"] == 1
+    assert macro.figures(run, *fake_runs(run, flip_read=virgin))["read_errors"] == 1
+    verdict = (tmp_path / "shadow.txt").read_text().splitlines()[-1]
+    assert verdict == f"1 shadow bit differs from the pattern at (row, column) ({virgin[0]}, {virgin[1]})"
     assert macro.figures(run, *fake_runs(run, flip_read=drifted))["drift_errors"] == 1
     assert macro.figures(run, *fake_runs(run, flip_verify=blown))["verify_errors"] == 1
     assert "1d" in (tmp_path / "shadow.txt").read_text()

@@ -60,6 +60,13 @@ def test_root_sum_square():
         model.root_sum_square(3, -4)
 
 
+def test_three_sigma_ends():
+    assert model.three_sigma(3200, 64) == pytest.approx((3008, 3392))
+    for sigma in (-1, float("nan")):
+        with pytest.raises(model.ModelError):
+            model.three_sigma(3200, sigma)
+
+
 # noise
 
 def test_noise_as_resistance():

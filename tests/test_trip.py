@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from benches import trip
-from tools import bench
+from tools import bench, blown
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ["efuse_cell", "efuse_refcell", "level_shifter", "vcore_detector", "row_driver", "sl_driver", "sense_amp",
@@ -113,6 +113,29 @@ def make_run(folder, netlist, monkeypatch):
                        "SIGNOFF_VDD": "1.8", "SIGNOFF_VCORE": "1.8", "SIGNOFF_CORNER": "tt"}.items():
         monkeypatch.setenv(key, str(value))
     return bench.Run()
+
+
+def first_instance(deck):
+    """The first subcircuit instance of a deck outside every .subckt, as (name, cell)."""
+    depth = 0
+    for line in blown.logical_lines(deck):
+        words = line.lower().split()
+        if words[:1] == [".subckt"]:
+            depth += 1
+        elif words[:1] == [".ends"]:
+            depth -= 1
+        elif depth == 0 and words and words[0].startswith("x"):
+            return words[0], words[-1]
+    return None
+
+
+def test_both_decks_draw_the_column_first(tmp_path, monkeypatch):
+    """A mismatch sample is drawn in the order of the flattened netlist, so the static deck and the
+    reads decks, whose other instances differ, must all instantiate the column first."""
+    netlist = "".join((ROOT / "circuits" / f"{cell}.spice").read_text() for cell in CELLS)
+    run = make_run(tmp_path / "decks", netlist, monkeypatch)
+    decks = [trip.dc_deck(run)] + [trip.reads_deck(run, mode, preset) for mode in trip.MODES for preset in (0, 1)]
+    assert [first_instance(deck) for deck in decks] == [("xcol", "efuse_column")] * len(decks)
 
 
 def test_known_leg_asymmetry_moves_the_trip(tmp_path, monkeypatch):
