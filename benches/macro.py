@@ -48,7 +48,7 @@ VERIFY_SLOT = 700 * NS
 # answers come about 650 ns into a slot; the registers are read again 100 ns after the last
 VERIFY_END = VERIFY_AFTER_READY + (ROWS - 1) * VERIFY_SLOT + 100 * NS
 # a guard: with no ready the run ends here and its measures fail
-READ_GUARD = 20000 * NS
+READ_GUARD = 25000 * NS
 TIMER_EDGE = 1 * NS
 DISTURB_LIMIT = 0.05
 

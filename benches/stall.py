@@ -33,13 +33,7 @@ OPEN_STOP = OPEN_START + len(OPEN_REQUESTS) * macro.PROGRAM_SLOT + 500 * NS
 
 
 def stall_deck(run, name, level):
-    bits = {bit: (macro.DRIFTED_OHMS if bit in macro.DRIFTED else macro.BLOWN_OHMS) for bit in macro.PATTERN}
-    netlist = blown.blow_macro(macro.macro_netlist(run), bits)
-    waves = {name: [(0, 0)] for name in ("test_pgm_en", "test_pgm", "test_din", "test_pvr_read")}
-    waves |= {f"test_row[{k}]": [(0, 0)] for k in range(3)} | {f"test_col[{k}]": [(0, 0)] for k in range(4)}
-    nodes = {name: name.replace("[", "").replace("]", "") for name in waves}
-    lines = macro.common(run, netlist, {name: nodes[name] for name in waves})
-    lines += macro.tester_sources(run, {nodes[name]: points for name, points in waves.items()})
+    lines = supply.programmed_macro(run)
     vdd = [(0, 0), (300 * NS, 0), (STALL_START, level), (STALL_START + STALL_LENGTH, level),
            (STALL_START + STALL_LENGTH + RISE, run.vdd)]
     lines += [

@@ -53,14 +53,19 @@ def ramp(run):
     return [f"vvdd vdd 0 pwl(0 0 300n 0 {300 * NS + SLOW_RAMP:.6g} {{vdd}})"]
 
 
-def deck(run, name, supply, stop):
+def programmed_macro(run):
+    """Deck lines of the macro with the pattern's links blown, its sequencer and an idle test port."""
     bits = {bit: (macro.DRIFTED_OHMS if bit in macro.DRIFTED else macro.BLOWN_OHMS) for bit in macro.PATTERN}
     netlist = blown.blow_macro(macro.macro_netlist(run), bits)
     waves = {name: [(0, 0)] for name in ("test_pgm_en", "test_pgm", "test_din", "test_pvr_read")}
     waves |= {f"test_row[{k}]": [(0, 0)] for k in range(3)} | {f"test_col[{k}]": [(0, 0)] for k in range(4)}
     nodes = {name: name.replace("[", "").replace("]", "") for name in waves}
     lines = macro.common(run, netlist, {name: nodes[name] for name in waves})
-    lines += macro.tester_sources(run, {nodes[name]: points for name, points in waves.items()})
+    return lines + macro.tester_sources(run, {nodes[name]: points for name, points in waves.items()})
+
+
+def deck(run, name, supply, stop):
+    lines = programmed_macro(run)
     lines += supply + power_good(run) + [
         "vvcore vcore 0 pwl(0 0 100n {vcore})",
         "vvcoreseq vcoreseq 0 pwl(0 0 100n {vcore})",

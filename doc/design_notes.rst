@@ -248,6 +248,42 @@ Links disturbed by a pad-first power-up at fs (startup_quiet)
     The price is a slower answer to losing VCORE, 1.6 us in place of 0.65 us at ss, -40 C and VHI
     1.62 V, which no row depends on.
 
+VDD_OK under the VDD at which reads decide (R24, open)
+    VDD_OK rises at 0.95 V at sf, where a read with the legs at 20 and 24 mV at the strobe does
+    not decide, and it has no hysteresis. A scratch bench through the column's drive chain on
+    the extracted column, with the latch preset against the expected answer and VDD stepped down
+    from 1.62 V in 20 mV steps, gives the lowest VDD at which every read of the macro bench's
+    pattern decides (read with an unblown, a 20 kOhm and a 6 kOhm link, PVR with an unblown and
+    a 20 kOhm link):
+
+    ======  =======  =======
+    Corner  Read     PVR
+    ======  =======  =======
+    tt      1.06 V   1.06 V
+    slow    1.22 V   1.26 V
+    fast    0.98 V   0.94 V
+    sf      1.02 V   1.10 V
+    fs      1.20 V   1.18 V
+    ======  =======  =======
+
+    They follow the PMOS threshold of the corner plus 0.14 to 0.25 V. Attempt 1: a detector that
+    compares VDD, on a gate only, with a reference a fixed overdrive above a PMOS threshold, fed
+    from VCORE by a bias of 20 to 46 nA, whose output shorts one of seven reference devices for
+    27 to 51 mV of hysteresis. In the switch bench, with a falling ramp added, it rose at 1.405
+    (fs) to 1.542 V (slow) and fell at 1.274 (fs) to 1.408 V (slow), at least 74 mV above the
+    lowest deciding VDD, 1.451 to 1.565 V at three sigma at tt, with VDD_OK at most 59 mV while
+    VCORE came up alone and a standby current of 0.490 uA at fast. Two faults set it aside. The
+    bias current and the reference follow VCORE, about 0.4 V per volt at slow, so with VCORE at
+    1.98 V the rise moved to 1.68 V in a scratch run and VDD_OK would never rise at VDD 1.62 V,
+    which the sign-off corners, with VCORE at 1.62 V at slow, do not see. And the bias takes 15
+    to 30 us to start after VCORE, so the macro's power-up run, which ends 20 us after the start,
+    never saw ready (at tt). On the way there the reader fed straight from VCORE let VDD_OK rise
+    to 1.8 V while VCORE came up alone, a reader fed from the comparator's mirror never raised
+    VDD_OK, and 8 and 16 um2 of holding capacitance slowed the rise at slow to 1.591 V. The
+    committed detector is the first one, and the requirement stands on signoff/pending. A
+    reference current that does not follow VCORE, and a bias that starts within the settle
+    time, are the next attempt.
+
 Column layout
 ~~~~~~~~~~~~~
 
@@ -453,7 +489,33 @@ Fourth round of cuts
     next run, at 723a926, which changed only documents, took 54 minutes (3223 s) with the same
     figures, its macro runs 21.9 to 22.8 minutes each.
 
+Mismatch away from tt out of CI
+    The 60 mismatch samples of the trip bench at slow and fast judged only the project's stretch
+    rows read_trip_3sigma_extremes and pvr_trip_3sigma_extremes. They now run outside CI in
+    ``make mismatch``, 30 samples (seeds 1 to 30) at slow, fast and the two crossed resistor
+    corners (Trip under mismatch), and CI judges the model's trip less and plus three times its
+    mismatch sigma at slow and fast as four stretch rows in their place. The locked rows keep
+    their corners and samples. The trip and model benches were timed at slow with ``signoff sim
+    signoff/efuse128.toml BENCH --corner slow --samples 0 -j 1`` on commit bd3343a before and
+    after the change, the two side by side and other simulations on the machine:
+
+    =====  =========================  =========================
+    Bench  Before                     After
+    =====  =========================  =========================
+    trip   66.0 s (64.7 s of CPU)     63.7 s (59.6 s of CPU)
+    model  34.4 s (33.8 s of CPU)     39.7 s (37.0 s of CPU)
+    =====  =========================  =========================
+
+    Both printed the same figures to the last digit, and the model bench four more. The
+    differences are within the spread of repeated runs on this machine, since the only other
+    change, the column placed first in the trip bench's reads deck (design review R25), adds no
+    work. Ten mismatch samples at slow took 55 s of CPU each on average before and 46 s after,
+    and the 124 runs of ``make mismatch`` 65 s each with three at once, so the 60 samples left
+    out of CI were about 46 to 65 of the 172 CPU-minutes of the clean-clone CI run, which puts
+    the next run at 107 to 126 CPU-minutes. That run has not been made yet. ``make mismatch``
+    took 48 minutes and 134 CPU-minutes.
+
 Open failures
 ~~~~~~~~~~~~~
 
-None on the rows of the specification; the parts not built yet are on signoff/pending.
+The open items, VDD_OK's level among them, are listed with their reasons on signoff/pending.

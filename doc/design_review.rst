@@ -220,6 +220,30 @@ it, and the part stands on the pending list.
        included.
      - macro bench at the five corners; on a copy with WWL7 cut at its driver the macro bench
        gave 2 write errors at tt and missed write_pattern
+   * - R24
+     - VDD_OK rises at 0.95 V at sf, where the legs sit at 20 and 24 mV at the strobe and the
+       comparator does not decide, so DOUT kept the previous row's value and became a shadow
+       row with ready high; at slow, 1.42 V, reads near the trip stayed undecided.
+     - wrong shadow bits under a slow or stalled supply
+     - Built: every read presets the sense latches while the legs are held at VSS, each row of
+       the load is read twice, with the latches preset to 0 and then to 1, and written only when
+       both words agree; a row that disagrees is read again, and load_error rises at the fourth
+       disagreement. Not built: a VDD_OK that rises above the lowest VDD at which every read
+       decides (0.98 V at fast to 1.26 V at slow) and under 1.62 V with hysteresis. The first
+       attempt met the five corners but moved with VCORE and started too slowly (design notes,
+       VDD_OK under the VDD at which reads decide), and the requirement stands on
+       signoff/pending.
+     - the logic bench (VDD_OK high with strobes that cannot decide, then VDD up: no wrong word
+       with ready high); the stall runs of ``make supply`` at sf and slow
+   * - R34
+     - Below about 1.15 V at slow the control shifters no longer swing, so neither the preset nor
+       the strobe reaches the latch; both reads of a row then give the word that the latch held,
+       they agree, and a stale word is written. The present VDD_OK trips at 0.95 V in DC at slow
+       and stays high for over 400 us after a step to 1.0 V.
+     - breaks the decision check under a deep dip or stall
+     - Asked: a VDD_OK that falls above the presets' floor at every corner and at three sigma,
+       and within 300 ns of a step from 1.62 to 1.0 V. Not built, with R24's detector.
+     - signoff/pending; the stall run at 1.0 V at slow in ``make supply`` shows the case
    * - R25
      - In a mismatch sample the trip bench's static trip and its transient trip came from
        different draws, because the reads deck placed about 90 drive-chain instances ahead of the

@@ -160,11 +160,12 @@ PVR_TRIP_LOW_OHMS      8790       lowest PVR trip, same runs
 PVR_TRIP_HIGH_OHMS     10810      highest PVR trip, same runs
 UNBLOWN_OHMS           275        unblown link, 250 to 300 Ohm nominal
 BLOWN_OHMS             20000      blown link of the specification's pattern rows
-VDD_OK_RISE_VOLTS      1.45       VDD_OK rise of the switch bench, until the detector with
-                                  hysteresis has its own figures
-VDD_OK_FALL_VOLTS      1.40       VDD_OK fall, same bench
-VDD_DECIDE_VOLTS       1.3        lowest VDD at which a read decides, a provisional figure; reads
-                                  at sf 1.0 V did not decide (design review, R24)
+VDD_OK_RISE_VOLTS      1.2        VDD_OK rise at tt in the switch bench
+VDD_OK_FALL_VOLTS      1.2        VDD_OK fall, the same level, since the detector has no
+                                  hysteresis
+VDD_DECIDE_VOLTS       1.06       lowest VDD at which every read of the macro bench's pattern
+                                  decides at tt (design notes, VDD_OK under the VDD at which
+                                  reads decide)
 INTERLOCK_VOLTS        0.1        interlock trip, 0.084 to 0.117 V over the corners
 PROGRAM_VOLTS          4.6        program supply of the specification
 CLOSE_NS               500        switch closing time after PWSW_EN (power switch, gate shifter)
@@ -176,7 +177,7 @@ DOUT_NS                60         strobe to DOUT, as in the model of tb/efuse_se
 BLOW_NS                100        rule of the model; the tester's pulses are 200 us nominal
 =====================  =========  ==================================================================
 
-tb/efuse128_model_tb.sv checks the model alone: the links of a second instance preset from a file given as ``LINKS_FILE``, the decisions of a link at 275, 2700, 3000, 3600, 6000, 9900 and 20000 Ohm in both modes, the VDD_OK rise and fall on either side of its hysteresis, presets to 0 and 1 and a read that overwrites them, a preset with PVR moved 50 ns after the strobe (no misuse), 10 ns before it, under it, on the edge that ends it and 10 ns after it, the preset of a six-cycle read, whose strobe rises with PRE, an address moved under a read strobe after the decision, reads at 1.5 V that decide and at 1.2 V that keep the preset, a dip under a strobe shorter than a cycle, the closing and opening times of the switch, the trip on a driven pad, the latch kept under a driven pad, a preset under a driven pad, a full pulse, a pulse with DIN low, a short pulse, a pulse from a 4.0 V pad, an address moved in a pulse, the bleed after the pad opens, a pulse with the pad open, a pulse with PWSW_EN high and the outputs without VCORE. tests/test_logic.py runs it with a links file of its own, 43 checks in all.
+tb/efuse128_model_tb.sv checks the model alone: the links of a second instance preset from a file given as ``LINKS_FILE``, the decisions of a link at 275, 2700, 3000, 3600, 6000, 9900 and 20000 Ohm in both modes, the VDD_OK rise and fall on either side of a hysteresis (the bench gives its instance levels of 1.45, 1.40 and 1.3 V of its own), presets to 0 and 1 and a read that overwrites them, a preset with PVR moved 50 ns after the strobe (no misuse), 10 ns before it, under it, on the edge that ends it and 10 ns after it, the preset of a six-cycle read, whose strobe rises with PRE, an address moved under a read strobe after the decision, reads at 1.5 V that decide and at 1.2 V that keep the preset, a dip under a strobe shorter than a cycle, the closing and opening times of the switch, the trip on a driven pad, the latch kept under a driven pad, a preset under a driven pad, a full pulse, a pulse with DIN low, a short pulse, a pulse from a 4.0 V pad, an address moved in a pulse, the bleed after the pad opens, a pulse with the pad open, a pulse with PWSW_EN high and the outputs without VCORE. tests/test_logic.py runs it with a links file of its own, 43 checks in all.
 
 Logic bench
 -----------
