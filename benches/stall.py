@@ -25,8 +25,8 @@ STALL_LEVELS = {"stall_1v0": 1.0, "stall_1v4": 1.4}
 STALL_START = 1300 * NS
 STALL_LENGTH = 8 * US
 RISE = 1 * US
-# the load takes about 7 us once it starts; the run ends well after the latest start
-STALL_STOP = STALL_START + STALL_LENGTH + RISE + 10 * US
+# VDD_OK settles up to 4 us after VDD at slow, and the settle and the load take about 10 us more
+STALL_STOP = STALL_START + STALL_LENGTH + RISE + 18 * US
 OPEN_REQUESTS = [(5, 5), (0, 0)]
 OPEN_START = 1500 * NS
 OPEN_STOP = OPEN_START + len(OPEN_REQUESTS) * macro.PROGRAM_SLOT + 500 * NS

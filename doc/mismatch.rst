@@ -7,12 +7,8 @@ blocks' schematics. CI draws its own samples at tt only, and judges the model's 
 slow and fast in their place. Sigma is the standard deviation of the samples, and the corner's own
 run, without mismatch, is given beside them.
 
-This page is written by tools/long_runs.py (``make mismatch``), which ran at commit bd3343a with
-uncommitted changes to .ci/run, Makefile, benches/macro.py, benches/model.py, benches/trip.py,
-circuits/efuse_column.spice, circuits/sense_amp.spice, doc/model.rst, layout/efuse_column.py,
-model/efuse_model.py, rtl/efuse_sequencer.sv, signoff/efuse128.toml, tests/test_measure.py,
-tests/test_model.py, tests/test_trip.py, tools/long_runs.py, and took 48 minutes. The tree changed
-while the runs went on, so later runs may have seen other files.
+This page is written by tools/long_runs.py (``make mismatch``), which ran at commit 082c0f6, and
+took 23 minutes. The tree changed while the runs went on, so later runs may have seen other files.
 
 =============  =======  =======  ===============  =========
 Corner         Process  VDD (V)  Temperature (C)  Resistors
@@ -31,10 +27,10 @@ The row's window is 2 to 5 kOhm. Trips in kOhm.
 =============  ========  ==========  =====  =============  ==============  ==============
 Corner         Samples   Corner run  Mean   Sigma          Mean - 3 sigma  Mean + 3 sigma
 =============  ========  ==========  =====  =============  ==============  ==============
-slow           30 of 30  3.310       3.306  0.071 (2.16%)  3.092           3.520
-fast           30 of 30  2.709       2.711  0.029 (1.06%)  2.625           2.797
-fast_res_high  30 of 30  3.641       3.642  0.037 (1.03%)  3.530           3.754
-slow_res_low   30 of 30  2.409       2.413  0.066 (2.74%)  2.214           2.612
+slow           0 of 30   not run
+fast           0 of 30   not run
+fast_res_high  30 of 30  3.770       3.769  0.056 (1.49%)  3.600           3.938
+slow_res_low   29 of 30  2.545       2.547  0.083 (3.26%)  2.298           2.796
 =============  ========  ==========  =====  =============  ==============  ==============
 
 PVR trip
@@ -45,8 +41,15 @@ The row's window is 8 to 12 kOhm. Trips in kOhm.
 =============  ========  ==========  ======  =============  ==============  ==============
 Corner         Samples   Corner run  Mean    Sigma          Mean - 3 sigma  Mean + 3 sigma
 =============  ========  ==========  ======  =============  ==============  ==============
-slow           30 of 30  10.620      10.621  0.163 (1.54%)  10.131          11.111
-fast           30 of 30  8.533       8.513   0.073 (0.85%)  8.295           8.732
-fast_res_high  30 of 30  11.385      11.389  0.103 (0.90%)  11.081          11.697
-slow_res_low   30 of 30  7.901       7.910   0.139 (1.75%)  7.494           8.326
+slow           0 of 30   not run
+fast           0 of 30   not run
+fast_res_high  30 of 30  11.672      11.692  0.079 (0.68%)  11.455          11.930
+slow_res_low   29 of 30  8.020       7.997   0.119 (1.48%)  7.641           8.353
 =============  ========  ==========  ======  =============  ==============  ==============
+
+Failed runs
+-----------
+
+* slow sample 1: no log
+* slow sample 2: no log
+* slow_res_low sample 19: trip bench failed: read: DOUT disagrees with the comparator at 2705 ohm
