@@ -300,7 +300,7 @@ Layout
 ------
 
 One column is drawn: the sense amplifier, the load and reference resistors, the two reference
-cells, the eight cells and the SL driver, 47.3 um by 357 um. Its cell area is 16805 um2 in run
+cells, the eight cells and the SL driver, 47.32 um by 369.84 um. Its cell area is 17501 um2 in run
 CI-C (efuse_column.area_um2), and it passed DRC (the kit's KLayout deck and Magic's full rules)
 and LVS against its schematic there. The macro holds sixteen such columns.
 

@@ -284,11 +284,21 @@ VDD_OK under the VDD at which reads decide (R24, open)
     reference current that does not follow VCORE, and a bias that starts within the settle
     time, are the next attempt.
 
+Decision check passed a wrong word at sf, 1.0 V
+    In the stall run of ``make supply`` at sf (commit 6cd5a28), with VDD held at 1.0 V for 8 us
+    and the chip's power-good high, VDD_OK rose, the load ran at 1.0 V and ended with ready high
+    and 110 of the 128 shadow bits wrong: every bit read 1 in both reads of its row, and
+    load_error stayed low. At 1.0 V the comparator still decides, on its own offset with the
+    legs near VSS, and it decides the same way whatever the preset, so the two reads agree. The
+    decision check catches a comparator that does not decide, not one that decides wrong, and
+    only a VDD_OK above the lowest deciding VDD (1.10 V at sf) removes this case. It stays a
+    listed miss of the stall bench, and VDD_OK's level stands on signoff/pending.
+
 Column layout
 ~~~~~~~~~~~~~
 
-The column is drawn by layout/efuse_column.py from the kit's layers, 47.3 um by 357 um. From the
-bottom: the sense amplifier, the load and reference resistors, the two reference cells, the eight
+The column is drawn by layout/efuse_column.py from the kit's layers, 47.32 um by 369.84 um. From the
+bottom: the latch presets, the sense amplifier, the load and reference resistors, the two reference cells, the eight
 cells, the SL driver. Rows share a routing channel in pairs, the upper row upside down. Devices
 reach the channel tracks (metal 2) on metal 3, and nets that span channels run on metal 4. BL and
 REF run side by side at the right edge, each between two ground risers, over the same length. The

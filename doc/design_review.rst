@@ -234,7 +234,9 @@ it, and the part stands on the pending list.
        VDD_OK under the VDD at which reads decide), and the requirement stands on
        signoff/pending.
      - the logic bench (VDD_OK high with strobes that cannot decide, then VDD up: no wrong word
-       with ready high); the stall runs of ``make supply`` at sf and slow
+       with ready high); the stall runs of ``make supply`` at sf and slow, where the run at sf
+       with VDD held at 1.0 V still ends with 110 wrong shadow bits and ready high, because the
+       comparator decides there on its own offset (a listed miss, doc/supply_cases.rst)
    * - R34
      - Below about 1.15 V at slow the control shifters no longer swing, so neither the preset nor
        the strobe reaches the latch; both reads of a row then give the word that the latch held,
