@@ -1,24 +1,33 @@
 Supply cases
 ============
 
-The whole macro with its sequencer was powered up with the pattern of the macro bench under two
-supply faults: a VDD dip to 0.6 V for 1 us while row 3 of the load is strobed, and a VDD ramp
-of 20 us, on which VDD_OK can rise before the chip's power-good. ramp_vdd_ok_lead_us is the time
-from the first rise of VDD_OK to that of power-good, negative where VDD_OK rises later. Run by
-``make supply`` at commit bd984bb with the extracted column and the other blocks' schematics,
-outside CI. Failures are listed as they were printed.
+The whole macro with its sequencer was powered up with the pattern of the macro bench under
+supply faults. The supply bench pulls VDD down to 0.6 V for 1 us while row 3 of the load is
+strobed, and ramps VDD over 20 us, on which VDD_OK can rise before the chip's power-good.
+ramp_vdd_ok_lead_us is the time from the first rise of VDD_OK to that of power-good, negative
+where VDD_OK rises later. The stall bench holds VDD at 1.0 V and at 1.4 V for 8 us with the
+chip's power-good high from reset, then raises it to the corner's VDD, and counts the shadow
+bits that differ from the pattern when ready rises and at the end (its stall runs are made at
+the corners at 1.62 V only). Its open-pad run enters program mode with the pad open and asks
+for two pulses: open_pad_pulses counts pulses that reached the macro and
+open_pad_link_max_mv is the largest voltage across any link.
 
-tt
---
+Run by ``make supply`` at commit 27256ef with the extracted column and the other blocks'
+schematics, outside CI. Failures are listed as they were printed.
 
-    dip_ready_rises=1, dip_trim_errors=0, dip_at_us=4.4185, dip_ready_us=10.028, ramp_trim_errors=0, ramp_early_switch=0, ramp_vdd_ok_lead_us=2.7845, ramp_ready_us=21.978
+Not run at that commit: supply at tt, supply at slow, supply at fs.
 
-slow
-----
+stall, sf
+---------
 
-    dip_ready_rises=1, dip_trim_errors=0, dip_at_us=6.9699, dip_ready_us=15.778, ramp_trim_errors=0, ramp_early_switch=0, ramp_vdd_ok_lead_us=-2.2466, ramp_ready_us=26.178
+    stall_1v0_ready_rises=1, stall_1v0_wrong_at_ready=110, stall_1v0_wrong_at_end=110, stall_1v0_vdd_ok_high=1, stall_1v0_switch_on=1, stall_1v0_load_error=0, stall_1v0_ready_us=9.3789, stall_1v4_ready_rises=1, stall_1v4_wrong_at_ready=0, stall_1v4_wrong_at_end=0, stall_1v4_vdd_ok_high=1, stall_1v4_switch_on=1, stall_1v4_load_error=0, stall_1v4_ready_us=8.9282, open_pad_pulses=0, open_pad_link_max_mv=0.066697, open_pad_rail_max_v=1.6223
 
-fs
---
+stall, slow
+-----------
 
-    dip_ready_rises=1, dip_trim_errors=0, dip_at_us=6.9199, dip_ready_us=18.128, ramp_trim_errors=0, ramp_early_switch=0, ramp_vdd_ok_lead_us=-2.6653, ramp_ready_us=26.578
+    stall_1v0_ready_rises=1, stall_1v0_wrong_at_ready=0, stall_1v0_wrong_at_end=0, stall_1v0_vdd_ok_high=0, stall_1v0_switch_on=0, stall_1v0_load_error=0, stall_1v0_ready_us=20.378, stall_1v4_ready_rises=1, stall_1v4_wrong_at_ready=0, stall_1v4_wrong_at_end=0, stall_1v4_vdd_ok_high=0, stall_1v4_switch_on=0, stall_1v4_load_error=0, stall_1v4_ready_us=19.328, open_pad_pulses=0, open_pad_link_max_mv=0.15855, open_pad_rail_max_v=1.6225
+
+stall, fast
+-----------
+
+    open_pad_pulses=0, open_pad_link_max_mv=0.039557, open_pad_rail_max_v=3.6011
