@@ -245,7 +245,9 @@ it, and the part stands on the pending list.
      - breaks the decision check under a deep dip or stall
      - Asked: a VDD_OK that falls above the presets' floor at every corner and at three sigma,
        and within 300 ns of a step from 1.62 to 1.0 V. Not built, with R24's detector.
-     - signoff/pending; the stall run at 1.0 V at slow in ``make supply`` shows the case
+     - signoff/pending. No run here shows it: the stall runs reach 1.0 V from below, and at slow
+       VDD_OK then stays low until VDD is up; a dip from 1.62 V to 1.0 V on transistors is not
+       built
    * - R25
      - In a mismatch sample the trip bench's static trip and its transient trip came from
        different draws, because the reads deck placed about 90 drive-chain instances ahead of the
@@ -266,8 +268,9 @@ it, and the part stands on the pending list.
        the 300 um pull-up in weak inversion for microseconds while the pull-down is still off,
        so the floating SL and every fuse node of its column, whose program devices are off,
        charge toward the rail; the links see no voltage. With no pulse it no longer arises.
-     - the logic bench (pad open, no pulse); the open-pad run of benches/stall.py at fast,
-       3.6 V (``make supply``); the drift in a run of the old sequencer at slow
+     - the logic bench (pad open, no pulse); the open-pad run of benches/stall.py in ``make
+       supply``: no pulse and at most 0.04 mV on any link at fast, 3.6 V (0.07 mV at sf, 0.16 mV
+       at slow); the drift in a run of the old sequencer at slow
    * - R27
      - A verify queued behind program mode took test_row when it was served, and answered row
        0's word for a request of row 5 with test_valid high.
