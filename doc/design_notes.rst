@@ -160,6 +160,19 @@ SL pull-down at 85 C
     At 11 um it was about 400 Ohm at ss and -40 C but about 580 Ohm at ss and 85 C, so it was
     widened to 14 um.
 
+Pulse with the pad open (R26)
+    The sequencer ran program pulses whatever VPGM_HI said. In the open-pad run of the stall
+    bench with the old sequencer at slow, the pulse on row 5, column 5 came from the rail at VDD
+    (1.62 V) with the switch open, and after it SL5 and the fuse node of row 5 rose to 0.87 V
+    within 50 ns and to 1.37 V 300 ns later, and stayed there until the next pulse moved the
+    column address. With the rail near VDD the SL driver's starved gate stages walk slowly, so
+    the 300 um pull-up sits in weak inversion for microseconds while the pull-down's gate waits
+    for the pull-up to turn off, and the floating SL and every fuse node of the column, whose
+    program devices are off, charge toward the rail. The links see no voltage in it. The 1.73 V
+    of the design review, above VDD, was not reproduced in this run, whose rail stayed at VDD.
+    Fix: a pulse starts only on an edge of test_pgm seen with VPGM_HI high. The same run with
+    the new sequencer gave no pulse and at most 0.16 mV on any link at slow.
+
 Power switch
 ~~~~~~~~~~~~
 
