@@ -535,8 +535,17 @@ Mismatch away from tt out of CI
     work. Ten mismatch samples at slow took 55 s of CPU each on average before and 46 s after,
     and the 124 runs of ``make mismatch`` 65 s each with three at once, so the 60 samples left
     out of CI were about 46 to 65 of the 172 CPU-minutes of the clean-clone CI run, which puts
-    the next run at 107 to 126 CPU-minutes. That run has not been made yet. ``make mismatch``
-    took 48 minutes and 134 CPU-minutes.
+    the next run at 107 to 126 CPU-minutes. ``make mismatch`` took 48 minutes and 134
+    CPU-minutes.
+
+Decision check in the macro's power-up run
+    The clean-clone CI run at commit 51beb7d, with the two reads of every row and the seven-cycle
+    read, took 32.1 minutes and 203.5 CPU-minutes against 29.5 and 172 at bd3343a, although the
+    sixty mismatch samples had left it. The power-up run of the macro bench now ends later (ready
+    at 10.3 us at tt against 7.1 us, and seven verify slots of 700 ns against 500 ns), and the
+    ten macro runs took 163 minutes of wall time in all beside the other benches. A shorter
+    power-up run needs a shorter load or fewer verify reads, which the rows of the macro bench
+    judge, so nothing was cut. The CI time stands on signoff/pending.
 
 Open failures
 ~~~~~~~~~~~~~

@@ -3,7 +3,9 @@
 efuse128 is a 128-bit eFuse one-time-programmable macro for SKY130, built from the kit's 5 V
 devices only (nfet_g5v0d10v5 and pfet_g5v0d10v5). Eight rows of sixteen dual-port cells hold
 the analog trim of a biosensor chip. At power-up a SystemVerilog sequencer on the 1.8 V core
-rail reads every row in read mode into 128 shadow registers. Links are blown once, at wafer
+rail reads every row in read mode into 128 shadow registers. It reads each row twice, with the
+sense latches preset to 0 and then to 1, and keeps a word only when both reads agree, so that a
+comparator that did not decide never leaves a stale bit. Links are blown once, at wafer
 test, from a 4.6 V pad; after packaging the pad is open and the macro runs from VDD alone
 (1.62 to 3.6 V, -40 to 85 C).
 
@@ -36,45 +38,45 @@ architecture's plan had one ninth row driver for both.
 
 ## Results
 
-Figures from `.ci/run` on a clean clone at commit 48f14dd (`signoff run` of each configuration in
-signoff/, eight cores), which ended in SIGNOFF PASS on all three; the run at 6feb938 gave the same
-figure for every row that it had. In every bench of signoff/efuse128.toml that holds the column, the
-column is Magic's extraction of the drawn layout, with the fingers of each transistor merged and
-every extracted capacitance kept. The power switch, VCORE detectors, row drivers, control
-shifters and the sequencer's kit buffers stay schematic. Where a row runs at several corners,
-the worst value and its corner are given. Rows not yet met or built stand in signoff/pending.
+Figures from `.ci/run` on a clean clone at commit 51beb7d (`signoff run` of each configuration in
+signoff/, eight cores), which ended in SIGNOFF PASS on all three with every planted fault caught.
+In every bench of signoff/efuse128.toml that holds the column, the column is Magic's extraction
+of the drawn layout, with the fingers of each transistor merged and every extracted capacitance
+kept. The power switch, VCORE detectors, row drivers, control shifters and the sequencer's kit
+buffers stay schematic. Where a row runs at several corners, the worst value and its corner are
+given. Rows not yet met or built, and the project's open items, stand in signoff/pending.
 
 | Row | Limit | Figure | Corner | Column | Status |
 |---|---|---|---|---|---|
 | main_function_tt (macro.read_errors) | 0 bits | 0 | tt | extracted | met |
 | write_pattern, read_pattern, verify_pattern, drifted_link_read | 0 bits | 0 | all five | extracted | met |
-| pvr_trip | 8 to 12 kOhm | 8.79 to 10.81 | fast, slow | extracted | met |
-| read_trip | 2 to 5 kOhm | 2.83 to 3.47 | fast, slow | extracted | met |
-| read_trip_over_link | 5 or more | 10.77 | sf | extracted | met |
-| read_trip_3sigma (stretch) | 2 to 5 kOhm | 2.99 to 3.38 | tt, 30 samples, seeds 1 to 30 | extracted | met |
+| pvr_trip | 8 to 12 kOhm | 8.75 to 10.70 | fast, slow | extracted | met |
+| read_trip | 2 to 5 kOhm | 2.83 to 3.44 | fast, slow | extracted | met |
+| read_trip_over_link | 5 or more | 10.61 | sf | extracted | met |
+| read_trip_3sigma (stretch) | 2 to 5 kOhm | 2.90 to 3.38 | tt, 30 samples, seeds 1 to 30 | extracted | met |
 | program_selected | 0.6 or more | 0.809 | slow, 85 C | schematic (no column in the bench) | met |
 | program_unselected | under 50 mV | 16.3 mV | slow, -40 C | schematic (no column in the bench) | met |
-| standby_current | under 1 uA | 0.354 uA | fast | extracted | met |
+| standby_current | under 1 uA | 0.357 uA | fast | extracted | met |
 | switch_cross_program | under 1 uA | 0.00016 uA | sf | no column in the bench | met |
 | switch_cross_fallback | under 1 uA | 0.00028 uA | sf | no column in the bench | met |
-| read_supply | under 15 mA | 2.82 mA | tt | extracted | met |
-| unblown_link_current | under 2 mA | 0.519 mA | fast | extracted | met |
-| startup_fallback | under 100 mV | 0.36 mV | sf | extracted | met |
-| startup_quiet | under 50 mV | 0.34 mV | fs | extracted | met |
-| read_access | under 200 ns | 54.4 ns | slow | extracted | met |
-| model_agreement | under 15% | 4.77% | sf | extracted | met |
-| logic_bench (logic.failures) | 0 | 0 of 341 checks | Icarus, no corner | RTL | met |
-| logic_reset (reset.unknown_outputs) | 0 | 0 of 198 samples | Icarus, no corner | RTL | met |
+| read_supply | under 15 mA | 2.69 mA | tt | extracted | met |
+| unblown_link_current | under 2 mA | 0.517 mA | fast | extracted | met |
+| startup_fallback | under 100 mV | 0.86 mV | fs | extracted | met |
+| startup_quiet | under 50 mV | 0.35 mV | slow | extracted | met |
+| read_access | under 200 ns | 55.7 ns | slow | extracted | met |
+| model_agreement | under 15% | 6.34% | sf | extracted | met |
+| logic_bench (logic.failures) | 0 | 0 of 383 checks | Icarus, no corner | RTL | met |
+| logic_reset (reset.unknown_outputs) | 0 | 0 of 218 samples | Icarus, no corner | RTL | met |
 | flow_route | 0 | 0 | stock OpenROAD flow, sky130hd | routed sequencer | met |
-| flow_setup_slack | 0 ns or more | 3.71 ns | ss, 100 C, 1.60 V library, 5% derate | routed sequencer | met |
-| flow_hold_slack | 0 ns or more | 0.123 ns | ff, -40 C, 1.95 V library, 5% derate | routed sequencer | met |
+| flow_setup_slack | 0 ns or more | 0.264 ns | slow library, 5% derate | routed sequencer | met |
+| flow_hold_slack | 0 ns or more | 0.117 ns | fast library, 5% derate | routed sequencer | met |
 
 Rows of the project's own configuration, from the same run:
 
 | Row | Limit | Figure | Corner | Column |
 |---|---|---|---|---|
-| read_trip_3sigma_extremes (stretch) | 2 to 5 kOhm | 2.73 to 3.72 | fast and slow, 30 samples each, seeds 1 to 30 | extracted |
-| pvr_trip_3sigma_extremes (stretch) | 8 to 12 kOhm | 8.59 to 11.29 | fast and slow, 30 samples each, seeds 1 to 30 | extracted |
+| read_trip_3sigma_model_low, _high (stretch) | 2 to 5 kOhm | 2.75 to 3.71 | model, fast and slow | extracted |
+| pvr_trip_3sigma_model_low, _high (stretch) | 8 to 12 kOhm | 8.56 to 11.12 | model, fast and slow | extracted |
 | switch_reverse_contention | under 2 us | 1.13 us | slow, 3.6 V | no column in the bench |
 | switch_reverse_flag | 0.9 or more | 1 | all five, 1.62 and 3.6 V | no column in the bench |
 | switch_well_bias | under 400 mV | 245 mV | fast, 3.6 V | no column in the bench |
@@ -84,58 +86,57 @@ Rows of the project's own configuration, from the same run:
 | vdd_ok_power_up | under 100 mV | 54 mV | slow | no column in the bench |
 | vdd_ok_rise_3sigma | under 1.62 V | 1.21 V | tt, 30 samples, seeds 1 to 30 | no column in the bench |
 | verify_held_while_pad_driven | 0 answers | 0 | all five | extracted |
-| pvr_trip, read_trip (signoff/crossings.toml) | as above | 8.10 to 11.73, 2.58 to 3.79 kOhm | ss with resistors low at 1.62 V and -40 C, ff with resistors high at 3.6 V and 85 C | extracted |
-| column_read_access (signoff/efuse_column.toml) | under 200 ns | 55.8 ns | slow | extracted, column alone |
+| pvr_trip, read_trip (signoff/crossings.toml) | as above | 8.02 to 11.67, 2.55 to 3.77 kOhm | ss with resistors low at 1.62 V and -40 C, ff with resistors high at 3.6 V and 85 C | extracted |
+| column_read_access (signoff/efuse_column.toml) | under 200 ns | 56.9 ns | slow | extracted, column alone |
+
+The model's rows are its trip plus and minus three times its mismatch sigma. The mismatch samples
+themselves run outside CI in `make mismatch` (doc/mismatch.rst, commit 7845196), where the
+3-sigma trips at slow and fast were 3.14 to 3.73 and 2.70 to 2.96 kOhm (read) and 10.25 to 11.15
+and 8.57 to 8.94 kOhm (PVR). At the slow, resistors-low crossing the PVR trip reached 7.64 kOhm
+at minus three sigma, under its window, and one sample failed; both stand on signoff/pending.
 
 The drawn column (signoff/efuse_column.toml) passed DRC (the kit's KLayout deck and Magic's full
-rules) and LVS against its schematic, in 16805 um2 (doc/layout.png, made by layout/plot.py).
-The four planted faults were caught in the same run: the reference select entered at a tenth of
-its width moves pvr_trip out of its window, the serpentine joint drawn at the wrong end fails
-LVS, the read reference entered with the PVR length moves read_trip (and the model's read trip)
-out of its window, and a load that restarts on VDD_OK alone, not on the combined power-good,
-fails the logic bench.
+rules) and LVS against its schematic, in 17501 um2 (doc/layout.png, made by layout/plot.py).
+The four planted faults were caught in the same run.
 
 The selected link saw at least 0.815 of the pad voltage in every program pulse of the macro
-bench (fast). The shadow registers were loaded 7.08 us (tt) to 8.23 us (slow) after the start of
-the power-up, and the supply current of a row read was at most 10.2 mA (fast; the row is judged
-at tt). The transient trips at each corner (read, PVR) were 3.17 and 9.87 kOhm at tt, 3.47 and
-10.81 at slow, 2.83 and 8.79 at fast, 3.23 and 10.19 at sf, and 3.07 and 9.60 at fs.
+bench (fast). The shadow registers were loaded 10.33 us (tt) to 11.48 us (slow) after the start
+of the power-up, with each row read twice, and the supply current of a row read was at most
+9.7 mA (fast; the row is judged at tt).
 
-Runs outside CI, at commit bd984bb with the extracted column: each block's shortest bench at six
-crossings of process, supply, temperature and resistor corner (`make crossings`, doc/crossings.rst),
-where every row was met, and the power-up load under a VDD dip during row 3 and under a slow
-VDD ramp with VDD_OK early (`make supply`, doc/supply_cases.rst), where all 128 shadow registers
-were right at tt, slow and fs.
+Runs outside CI: `make mismatch` at commit 7845196 (doc/mismatch.rst) and the stall and open-pad
+runs of `make supply` at commit 27256ef (doc/supply_cases.rst). With power-good held high and
+VDD stalled at 1.0 V at sf, VDD_OK rose, the comparators decided on their own offset, both
+reads of every row agreed and the load ended with 110 wrong shadow bits and ready high; this is a
+listed miss, and VDD_OK's level stands on signoff/pending. The other stall runs (1.4 V at sf,
+1.0 and 1.4 V at slow) ended with every shadow bit right, and no program request with the pad
+open reached the macro (at most 0.16 mV on any link). The supply bench's dip and ramp and `make
+crossings` were last run at commit bd984bb, before the sequencer and the sense amplifier changed.
 
 ### Time
 
-The whole CI run at commit 3007514 took 45 minutes (2723 s) on eight cores, over the aim of 30
-minutes; the spec check of signoff/efuse128.toml took 36.7 minutes of it and its three planted
-faults 6.0 minutes. It printed the same figure for every row as the run at 48f14dd, which took
-46 minutes (2750 s); the runs at 6feb938, 618c27b and e4d4609 took 47, 48 and 51 minutes. Times
-of each bench in the run at 3007514, with up to thirteen ngspice processes sharing the eight
-cores:
+The clean-clone CI run at commit 51beb7d took 32.1 minutes of wall time and 203.5 CPU-minutes
+(user plus system, as ../shared/tools/clean-ci prints it) on eight cores with nothing else
+running, against the aims of 30 minutes and 130 CPU-minutes; both stand on signoff/pending. The
+spec check of signoff/efuse128.toml took 26.7 minutes of it and its three planted faults 3.5
+minutes. Wall time of each bench's ngspice runs in that spec check, summed over its runs, with up
+to thirteen processes sharing the cores (per-process CPU time is not recorded by the run):
 
-| Bench | Runs | Wall time of one run | Sum over runs |
-|---|---|---|---|
-| macro (two ngspice runs side by side) | 5 corners | 14.5 to 15.6 min | 76 min |
-| trip | 5 corners and 90 mismatch samples | 1.4 to 1.9 min at a corner, 0.6 to 2.5 min a sample | 131 min |
-| startup | 5 corners | 4.5 to 12.8 min | 37 min |
-| switch | 15 corner runs and 30 samples | 0.7 to 1.0 min, 0.4 to 0.6 min a sample | 28 min |
-| standby | fast | 5.6 min | 5.6 min |
-| model | 5 corners | 0.6 to 0.9 min | 3.9 min |
-| flow (two threads) | once | 3.4 min | 3.4 min |
-| access | slow | 1.8 min | 1.8 min |
-| program | slow at three temperatures | 0.3 min | 0.9 min |
-| logic, reset | once each | under 1 s | |
+| Bench | Runs | Sum of wall times |
+|---|---|---|
+| macro | 10 (two a corner, side by side) | 163 min |
+| trip | 5 corners and 30 mismatch samples at tt | 68 min |
+| startup | 5 corners | 27 min |
+| switch | 15 corner runs and 30 samples | 14 min |
+| model | 5 corners | 5 min |
+| standby | fast | 4 min |
+| access | slow | 1 min |
+| program | slow at three temperatures | 0.3 min |
 
-The same trip read took 8.9 to 10.9 s alone in four repeated runs on this machine, and the CI
-run at 723a926, which changed only documents, took 54 minutes (3223 s) with the same figures
-for every row, its macro runs 21.9 to 22.8 minutes each.
-
-`make macro` took 7.5 minutes at tt on commit 5de141e with only the macro bench's xtrtol setting
-of 6feb938 added, with at most one other simulation running beside it. The causes and what was
-tried are in doc/design_notes.rst (Sign-off time); the CI time stands on signoff/pending.
+The sixty mismatch samples at slow and fast left CI for `make mismatch`, but the power-up run of
+the macro bench grew by the second read of every row and the seventh cycle of every read (ready
+10.3 us after the start at tt against 7.1 us), which took back more than the samples saved (design
+notes, Sign-off time).
 
 doc/datasheet.rst is the reference manual of the macro: pins, modes, sequences and their timing,
 the electrical characteristics with the run that made each figure, the read model and the
@@ -155,6 +156,11 @@ column's area. Its plots are generated by `make datasheet-plots` (tools/datashee
 | `make crossings` | each block's shortest bench at the crossings, outside CI, into doc/crossings.rst (`JOBS=N` benches at once) |
 | `make supply` | the power-up load under a VDD dip, a slow VDD ramp and VDD stalled at 1.0 and 1.4 V, and a program request with the pad open, outside CI, into doc/supply_cases.rst |
 | `make signoff`, or `signoff run signoff/efuse128.toml` | the sign-off of the macro; also signoff/efuse_column.toml (the drawn column) and signoff/crossings.toml (trip rows at the crossed resistor corners) |
+
+`signoff sim` and `signoff run` print "on the schematic" for every row, because the
+configuration is of kind models. In every bench that holds the column, the column simulated is
+the extraction of the drawn layout (each run folder's cells.spice holds it); the other blocks are
+schematics.
 
 The project needs the `signoff` command installed on this machine: it judges every row of the
 specification against the benches here. Only a last line of SIGNOFF PASS is signed off. SIGNOFF
