@@ -98,8 +98,9 @@ the row is read again. ``ready`` rises at the capture of row 7, 152 cycles (7.6 
 PWSW_EN when no row is read again. After the fourth disagreement on one row the sequencer's
 ``load_error`` rises and the row is still read again as long as the supplies are good, so
 ``ready`` never rises with a word that did not decide. A fall of VDD_OK or power-good, or a rise
-of VPGM_HI, stops the load and starts it again from the wait. The power-up times of run CI are
-given under Electrical characteristics.
+of VPGM_HI, stops the load and starts it again from the wait. In the macro bench of run CI, with
+the pad driven at power-up and released at 2.6 us, the shadow registers were loaded 10.33 us (tt)
+to 11.48 us (slow) after the start of the power-up.
 
 Read and verify
 ~~~~~~~~~~~~~~~
@@ -201,36 +202,36 @@ extracted column.
 =====  ================================================================================================
 Run    Command and commit
 =====  ================================================================================================
-CI     ``signoff run signoff/efuse128.toml`` in the clean-clone CI run at commit 6feb938, eight cores;
-       the run at 48f14dd gave the same figure for every row
+CI     ``signoff run signoff/efuse128.toml`` in the clean-clone CI run at commit 51beb7d, eight cores
 CI-X   ``signoff run signoff/crossings.toml``, same CI run
 CI-C   ``signoff run signoff/efuse_column.toml``, same CI run (the drawn column alone)
 MODEL  ``signoff sim signoff/efuse128.toml model --corner C --samples 0 -j 1``, one corner at a time,
-       with the files of the model page over commit 6feb938; the model bench of the clean-clone
-       CI run at 48f14dd printed the same read_trip_error_pct and failure rates
+       with the files of the model page over commit 6feb938 (not run again since; the model
+       bench of run CI gave a read_trip_error_pct of at most 6.34%, at sf)
+MISM   ``make mismatch`` at commit 7845196 (the trip under mismatch page)
 =====  ================================================================================================
 
 =====================================  ================  ==============  ===============================  =========  ======
 Parameter                              Limit             Figure          Conditions                       Netlist    Run
 =====================================  ================  ==============  ===============================  =========  ======
-PVR trip                               8 to 12 kOhm      8.79 to 10.81   fast, slow                       extracted  CI
-Read trip                              2 to 5 kOhm       2.83 to 3.47    fast, slow                       extracted  CI
-Read trip over unblown link            5 or more         10.77           sf                               extracted  CI
-Read trip, 3 sigma (stretch)           2 to 5 kOhm       2.99 to 3.38    tt, 30 samples, seeds 1 to 30    extracted  CI
-Read trip, 3 sigma at the extremes     2 to 5 kOhm       2.73 to 3.72    fast and slow, 30 samples each   extracted  CI
-PVR trip, 3 sigma at the extremes      8 to 12 kOhm      8.59 to 11.29   fast and slow, 30 samples each   extracted  CI
-PVR trip, crossed corners              8 to 12 kOhm      8.10 to 11.73   see below                        extracted  CI-X
-Read trip, crossed corners             2 to 5 kOhm       2.58 to 3.79    see below                        extracted  CI-X
+PVR trip                               8 to 12 kOhm      8.75 to 10.70   fast, slow                       extracted  CI
+Read trip                              2 to 5 kOhm       2.83 to 3.44    fast, slow                       extracted  CI
+Read trip over unblown link            5 or more         10.61           sf                               extracted  CI
+Read trip, 3 sigma (stretch)           2 to 5 kOhm       2.90 to 3.38    tt, 30 samples, seeds 1 to 30    extracted  CI
+Read trip, 3 sigma at the extremes     2 to 5 kOhm       2.70 to 3.73    fast and slow, 30 samples each   extracted  MISM
+PVR trip, 3 sigma at the extremes      8 to 12 kOhm      8.57 to 11.15   fast and slow, 30 samples each   extracted  MISM
+PVR trip, crossed corners              8 to 12 kOhm      8.02 to 11.67   see below                        extracted  CI-X
+Read trip, crossed corners             2 to 5 kOhm       2.55 to 3.77    see below                        extracted  CI-X
 Selected link over VPGM                0.6 or more       0.809           slow, 85 C, link 22% low         schematic  CI
 Unselected link                        under 50 mV       16.3 mV         slow, -40 C                      schematic  CI
-Standby current                        under 1 uA        0.354 uA        fast, after a read               extracted  CI
+Standby current                        under 1 uA        0.357 uA        fast, after a read               extracted  CI
 VPGM-to-VDD cross-conduction, program  under 1 uA        0.00016 uA      sf                               schematic  CI
 VPGM-to-VDD cross-conduction, VDD      under 1 uA        0.00028 uA      sf                               schematic  CI
-Read access, RWL to DOUT               under 200 ns      54.4 ns         slow                             extracted  CI
-Read access, column alone              under 200 ns      55.8 ns         slow                             extracted  CI-C
-Row read supply current                under 15 mA       2.82 mA         tt                               extracted  CI
-Row read supply current, largest       none              10.2 mA         fast                             extracted  CI
-Unblown link current                   under 2 mA        0.519 mA        fast                             extracted  CI
+Read access, RWL to DOUT               under 200 ns      55.7 ns         slow                             extracted  CI
+Read access, column alone              under 200 ns      56.9 ns         slow                             extracted  CI-C
+Row read supply current                under 15 mA       2.69 mA         tt                               extracted  CI
+Row read supply current, largest       none              9.7 mA          fast                             extracted  CI
+Unblown link current                   under 2 mA        0.517 mA        fast                             extracted  CI
 Pattern of 20 kOhm links, both modes   0 bits            0               all five, whole macro            extracted  CI
 6 kOhm drifted link in read            0 bits            0               all five, whole macro            extracted  CI
 Interlock trip, VPGM over VDD          0 to 0.5 V        0.084 to 0.117  all five, 1.62 and 3.6 V         schematic  CI
@@ -245,8 +246,9 @@ the product link), and its worst case is the low link.
 .. figure:: datasheet_trip.png
 
    Trip resistance in both modes at the five corners, where temperature is part of each corner.
-   Filled circles are the transient trips, bars the 3-sigma bounds of 30 mismatch samples
-   (seeds 1 to 30), and open squares the crossed resistor corners. Dashed lines are the
+   Filled circles are the transient trips, the bar the 3-sigma bounds of the 30 mismatch
+   samples of run CI at tt (seeds 1 to 30; the samples at slow and fast are in run MISM), and
+   open squares the crossed resistor corners. Dashed lines are the
    specification's limits. Extracted column, runs CI and CI-X. Generated by
    tools/datasheet_plots.py from spec/values.csv of those runs.
 
@@ -293,7 +295,7 @@ Drift median         tt      slow    fast    sf      fs
 .. figure:: datasheet_drift.png
 
    log10 of the 128-bit read failure rate against the median ten-year drift factor, model,
-   run MODEL at each corner. Generated by tools/datasheet_plots.py from the command.log of each
+   run CI at each corner. Generated by tools/datasheet_plots.py from the command.log of each
    run.
 
 Layout
@@ -316,4 +318,5 @@ The datasheet_*.png files are generated by tools/datasheet_plots.py (``make data
 from the spec/ folder of a run of signoff/efuse128.toml, which gives values.csv and the decks
 of the trip and program benches. The read and the program pulse are simulated again in ngspice
 from those decks, with the run's header and netlist. The plots of this page were made from run
-CI, with ``--crossings`` on run CI-X and ``--model`` on the five folders of run MODEL.
+CI, with ``--crossings`` on run CI-X and ``--model`` on the model bench's five folders of run
+CI.
