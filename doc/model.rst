@@ -156,7 +156,9 @@ run time                         46 s         50 s
 In the clean-clone CI run at commit 48f14dd (``signoff run signoff/efuse128.toml``) the bench
 ran at all five corners: read_trip_error_pct was 3.05 (tt), 0.27 (slow), 0.20 (fast), 4.77 (sf)
 and 3.55 (fs), against the specification's 15, and read_fail_log10 was -7.68, -7.42, -8.63,
--7.44 and -7.72.
+-7.44 and -7.72. In the clean-clone CI run at commit 51beb7d, after the latch presets moved the
+column's transient trips, read_trip_error_pct was 3.56 (tt), 1.28 (slow), 0.20 (fast), 6.34
+(sf) and 5.11 (fs), and read_fail_log10 was the same to the last digit.
 
 The largest mismatch terms of the read trip are the comparator offset (46 and 60 Ohm) and the
 read device against its replica (28 and 40 Ohm). The read failure rate is set by the drifted
