@@ -313,7 +313,8 @@ it, and the part stands on the pending list.
      - The decision check doubles the reads of a load and adds a compare, against the CI time
        and the sequencer's cell budget of 600.
      - risk to the CI aim and the cell budget
-     - Measured, not avoided: the load is 152 cycles with the settle, the macro's read run is
-       longer by that, and the sequencer maps to more than 600 cells (doc/sequencer.rst, Size).
-       The cell budget is the architecture's and gates no row of the specification.
+     - Measured, not avoided: the load is 152 cycles with the settle, and the macro's read run is
+       longer by that. The sequencer mapped to 605 cells with the state recoded one-hot and maps
+       to 593 with its binary code kept (doc/sequencer.rst, Size). The cell budget is the
+       architecture's and gates no row of the specification.
      - the clean-clone CI time in the README; ``make build`` (Yosys cell count)

@@ -48,28 +48,28 @@ The floorplan is set by a core utilisation of 40% with an aspect ratio of 1 and 
 Results
 -------
 
-The figures below are from one run of benches/flow.py on this machine with two threads, on the uncommitted tree on top of commit bd3343a. The RTL had git blob 7c6e3dd, with the seven-cycle read of Sequencer (Power-up load), and the SDC listed ``load_error`` among the chip outputs. ``signoff sim`` of the bench ``flow`` was not run on this tree.
+The figures below are from one run of ``signoff sim signoff/efuse128.toml flow`` on this machine with two threads, on the uncommitted tree on top of commit 54d3551 whose only change was the binary state register of Sequencer (Size); the RTL had git blob 4f5ef51. The same run on commit 54d3551 itself, with the one-hot state, gave a setup slack of 0.2642 ns at slow and a hold slack of 0.1169 ns at fast.
 
 =====================  ==========  ==========  ==============
 Figure                 Slow        Fast        Bench figure
 =====================  ==========  ==========  ==============
-setup slack            0.2642 ns   3.4027 ns   0.2642 ns
-hold slack             0.4066 ns   0.1169 ns   0.1169 ns
+setup slack            0.4150 ns   3.4536 ns   0.4150 ns
+hold slack             0.3327 ns   0.1128 ns   0.1128 ns
 route violations                               0
 =====================  ==========  ==========  ==============
 
-The worst setup path runs at slow from ``dout[13]`` through its input buffer, the comparison of the two words of a row, the write enable of row 1 and a mux2 to ``trim[21]``, within the 5 ns that DOUT leaves. The worst hold check is the removal of the reset synchroniser's output at ``trim[84]`` at fast. Detailed routing ended with no violation after four iterations (292, 128, 96 and 0), and no net breaks the antenna rule. The final report counts no slew, capacitance or fanout violation.
+The worst setup path runs at slow from ``dout[14]`` through its input buffer, the comparison of the two words of a row, the write enable of row 7 and a mux2 to ``trim[118]``, within the 5 ns that DOUT leaves. The worst hold check is the removal of the reset synchroniser's output at ``trim[118]`` at fast. Detailed routing ended with no violation, and no net breaks the antenna rule. The final report counts no slew, capacitance or fanout violation.
 
 ===============================  ==========================================
 Item                             Value
 ===============================  ==========================================
-instances after synthesis        649, 8,979 um2 (the flow's Yosys script)
-flip-flops                       220
-combinational cells, inverters   388
-port and repair buffers          250
-clock buffers and inverters      44
-die                              154 by 154 um, core 21,959 um2
-wall time                        157 s
+instances after synthesis        740, 9,231 um2 (the flow's Yosys script)
+flip-flops                       217
+combinational cells, inverters   472
+port and repair buffers          262
+clock buffers and inverters      43
+die                              24,310 um2, core 22,641 um2
+wall time                        212 s
 ===============================  ==========================================
 
 The bench fails when the timing is wrong. In a copy of the project whose SDC set a 2 ns clock, the flow ran for 327 s and the bench printed ``setup_slack_ns = -20.4775`` (slow, -19.0417 at fast), with ``route_violations = 0``, and ``signoff sim`` reported the row flow_setup_slack as missed. tests/test_flow.py checks the parsing with a known run and refuses runs with a missing corner line, a corner without a path, a missing route report or key, a missing hold figure, a missing derate, an unparsed line, and corner figures that disagree with the flow's own.

@@ -83,21 +83,23 @@ Size
 
 The RTL has 217 flip-flops: 128 shadow bits, 16 test data bits, the 16-bit word of a row's first read, 18 synchroniser stages, 2 reset stages, 19 registered controls and status bits, a 3-bit state, a 7-bit counter shared by the settle wait and the reads (row, read and cycle), 2 bits that count disagreements, the 3-bit verify row, and 3 bits that hold the last request, a waiting request and the last ``test_pgm``. This is well above the architecture's estimate of about 150.
 
-The synthesis of ``make build`` (Yosys with ``read_slang``, ``synth``, ``dfflibmap`` and ``abc`` on sky130_fd_sc_hd__tt_025C_1v80) maps it to 605 cells in Yosys 0.69, 5 over the architecture's limit of 600 cells. 220 of them are flip-flops, because ``synth`` recodes the six states one-hot, and 150 are mux2 cells, most of them the load enables of the 160 captured bits, since the cell library has no flip-flop with both an asynchronous reset and an enable. The load with one read of each row synthesised to 476 cells, so the second read, its comparison, the retry count, the seven-cycle read and the latched verify row cost 129 cells.
+The synthesis of ``make build`` (Yosys with ``read_slang``, ``synth``, ``dfflibmap`` and ``abc`` on sky130_fd_sc_hd__tt_025C_1v80) maps it to 593 cells in Yosys 0.69, under the architecture's limit of 600 cells. 217 of them are flip-flops, as in the RTL, and 157 are mux2 cells, most of them the load enables of the 160 captured bits, since the cell library has no flip-flop with both an asynchronous reset and an enable. The state register carries the attribute ``fsm_encoding = "none"``, which keeps its three-bit code. ``synth`` otherwise recodes the six states one-hot, and the same RTL then maps to 605 cells, 220 of them flip-flops. The load with one read of each row synthesised to 476 cells with the one-hot state, so the second read, its comparison, the retry count, the seven-cycle read and the latched verify row cost 129 cells there.
+
+The flow's own Yosys script, which buffers for timing, counts 740 cells (9,231 um2) with the binary state and 649 cells (8,979 um2) with the one-hot state, and the routed block grows from 12,388 to 12,696 um2 of cells, while the setup slack at slow rises from 0.26 to 0.42 ns (Sequencer flow). The architecture's limit is read against the synthesis of ``make build``, the count that the rest of this page gives.
 
 The entries into program mode and into a verify read are the tasks ``enter_program`` and ``enter_verify``. Program mode is entered from the wait and idle states by one test ahead of the state case.
 
-The stock OpenROAD flow (Sequencer flow) was run once through benches/flow.py on the uncommitted tree on top of commit bd3343a, whose RTL has git blob 7c6e3dd and whose SDC lists ``load_error`` among the chip outputs. It ran in 157 s with two threads and gave the figures below.
+The stock OpenROAD flow (Sequencer flow) was run once with ``signoff sim signoff/efuse128.toml flow`` on the uncommitted tree on top of commit 54d3551 whose only change was the binary state register, with RTL git blob 4f5ef51. It ran in 212 s with two threads and gave the figures below.
 
 =====================  ==========  ==========  ==============
 Figure                 Slow        Fast        Bench figure
 =====================  ==========  ==========  ==============
-setup slack            0.2642 ns   3.4027 ns   0.2642 ns
-hold slack             0.4066 ns   0.1169 ns   0.1169 ns
+setup slack            0.4150 ns   3.4536 ns   0.4150 ns
+hold slack             0.3327 ns   0.1128 ns   0.1128 ns
 route violations                               0
 =====================  ==========  ==========  ==============
 
-The worst setup path runs at slow from ``dout[13]`` through its input buffer, the comparison of the two words and the write enable of row 1 to ``trim[21]``, inside the 5 ns that DOUT leaves before the capture. The comparison is new in that path, and it leaves 0.26 ns where the single read left 3.7 ns. The worst hold check is the removal of the reset synchroniser's output at ``trim[84]`` at fast. The flow's own synthesis gave 649 cells, and the routed design has 12,388 um2 of cells at 56% utilisation.
+The worst setup path runs at slow from ``dout[14]`` through its input buffer, the comparison of the two words and the write enable of row 7 to ``trim[118]``, inside the 5 ns that DOUT leaves before the capture. The comparison is in that path, and it leaves 0.42 ns where the single read left 3.7 ns. The worst hold check is the removal of the reset synchroniser's output at ``trim[118]`` at fast. The routed design has 12,696 um2 of cells at 56% utilisation.
 
 Verification
 ------------

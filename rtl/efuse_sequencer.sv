@@ -77,7 +77,8 @@ module efuse_sequencer (
   assign power_ok = vdd_ok_s & vdd_good_s & ~vpgm_hi_s;
 
   // state
-  logic [2:0]  state, state_next;
+  // kept binary: the one-hot recoding of synth costs three flip-flops and twelve cells in all
+  (* fsm_encoding = "none" *) logic [2:0]  state, state_next;
   logic [6:0]  count, count_next;
   logic [2:0]  row, cycle, row_next, cycle_next;
   logic        pass, pass_next;
