@@ -3,9 +3,10 @@
 
 The link of row 0 is a bench resistor. A .dc sweep of that resistor finds where BL crosses REF,
 which only brackets the search. The trip is the resistance at which the transient read through
-the real drive chain turns DOUT from 0 to 1, found by bisection to 0.5%. A read ends 1 ns after
-the strobe, with DOUT and the comparator taken 1 ns before its end; the macro and access benches
-capture DOUT where the sequencer does.
+the real drive chain turns DOUT from 0 to 1, found by bisection to 0.5%. Each read is the
+sequencer's, its latch preset by the preset strobe, and ends 1 ns after the read strobe, with
+DOUT and the comparator taken 1 ns before its end; the macro and access benches capture DOUT where
+the sequencer does.
 """
 
 import math
@@ -17,9 +18,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from tools import bench, blown, column  # noqa: E402
 
 MODES = {"read": 0, "pvr": 1}
-READ_START = 10e-9
-STROBE = READ_START + 2 * column.CYCLE
-STROBE_END = READ_START + 4 * column.CYCLE
+# The operating point is the settled precharge with PVR at the preset level, so a read's cycle 0
+# starts before the transient and only its last 10 ns are simulated.
+READ_START = 10e-9 - column.PRESET_CYCLE * column.CYCLE
+PRESET_END = READ_START + column.SELECT_CYCLE * column.CYCLE
+STROBE = READ_START + column.STROBE_CYCLE * column.CYCLE
+STROBE_END = READ_START + column.STROBE_END_CYCLE * column.CYCLE
 CAPTURE = READ_START + column.READ_CYCLES * column.CYCLE
 FIRST_BRACKET = 1.01
 RESOLUTION = 1.005
@@ -78,12 +82,8 @@ def dc_deck(run):
 
 
 def reads_deck(run, mode, preset):
-    """The column with its drive chain in one mode, the latch preset to one side."""
-    lines = column_first(column.drive_chain(run, MODES[mode], [(0, 0)], [READ_START]))
-    cells = run.cells()
-    q, qb = (column.inner(cells, "xcol", "xsa", net) for net in ("q", "qb"))
-    lines += [f".param preset={preset}", f".ic v({q})={{preset*vdd}} v({qb})={{(1-preset)*vdd}}"]
-    return "\n".join(lines)
+    """The column with its drive chain in one mode, the latch preset to one side by the preset strobe."""
+    return "\n".join(column_first(column.drive_chain(run, [READ_START], [preset], MODES[mode], [(0, 0)])))
 
 
 def read_commands(run, reads):
@@ -95,6 +95,7 @@ def read_commands(run, reads):
     for index, ohms in reads:
         lines += [f"alter {LINK} {ohms:.6g}",
                   f"tran 0.5n {STROBE_END + 1e-9:.4g} 0 {MAX_STEP:.4g}",
+                  f"meas tran preset{index} find v(dout) at={PRESET_END:.4g}",
                   f"meas tran dout{index} find v(dout) at={decided_at:.4g}",
                   f"meas tran outm{index} find v({outm}) at={decided_at:.4g}",
                   f"meas tran outp{index} find v({outp}) at={decided_at:.4g}",
@@ -107,8 +108,9 @@ def read_commands(run, reads):
 class Reader:
     """DOUT of transient reads, checked against the comparator that set it, or None where it stayed undecided.
 
-    The latch starts against the static prediction, so that a read below the static trip starts
-    at 1 and one above it at 0. Reads of each preset run in one ngspice session, which loads the
+    The preset strobe sets the latch against the static prediction, so that a read below the
+    static trip starts at 1 and one above it at 0, and a latch that did not take its preset fails
+    the read. Reads of each preset run in one ngspice session, which loads the
     column once; an alter of the link needs no reload. Both close on leaving a with block.
     """
 
@@ -139,6 +141,11 @@ class Reader:
     def judge(self, values, resistances):
         bits = []
         for index, ohms in enumerate(resistances):
+            preset = int(ohms < self.static)
+            held = values[f"preset{index}"] / self.run.vcore
+            if abs(held - preset) > DECIDED:
+                raise bench.BenchError(f"{self.mode}: DOUT is at {held:.2f} VCORE and not preset to {preset} "
+                                       f"before the read at {ohms:.0f} ohm")
             dout = values[f"dout{index}"] > self.run.vcore / 2
             minus, plus = (values[f"{side}{index}"] / self.run.vdd for side in ("outm", "outp"))
             if min(minus, plus) > DECIDED or max(minus, plus) < 1 - DECIDED:
@@ -207,11 +214,11 @@ def search(decide, static, first=FIRST_BRACKET, resolution=RESOLUTION, farthest=
 
 def link_current_deck(run):
     """Read of row 1, a virgin cell, for the largest link current."""
-    lines = column.drive_chain(run, 0, [(0, 1)], [READ_START])
+    lines = column.drive_chain(run, [READ_START], [0], 0, [(0, 1)])
     fn = column.inner(run.cells(), "xcol", "xcell1", "fn")
     lines += [".control", "set num_threads=1", f"save v({fn}) v(xcol.sl)", f"tran 0.5n {CAPTURE:.4g} 0 {MAX_STEP:.4g}",
               f"let link_v = v({fn}) - v(xcol.sl)",
-              f"meas tran link_peak_v max link_v from={READ_START:.4g} to={CAPTURE:.4g}", ".endc"]
+              f"meas tran link_peak_v max link_v from=0 to={CAPTURE:.4g}", ".endc"]
     return "\n".join(lines)
 
 

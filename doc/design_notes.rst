@@ -107,11 +107,34 @@ Access bench read without precharge
     The three reads of the access bench ran back to back, so the PWL of PRE repeated its time
     points, ngspice bent the source, PRE stayed low, and the second and third reads started
     with BL at 0.82 V and 1.51 V while the bench passed. It also drove one column. Reads now
-    follow the sequencer with a precharge cycle between rows, and a command bench fails on any
+    follow the sequencer, each with its own precharge cycle, and a command bench fails on any
     ngspice warning about a source or a time point. The access bench fails when a leg starts a
     read more than 5% of VDD above VSS, and every control and read word line carries the gates
     of fifteen more columns on the macro's wire estimate. With the BL precharge device removed
     on a copy, the bench fails with BL at 1.77 V at the start of a read.
+
+Column benches preset the latch by .ic
+    The trip, access and column-read benches drove the old five-cycle read with a precharge
+    cycle and set the latch with a .ic line, while the macro reads in the sequencer's seven
+    cycles with a preset strobe. On a copy of the extracted column with the gates of the preset
+    devices tied to VSS, the trip bench at slow passed with the figures of the intact column,
+    because the .ic did the presets' work. Fix: the benches drive the sequencer's cycle table,
+    PVR at the preset level in cycles 0 to 2, and every read checks DOUT against its preset as
+    RD rises. The same copy now fails the trip bench at slow ("DOUT is at 1.00 VCORE and not
+    preset to 0 before the read at 3549 ohm"). Figures at slow stayed to the last digit, the
+    read trip at tt moved from 3.1519 to 3.1363 kOhm (-2.21% from the static crossing), because
+    the preset strobe leaves the comparator's tail at VSS and it has not recharged 100 ns later
+    (0.551 against 0.607 V before the strobe), and the trip search at slow takes 73.0 s of CPU
+    against 63.1 s. The first read of a search starts its precharge cycle 40 ns before the
+    transient, since the operating point already is the settled precharge.
+
+Schematic column loaded twice
+    ``signoff sim --schematic`` of the trip bench stopped with "efuse_column is defined twice",
+    since the bench appended the schematic column to the one that sign-off already gives. It now
+    appends it only when the cells hold no column. On the schematic column at slow the read trip
+    is 3.629 kOhm, +3.3% from its static crossing, and the .ic bench failed there with the
+    comparator following the latch's state with the legs 1.9 mV against it; the extracted
+    column, which sign-off judges, shows -2.2%. The schematic case was not investigated further.
 
 Latch presets routed across the comparator
     The latch presets (six nmos in two stacks on Q and QB) were first placed in the row of the

@@ -59,19 +59,83 @@ def edges(points):
     return [(round((a[0] + b[0]) / 2 * 1e9, 1), b[1]) for a, b in zip(points, points[1:]) if a[1] != b[1]]
 
 
-def test_reads_follow_the_sequencer():
-    waves = column.reads([50e-9, 350e-9])
-    assert edges(waves["pre"]) == [(50.5, 0), (300.5, 1), (350.5, 0), (600.5, 1)]
-    assert edges(waves["rd"]) == [(100.5, 1), (300.5, 0), (400.5, 1), (600.5, 0)]
-    assert edges(waves["lb"]) == [(100.5, 0), (300.5, 1), (400.5, 0), (600.5, 1)]
-    assert edges(waves["saen"]) == [(150.5, 1), (250.5, 0), (450.5, 1), (550.5, 0)]
+def level(points, time):
+    return [value for at, value in points if at <= time][-1]
+
+
+def cycle_table():
+    """Rows of the read's cycle table in the sequencer's reference, as (pre, rd, bl_loadb, saen, pvr)."""
+    lines = (ROOT / "doc/sequencer.rst").read_text().splitlines()
+    heading = ["Cycle", "pre", "rd", "bl_loadb", "saen", "pvr"]
+    first = next(index for index, line in enumerate(lines) if line.split()[:6] == heading)
+    rows = []
+    for line in lines[first + 2:]:
+        if line.startswith("="):
+            break
+        words = line.split()
+        rows.append(tuple(int(word) for word in words[1:5]) + (words[5],))
+    return rows
+
+
+def test_reads_follow_the_cycle_table():
+    table = cycle_table()
+    assert len(table) == column.READ_CYCLES == 7
+    starts, presets, mode = [50e-9, 50e-9 + 7 * column.CYCLE], [0, 1], 1
+    waves = column.reads(starts, presets, mode)
+    for start, preset in zip(starts, presets):
+        for index, row in enumerate(table):
+            middle = start + (index + 0.5) * column.CYCLE
+            found = tuple(level(waves[name], middle) for name in ("pre", "rd", "lb", "saen", "pvr"))
+            assert found == row[:4] + ((preset if row[4] == "P" else mode),), (start, index)
+    after = starts[-1] + 7.5 * column.CYCLE
+    assert [level(waves[name], after) for name in ("pre", "rd", "lb", "saen", "pvr")] == [1, 0, 1, 0, mode]
     for points in waves.values():
         column.pwl(points, 1.8)
 
 
-def test_back_to_back_reads_need_a_precharge_cycle():
-    with pytest.raises(bench.BenchError, match="no precharge cycle"):
-        column.reads([50e-9, 300e-9])
+def test_named_cycles_match_the_table():
+    rows = column.CYCLES
+    assert rows[column.PRESET_CYCLE][:4] == (1, 0, 1, 1)
+    assert [row[1] for row in rows].index(1) == column.SELECT_CYCLE
+    strobed = [index for index, row in enumerate(rows) if row[1] and row[3]]
+    assert strobed == [column.STROBE_CYCLE, column.STROBE_END_CYCLE - 1]
+
+
+def test_reads_keep_the_edges():
+    waves = column.reads([50e-9], [1], 0)
+    assert edges(waves["pre"]) == [(150.5, 0), (400.5, 1)]
+    assert edges(waves["saen"]) == [(100.5, 1), (150.5, 0), (250.5, 1), (350.5, 0)]
+    assert edges(waves["rd"]) == [(200.5, 1), (400.5, 0)]
+    assert edges(waves["lb"]) == [(200.5, 0), (400.5, 1)]
+    assert waves["pvr"][0] == (0, 1) and edges(waves["pvr"]) == [(200.5, 0)]
+
+
+def test_preset_strobe_comes_with_the_precharge_and_the_preset_level():
+    waves = column.reads([0, 350e-9], [1, 0], 1)
+    strobes = [time for time, new in edges(waves["saen"]) if new == 1]
+    assert strobes == [50.5, 200.5, 400.5, 550.5]
+    for time in (75e-9, 425e-9):
+        assert (level(waves["pre"], time), level(waves["rd"], time), level(waves["lb"], time)) == (1, 0, 1)
+    assert level(waves["pvr"], 75e-9) == 1 and level(waves["pvr"], 425e-9) == 0
+
+
+def test_reads_that_overlap_fail():
+    column.reads([50e-9, 400e-9], [0, 1], 0)
+    with pytest.raises(bench.BenchError, match="overlap"):
+        column.reads([50e-9, 350e-9], [0, 1], 0)
+
+
+def test_first_read_may_start_in_the_operating_point():
+    waves = column.reads([-40e-9], [1], 0)
+    assert waves["pvr"][0] == (0, 1)
+    assert edges(waves["saen"])[0] == (10.5, 1)
+    with pytest.raises(bench.BenchError, match="before the transient"):
+        column.reads([-50e-9], [1], 0)
+
+
+def test_each_read_needs_a_preset():
+    with pytest.raises(bench.BenchError, match="2 reads with 1 presets"):
+        column.reads([0, 350e-9], [1], 0)
 
 
 def test_pwl_refuses_times_that_do_not_increase():
@@ -80,8 +144,9 @@ def test_pwl_refuses_times_that_do_not_increase():
         column.pwl([(0, 1), (2e-9, 0), (2e-9, 1)], 1.8)
 
 
-def access_values(reads=(0, 1.8, 0), start_mv=(-20, -19, 3, 2, 1, 0)):
+def access_values(reads=(0, 1.8, 0), start_mv=(-20, -19, 3, 2, 1, 0), presets=(1.8, 0, 1.8)):
     values = {f"read{index}": level for index, level in enumerate(reads)}
+    values |= {f"preset{index}": level for index, level in enumerate(presets)}
     values |= {"start1": 400e-9, "end1": 452e-9, "start2": 700e-9, "end2": 749e-9}
     legs = [f"{leg}_start{index}" for index in range(3) for leg in ("bl", "ref")]
     values |= {name: mv * 1e-3 for name, mv in zip(legs, start_mv)}
@@ -103,6 +168,12 @@ def test_access_takes_the_slower_edge():
 def test_access_fails_a_wrong_read(reads):
     with pytest.raises(bench.BenchError, match="the column read"):
         access.figures(types.SimpleNamespace(vdd=1.8, vcore=1.8), access_values(reads=reads))
+
+
+@pytest.mark.parametrize("presets", [(0, 0, 1.8), (1.8, 0, 0), (0.9, 0.9, 0.9)])
+def test_access_fails_a_latch_that_missed_its_preset(presets):
+    with pytest.raises(bench.BenchError, match="not the presets"):
+        access.figures(types.SimpleNamespace(vdd=1.8, vcore=1.8), access_values(presets=presets))
 
 
 def test_access_fails_a_read_that_starts_above_vss():

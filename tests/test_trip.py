@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from benches import trip
-from tools import bench, blown
+from tools import bench, blown, column
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ["efuse_cell", "efuse_refcell", "level_shifter", "vcore_detector", "row_driver", "sl_driver", "sense_amp",
@@ -74,8 +74,9 @@ def test_search_refuses_a_stuck_output(stuck):
         trip.search(lambda resistances: [stuck] * len(resistances), 3200.0)
 
 
-def read_values(dout, outm, outp, bl=1.30, ref=1.30):
-    return {"dout0": dout, "outm0": outm, "outp0": outp, "bl_before0": bl, "ref_before0": ref}
+def read_values(dout, outm, outp, bl=1.30, ref=1.30, preset=None):
+    values = {"dout0": dout, "outm0": outm, "outp0": outp, "bl_before0": bl, "ref_before0": ref}
+    return values | ({} if preset is None else {"preset0": preset})
 
 
 def reader():
@@ -83,23 +84,31 @@ def reader():
 
 
 def test_reader_takes_dout_from_a_decided_comparator():
-    assert reader().judge(read_values(1.8, 0.0, 1.8, bl=1.31), [3300.0]) == [1]
-    assert reader().judge(read_values(0.0, 1.8, 0.0, bl=1.29), [3100.0]) == [0]
+    assert reader().judge(read_values(1.8, 0.0, 1.8, bl=1.31, preset=0.0), [3300.0]) == [1]
+    assert reader().judge(read_values(0.0, 1.8, 0.0, bl=1.29, preset=1.8), [3100.0]) == [0]
 
 
 def test_reader_refuses_a_latch_that_disagrees_with_the_comparator():
     with pytest.raises(bench.BenchError, match="disagrees"):
-        reader().judge(read_values(0.0, 0.0, 1.8, bl=1.31), [3300.0])
+        reader().judge(read_values(0.0, 0.0, 1.8, bl=1.31, preset=0.0), [3300.0])
+
+
+@pytest.mark.parametrize("ohms, held", [(3300.0, 1.8), (3100.0, 0.0), (3100.0, 0.9)])
+def test_reader_refuses_a_latch_that_missed_its_preset(ohms, held):
+    dout = 1.8 if ohms > 3200.0 else 0.0
+    with pytest.raises(bench.BenchError, match="not preset"):
+        reader().judge(read_values(dout, 1.8 - dout, dout, preset=held), [ohms])
 
 
 def test_reader_calls_outputs_between_the_rails_undecided():
     # the legs 3 mV apart, balanced against the comparator's own offset
-    assert reader().judge(read_values(1.8, 1.0, 1.0, bl=1.303), [3200.0]) == [None]
+    assert reader().judge(read_values(1.8, 1.0, 1.0, bl=1.303, preset=0.0), [3200.0]) == [None]
 
 
 def test_reader_calls_a_comparator_still_regenerating_undecided():
     # outm just under half VDD and outp just over it at the end of the strobe
-    assert reader().judge(read_values(0.0, 0.77 * 1.8 / 1.62, 0.86 * 1.8 / 1.62, bl=1.30002), [3200.0]) == [None]
+    values = read_values(0.0, 0.77 * 1.8 / 1.62, 0.86 * 1.8 / 1.62, bl=1.30002, preset=0.0)
+    assert reader().judge(values, [3200.0]) == [None]
 
 
 def make_run(folder, netlist, monkeypatch):
@@ -127,6 +136,35 @@ def first_instance(deck):
         elif depth == 0 and words and words[0].startswith("x"):
             return words[0], words[-1]
     return None
+
+
+def sources(deck):
+    """{source name: [(time, volts)]} of the PWL sources of a deck."""
+    found = {}
+    for line in blown.logical_lines(deck):
+        words = line.replace("(", " ").replace(")", " ").split()
+        if words and words[0].lower().startswith("v") and len(words) > 4 and words[3].lower() == "pwl":
+            numbers = [float(word) for word in words[4:]]
+            found[words[0].lower()] = list(zip(numbers[::2], numbers[1::2]))
+    return found
+
+
+@pytest.mark.parametrize("mode, preset", [("read", 0), ("read", 1), ("pvr", 0), ("pvr", 1)])
+def test_reads_deck_presets_the_latch_with_the_strobe(tmp_path, monkeypatch, mode, preset):
+    netlist = "".join((ROOT / "circuits" / f"{cell}.spice").read_text() for cell in CELLS)
+    run = make_run(tmp_path / "deck", netlist, monkeypatch)
+    deck = trip.reads_deck(run, mode, preset)
+    assert ".ic" not in deck.lower()
+    waves = sources(deck)
+
+    def at(name, time):
+        return [volts for moment, volts in waves[name] if moment <= time][-1] / run.vcore
+
+    preset_strobe = trip.READ_START + 1.5 * column.CYCLE
+    assert (at("vsaen_s", preset_strobe), at("vpre_s", preset_strobe), at("vrd_s", preset_strobe)) == (1, 1, 0)
+    assert at("vpvr_s", 0) == at("vpvr_s", trip.PRESET_END) == preset
+    assert at("vpvr_s", trip.STROBE) == trip.MODES[mode]
+    assert (at("vsaen_s", trip.STROBE + 1e-9), at("vpre_s", trip.STROBE), at("vrd_s", trip.STROBE)) == (1, 0, 1)
 
 
 def test_both_decks_draw_the_column_first(tmp_path, monkeypatch):

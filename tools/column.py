@@ -12,8 +12,25 @@ from tools import bench, blown
 
 CYCLE = 50e-9
 EDGE = 1e-9
-READ_CYCLES = 5
-ROW_CYCLES = 6
+
+# the sequencer's read, a row a cycle: pre, rd, bl_loadb, saen, and pvr at the preset level (P)
+# or the mode (M); DOUT is captured as the last cycle ends
+CYCLES = (
+    (1, 0, 1, 0, "P"),
+    (1, 0, 1, 1, "P"),
+    (0, 0, 1, 0, "P"),
+    (0, 1, 0, 0, "M"),
+    (0, 1, 0, 1, "M"),
+    (0, 1, 0, 1, "M"),
+    (0, 1, 0, 0, "M"),
+)
+READ_CYCLES = len(CYCLES)
+PRESET_CYCLE = 1
+SELECT_CYCLE = 3
+STROBE_CYCLE = 4
+STROBE_END_CYCLE = 6
+CONTROLS = ("pre", "rd", "lb", "saen")
+IDLE = (1, 0, 1, 0)
 
 # wire of a word or control line across the macro, as in the macro netlist (estimate)
 SEGMENT_OHMS = 20
@@ -49,9 +66,10 @@ def inner(text, instance, *path):
 
 
 def netlist(run, rows=None):
-    """The cells that sign-off gives, with the schematic column unless it gives the column itself."""
+    """The cells that sign-off gives, with the schematic column where they hold no column."""
     text = run.cells()
-    if not drawn(text):
+    # sign-off gives the schematic column without its comments, so a second copy would not match it
+    if "efuse_column" not in blown.subcircuits(blown.logical_lines(text)):
         text += bench.project_file("circuits/efuse_column.spice")
     return blown.blow_column(text, rows if rows is not None else {0: "{rx}"})
 
@@ -147,34 +165,44 @@ def pwl(points, level):
     return "pwl(" + " ".join(f"{time:.6g} {value * level:.6g}" for time, value in points) + ")"
 
 
-def reads(starts):
-    """PRE, RD, BL_LOADB and SAEN for reads that start at the given times, as (time, level).
+def reads(starts, presets, mode):
+    """PRE, RD, BL_LOADB, SAEN and PVR, as (time, level), for sequencer reads whose cycle 0 starts at
+    the given times, each with its preset level, all in one mode.
 
-    Each read is the sequencer's five cycles: PRE falls in cycle 0, RD rises and BL_LOADB falls
-    in cycle 1, SAEN is high in cycles 2 and 3, and DOUT is captured at the end of cycle 4. A
-    precharge cycle follows before the next read.
+    A first read may start its cycle 0 before the transient, as long as its preset strobe comes
+    after it, because the operating point is the settled precharge with PVR at the preset level.
     """
-    if any(later - earlier < ROW_CYCLES * CYCLE - 1e-12 for earlier, later in zip(starts, starts[1:])):
-        raise bench.BenchError(f"reads at {starts} leave no precharge cycle between them")
-    waves = {"pre": [(0, 1)], "rd": [(0, 0)], "lb": [(0, 1)], "saen": [(0, 0)]}
+    if len(presets) != len(starts):
+        raise bench.BenchError(f"{len(starts)} reads with {len(presets)} presets")
+    if any(later - earlier < READ_CYCLES * CYCLE - 1e-12 for earlier, later in zip(starts, starts[1:])):
+        raise bench.BenchError(f"reads at {starts} overlap, a read takes {READ_CYCLES} cycles")
+    if starts and starts[0] + PRESET_CYCLE * CYCLE < EDGE:
+        raise bench.BenchError(f"the first preset strobe comes before the transient starts ({starts[0]:.3g} s)")
+    waves = {name: [(0, level)] for name, level in zip(CONTROLS, IDLE)}
+    waves["pvr"] = [(0, presets[0] if presets else mode)]
 
-    def pulse(name, on, off, high):
-        waves[name] += [(on, 1 - high), (on + EDGE, high), (off, high), (off + EDGE, 1 - high)]
+    def step(name, at, level):
+        if waves[name][-1][1] != level:
+            waves[name] += [(at, 1 - level), (at + EDGE, level)]
 
-    for start in starts:
-        end = start + READ_CYCLES * CYCLE
-        pulse("pre", start, end, 0)
-        pulse("rd", start + CYCLE, end, 1)
-        pulse("lb", start + CYCLE, end, 0)
-        pulse("saen", start + 2 * CYCLE, start + 4 * CYCLE, 1)
+    for start, preset in zip(starts, presets):
+        for index, row in enumerate(CYCLES):
+            at = start + index * CYCLE
+            if at <= 0:
+                continue
+            for name, level in zip(CONTROLS, row):
+                step(name, at, level)
+            step("pvr", at, preset if row[-1] == "P" else mode)
+        for name, level in zip(CONTROLS, IDLE):
+            step(name, start + READ_CYCLES * CYCLE, level)
     return waves
 
 
-def drive_chain(run, pvr, row_select, starts, rows=None):
-    """Deck lines: row_select is [(time, 0 or 1)], 1 reads row 1 and 0 reads row 0."""
+def drive_chain(run, starts, presets, mode, row_select, rows=None):
+    """Deck lines of the reads that reads() gives; row_select is [(time, 0 or 1)], 1 reads row 1 and 0 row 0."""
     text = netlist(run, rows)
     lines = [text, ".param rx=3000", supplies()]
-    sources = reads(starts) | {"pvr": [(0, pvr)], "a0": row_select}
+    sources = reads(starts, presets, mode) | {"a0": row_select}
     for name, points in sources.items():
         lines.append(f"v{name}_s {name}_s 0 {pwl(points, run.vcore)}")
         lines.append(f"xbuf{name} {name}_s 0 0 vcore vcore {name} sky130_fd_sc_hd__buf_2")

@@ -203,13 +203,13 @@ def read_plot(spec, work, target, pyplot):
     folder = Path(spec) / "trip/tt"
     static = printed(folder / "command.log")["read_static_trip_kohm"] * 1e3
     vectors = ["v(xcol.bl)", "v(xcol.ref)", "v(saen_h_3)", "v(dout)"]
-    lines = body(folder / "read_reads_preset0.sp") + [".control", "set num_threads=1", "save " + " ".join(vectors)]
     for index, ohms in enumerate(READ_LINKS):
-        # the latch starts against the expected answer, as in the trip bench
-        lines += [f"alterparam rx={ohms:g}", f"alterparam preset={1 if ohms < static else 0}", "reset",
-                  f"tran 0.5n {READ_CAPTURE:.4g} 0 0.5n", f"wrdata read{index}.txt " + " ".join(vectors)]
-    lines.append(".endc")
-    simulate(work, "datasheet_read", lines)
+        # the preset strobe sets the latch against the expected answer, as in the trip bench
+        preset = 1 if ohms < static else 0
+        lines = body(folder / f"read_reads_preset{preset}.sp") + [
+            ".control", "set num_threads=1", "save " + " ".join(vectors), f"alterparam rx={ohms:g}", "reset",
+            f"tran 0.5n {READ_CAPTURE:.4g} 0 0.5n", f"wrdata read{index}.txt " + " ".join(vectors), ".endc"]
+        simulate(work, f"datasheet_read{index}", lines)
 
     figure, axes = pyplot.subplots(2, 1, figsize=(7, 4.6), dpi=100, sharex=True)
     for axis, index, ohms in zip(axes, range(len(READ_LINKS)), READ_LINKS):
