@@ -4,9 +4,10 @@
 The link of row 0 is a bench resistor. A .dc sweep of that resistor finds where BL crosses REF,
 which only brackets the search. The trip is the resistance at which the transient read through
 the real drive chain turns DOUT from 0 to 1, found by bisection to 0.5%. Each read is the
-sequencer's, its latch preset by the preset strobe, and ends 1 ns after the read strobe, with
-DOUT and the comparator taken 1 ns before its end; the macro and access benches capture DOUT where
-the sequencer does.
+sequencer's, its latch preset by the preset strobe. The comparator is taken 1 ns before the read
+strobe ends, and DOUT 20 ns after it, by when SAEN has fallen at the column and the latch has
+followed. The sequencer captures DOUT a cycle after the strobe; the macro and access benches
+take it there.
 """
 
 import math
@@ -25,6 +26,10 @@ PRESET_END = READ_START + column.SELECT_CYCLE * column.CYCLE
 STROBE = READ_START + column.STROBE_CYCLE * column.CYCLE
 STROBE_END = READ_START + column.STROBE_END_CYCLE * column.CYCLE
 CAPTURE = READ_START + column.READ_CYCLES * column.CYCLE
+# A comparator that decides late in the strobe sets the latch about 5 ns later at slow, so DOUT
+# taken with the comparator can still hold the preset. The rest of the cycle before the capture
+# would add a fifth to every read.
+LATCHED = STROBE_END + 20e-9
 FIRST_BRACKET = 1.01
 RESOLUTION = 1.005
 FARTHEST = 2.0
@@ -94,9 +99,9 @@ def read_commands(run, reads):
     lines = [f"save v(dout) v({outm}) v({outp}) v(xcol.bl) v(xcol.ref)"]
     for index, ohms in reads:
         lines += [f"alter {LINK} {ohms:.6g}",
-                  f"tran 0.5n {STROBE_END + 1e-9:.4g} 0 {MAX_STEP:.4g}",
+                  f"tran 0.5n {LATCHED + 1e-9:.4g} 0 {MAX_STEP:.4g}",
                   f"meas tran preset{index} find v(dout) at={PRESET_END:.4g}",
-                  f"meas tran dout{index} find v(dout) at={decided_at:.4g}",
+                  f"meas tran dout{index} find v(dout) at={LATCHED:.4g}",
                   f"meas tran outm{index} find v({outm}) at={decided_at:.4g}",
                   f"meas tran outp{index} find v({outp}) at={decided_at:.4g}",
                   f"meas tran bl_before{index} find v(xcol.bl) at={STROBE:.4g}",

@@ -128,6 +128,33 @@ Column benches preset the latch by .ic
     against 63.1 s. The first read of a search starts its precharge cycle 40 ns before the
     transient, since the operating point already is the settled precharge.
 
+DOUT taken with a comparator that decided late
+    In ``make mismatch`` at slow with resistors low (commit 7845196), sample 19 failed the trip
+    bench: "DOUT disagrees with the comparator at 2705 ohm". The link sat at the comparator's
+    balance (legs 2.31 mV apart at the strobe), both outputs hung near 0.85 V, and OUTM reached
+    0 V only 94 ns into the strobe. The latch followed 4.5 ns later and DOUT 3.3 ns after that,
+    but the bench took DOUT and the comparator together, 1 ns before the strobe's end, where
+    DOUT was still 0.9 mV. The sequencer captures DOUT a cycle later, when it was a clean 1, so
+    the design read right and the bench was wrong. A sweep of the SAEN fall across that decision
+    found a window of about 10 ps in which the latch stays between the rails for up to 47.5 ns
+    after SAEN falls, and even then the DOUT stage read 0 at the capture. Fix: DOUT is taken
+    20 ns after the strobe's end, the comparator still 1 ns before it. With DOUT taken at the
+    capture on the five-cycle bench, sample 19 read 2.698 and 8.227 kOhm, the 29 other samples
+    kept their figures, and a copy with the DOUT stage fed from QB still failed the bench. With
+    the seven-cycle read and DOUT at 20 ns, sample 19 reads 2.671 and 8.186 kOhm (commit after
+    63caf6a).
+
+PVR trip under mismatch at the crossed resistor corners (open)
+    ``make mismatch`` gives the PVR trip 8.020 kOhm at slow with resistors low and 11.672 kOhm
+    at fast with resistors high, with sigmas of 1.48% and 0.68% over 30 samples, so mean less
+    three sigma is 7.64 kOhm at the first. Moving the reference cannot bring both ends inside
+    8 to 12 kOhm: the low end needs it at least 4.4% higher and the high end allows at most
+    0.8%, and the best centring (+2.6%) misses both by about 1.8%. Both sigmas would have to fall
+    to 0.46 times today's, which needs about 4.7 times the area of every matched device, the
+    reference cells and the select devices of all 128 cells among them, since the input pair
+    gives only about 1.05% of the 1.48%. Not attempted. The specification's PVR row binds at the
+    corners without mismatch, where the crossing sits at 8.02 kOhm.
+
 Schematic column loaded twice
     ``signoff sim --schematic`` of the trip bench stopped with "efuse_column is defined twice",
     since the bench appended the schematic column to the one that sign-off already gives. It now
