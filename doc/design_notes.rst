@@ -141,8 +141,8 @@ DOUT taken with a comparator that decided late
     20 ns after the strobe's end, the comparator still 1 ns before it. With DOUT taken at the
     capture on the five-cycle bench, sample 19 read 2.698 and 8.227 kOhm, the 29 other samples
     kept their figures, and a copy with the DOUT stage fed from QB still failed the bench. With
-    the seven-cycle read and DOUT at 20 ns, sample 19 reads 2.671 and 8.186 kOhm (commit after
-    63caf6a).
+    the seven-cycle read and DOUT at 20 ns, sample 19 reads 2.671 and 8.186 kOhm (commit
+    2786259).
 
 PVR trip under mismatch at the crossed resistor corners (open)
     ``make mismatch`` gives the PVR trip 8.020 kOhm at slow with resistors low and 11.672 kOhm
