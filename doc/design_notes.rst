@@ -347,6 +347,41 @@ VDD_OK under the VDD at which reads decide (R24, open)
     reference current that does not follow VCORE, and a bias that starts within the settle
     time, are the next attempt.
 
+    Attempt 2: a detector powered from VDD. A long pmos with its gate at VSS (0.42/45 um) pulls
+    a sense node up against three times the current of a self-biased reference on VDD, whose
+    source resistor is a pmos in triode, so that both currents follow VDD less a pmos threshold
+    and the threshold drops out of the trip. Shorting 3.5 um of the sense device gives the
+    hysteresis, two long pmos diodes cap the current above every trip, a node fed from VCORE
+    through twelve 0.42/20 pmos starts the reference and holds the sense node low while the
+    reference is off, and a weak shifter takes the result onto VCORE. In the switch bench, with
+    a falling ramp and a start-up run added, it rose at 1.371 (fs) to 1.517 V (sf) and fell at
+    1.282 (fs) to 1.476 V (sf), 41 to 89 mV of hysteresis, every fall at least 32 mV above its
+    corner's lowest deciding VDD; the rise moved by at most 15 mV between VCORE 1.62 and 1.98 V
+    at slow, tt and fast; VDD_OK rose 0.51 to 1.08 us after the start of the macro's 1 us VDD
+    ramp, and the standby bench at fast gave 0.580 uA against 0.357 uA. The macro bench at tt
+    met every row with it, ready at 11.38 us against 10.33 us. Two faults set it aside. Under
+    mismatch (30 samples at tt) the rise spread to a sigma of 147 mV, from 0.99 to 1.87 V at
+    the extremes, 1.874 V at three sigma against the 1.62 V of vdd_ok_rise_3sigma, which the
+    committed detector meets: at these currents the sense and reference devices run in weak
+    inversion, and in some samples the reference never reached its own current before the hold
+    let go. And the start-up node charges through nanoamperes: in the stall run of ``make
+    supply`` at sf, with VDD held at 1.0 V from 1.3 us, it was still at 0.06 V 3 us after VCORE,
+    the sense node rose, and VDD_OK stood high from 3.4 to 4.9 us, long enough to raise
+    PWSW_EN (no wrong bit reached the shadow registers, because it fell within the 2 us settle).
+    A start-up stack of four devices in place of twelve held VDD_OK under 5 mV through that
+    stall in a scratch run of the detector, moved the rise and fall by under 1 mV at sf and slow
+    and the start to 1.36 and 1.70 us, but leaves the mismatch as it was. Larger matched devices
+    cut the sigma of scratch runs to 0.05 V but slowed the reference so much that VDD_OK rose
+    early on the slow ramp. The committed detector is still the first one. A reference with
+    more current through larger matched devices, and a hold that waits for the reference to
+    settle, are the next attempt. On the way: one 8 um device in place of four 1 um ones had an
+    84 mV higher threshold at slow and left the loop without a live state; a start-up fed from
+    VDD lost the race to the sense node; a larger mirror on the start-up node released it
+    before the reference settled (early rises at 1.07 to 1.2 V); a start current from VCORE
+    moved the rise by 35 mV between VCORE 1.62 and 1.98 V; a capacitor on the sense node grew
+    the ramp hysteresis to 150 to 200 mV; and with VDD at 1.2 V before VCORE, VDD_OK was high
+    for 4.2 us at slow before the start-up acted (detector alone, scratch).
+
 Decision check passed a wrong word at sf, 1.0 V
     In the stall run of ``make supply`` at sf (commit 6cd5a28), with VDD held at 1.0 V for 8 us
     and the chip's power-good high, VDD_OK rose, the load ran at 1.0 V and ended with ready high
