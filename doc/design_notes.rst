@@ -632,6 +632,18 @@ Decision check in the macro's power-up run
     power-up run needs a shorter load or fewer verify reads, which the rows of the macro bench
     judge, so nothing was cut. The CI time stands on signoff/pending.
 
+CPU time by bench
+    The clean-clone CI run at commit 2c940cb took 31.9 minutes and 198.9 CPU-minutes, with the
+    column benches now on the seven-cycle read (73.0 s of CPU against 63.1 s for the trip search
+    at slow) and the trip reads running 20 ns past the strobe. Samples of /proc during that run
+    (tools/cpu_by_bench.py, README, Time) put 102.1 CPU-minutes in the macro bench, 25.1 in the
+    trip bench, 23.8 in the startup bench, 15.8 in the switch bench and 11.5 in the two planted
+    faults that rerun the trip bench, and 20 in all the rest. Without the macro bench the run
+    would take about 97 CPU-minutes, so the aim of 130 needs the macro's two runs a corner at
+    under a third of their cost, and every one of their figures is judged by a row. The macro's
+    time points are set by the clock's edges and the sequencer's events (Fourth round of cuts),
+    which a designer would not loosen. The CI time stays on signoff/pending with this figure.
+
 Open failures
 ~~~~~~~~~~~~~
 

@@ -38,7 +38,7 @@ architecture's plan had one ninth row driver for both.
 
 ## Results
 
-Figures from `.ci/run` on a clean clone at commit 51beb7d (`signoff run` of each configuration in
+Figures from `.ci/run` on a clean clone at commit 2c940cb (`signoff run` of each configuration in
 signoff/, eight cores), which ended in SIGNOFF PASS on all three with every planted fault caught.
 In every bench of signoff/efuse128.toml that holds the column, the column is Magic's extraction
 of the drawn layout, with the fingers of each transistor merged and every extracted capacitance
@@ -68,8 +68,8 @@ given. Rows not yet met or built, and the project's open items, stand in signoff
 | logic_bench (logic.failures) | 0 | 0 of 383 checks | Icarus, no corner | RTL | met |
 | logic_reset (reset.unknown_outputs) | 0 | 0 of 218 samples | Icarus, no corner | RTL | met |
 | flow_route | 0 | 0 | stock OpenROAD flow, sky130hd | routed sequencer | met |
-| flow_setup_slack | 0 ns or more | 0.264 ns | slow library, 5% derate | routed sequencer | met |
-| flow_hold_slack | 0 ns or more | 0.117 ns | fast library, 5% derate | routed sequencer | met |
+| flow_setup_slack | 0 ns or more | 0.415 ns | slow library, 5% derate | routed sequencer | met |
+| flow_hold_slack | 0 ns or more | 0.113 ns | fast library, 5% derate | routed sequencer | met |
 
 Rows of the project's own configuration, from the same run:
 
@@ -86,14 +86,16 @@ Rows of the project's own configuration, from the same run:
 | vdd_ok_power_up | under 100 mV | 54 mV | slow | no column in the bench |
 | vdd_ok_rise_3sigma | under 1.62 V | 1.21 V | tt, 30 samples, seeds 1 to 30 | no column in the bench |
 | verify_held_while_pad_driven | 0 answers | 0 | all five | extracted |
-| pvr_trip, read_trip (signoff/crossings.toml) | as above | 8.02 to 11.67, 2.55 to 3.77 kOhm | ss with resistors low at 1.62 V and -40 C, ff with resistors high at 3.6 V and 85 C | extracted |
+| pvr_trip, read_trip (signoff/crossings.toml) | as above | 8.02 to 11.67, 2.53 to 3.77 kOhm | ss with resistors low at 1.62 V and -40 C, ff with resistors high at 3.6 V and 85 C | extracted |
 | column_read_access (signoff/efuse_column.toml) | under 200 ns | 56.9 ns | slow | extracted, column alone |
 
 The model's rows are its trip plus and minus three times its mismatch sigma. The mismatch samples
 themselves run outside CI in `make mismatch` (doc/mismatch.rst, commit 7845196), where the
 3-sigma trips at slow and fast were 3.14 to 3.73 and 2.70 to 2.96 kOhm (read) and 10.25 to 11.15
 and 8.57 to 8.94 kOhm (PVR). At the slow, resistors-low crossing the PVR trip reached 7.64 kOhm
-at minus three sigma, under its window, and one sample failed; both stand on signoff/pending.
+at minus three sigma, under its window, which stands on signoff/pending. One sample there failed
+the trip bench's check that DOUT follows the comparator; the check took DOUT too early, and the
+bench now takes it 20 ns after the strobe (doc/design_notes.rst).
 
 The drawn column (signoff/efuse_column.toml) passed DRC (the kit's KLayout deck and Magic's full
 rules) and LVS against its schematic, in 17501 um2 (doc/layout.png, made by layout/plot.py).
@@ -115,28 +117,31 @@ crossings` were last run at commit bd984bb, before the sequencer and the sense a
 
 ### Time
 
-The clean-clone CI run at commit 51beb7d took 32.1 minutes of wall time and 203.5 CPU-minutes
+The clean-clone CI run at commit 2c940cb took 31.9 minutes of wall time and 198.9 CPU-minutes
 (user plus system, as ../shared/tools/clean-ci prints it) on eight cores with nothing else
-running, against the aims of 30 minutes and 130 CPU-minutes; both stand on signoff/pending. The
-spec check of signoff/efuse128.toml took 26.7 minutes of it and its three planted faults 3.5
-minutes. Wall time of each bench's ngspice runs in that spec check, summed over its runs, with up
-to thirteen processes sharing the cores (per-process CPU time is not recorded by the run):
+running, against the aims of 30 minutes and 130 CPU-minutes; both stand on signoff/pending. CPU
+time of each bench in that run, from samples of /proc twice a second by tools/cpu_by_bench.py
+(197.3 of the 198.9 minutes were seen; the rest went to processes shorter than a poll):
 
-| Bench | Runs | Sum of wall times |
-|---|---|---|
-| macro | 10 (two a corner, side by side) | 163 min |
-| trip | 5 corners and 30 mismatch samples at tt | 68 min |
-| startup | 5 corners | 27 min |
-| switch | 15 corner runs and 30 samples | 14 min |
-| model | 5 corners | 5 min |
-| standby | fast | 4 min |
-| access | slow | 1 min |
-| program | slow at three temperatures | 0.3 min |
+| Bench or step | CPU-minutes |
+|---|---|
+| macro (two runs at each of five corners) | 102.1 |
+| trip (five corners, 30 mismatch samples at tt) | 25.1 |
+| startup (five corners) | 23.8 |
+| switch (15 corner runs, 30 samples) | 15.8 |
+| planted faults read_reference_pvr_length and refcell_select_narrow | 11.5 |
+| flow (stock OpenROAD flow) | 4.5 |
+| standby (fast) | 4.1 |
+| model (five corners) | 3.1 |
+| make test, make build and the rest outside sign-off | 2.2 |
+| trip in signoff/crossings.toml (two corners) | 2.0 |
+| column (signoff/efuse_column.toml, five corners) | 1.5 |
+| access (slow) | 1.1 |
+| program, logic, reset, DRC, LVS, extraction and the other faults | 0.6 |
 
-The sixty mismatch samples at slow and fast left CI for `make mismatch`, but the power-up run of
-the macro bench grew by the second read of every row and the seventh cycle of every read (ready
-10.3 us after the start at tt against 7.1 us), which took back more than the samples saved (design
-notes, Sign-off time).
+The macro bench alone takes 102 of the 199 CPU-minutes, which leaves 28 of the aim's 130 for
+everything else, so the aim needs a shorter macro bench, and every figure of that bench is judged
+by a row (doc/design_notes.rst, Sign-off time).
 
 doc/datasheet.rst is the reference manual of the macro: pins, modes, sequences and their timing,
 the electrical characteristics with the run that made each figure, the read model and the
