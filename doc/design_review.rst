@@ -230,9 +230,11 @@ it, and the part stands on the pending list.
        both words agree; a row that disagrees is read again, and load_error rises at the fourth
        disagreement. Not built: a VDD_OK that rises above the lowest VDD at which every read
        decides (0.98 V at fast to 1.26 V at slow) and under 1.62 V with hysteresis. The first
-       attempt met the five corners but moved with VCORE and started too slowly (design notes,
-       VDD_OK under the VDD at which reads decide), and the requirement stands on
-       signoff/pending.
+       attempt met the five corners but moved with VCORE and started too slowly. The second,
+       powered from VDD, met the five corners and held within 15 mV over VCORE 1.62 to 1.98 V,
+       but its rise spread to 1.874 V at three sigma under mismatch and it raised VDD_OK for
+       1.5 us with VDD held at 1.0 V at sf (design notes, VDD_OK under the VDD at which reads
+       decide). The requirement stands on signoff/pending.
      - the logic bench (VDD_OK high with strobes that cannot decide, then VDD up: no wrong word
        with ready high); the stall runs of ``make supply`` at sf and slow, where the run at sf
        with VDD held at 1.0 V still ends with 110 wrong shadow bits and ready high, because the
