@@ -49,9 +49,7 @@ def deck(run):
 
 
 def figures(run, values):
-    held = tuple(int(values[f"preset{index}"] > run.vcore / 2) for index in range(len(ROWS)))
-    if held != PRESETS:
-        raise bench.BenchError(f"the latch held {list(held)} before the reads, not the presets {list(PRESETS)}")
+    column.check_presets(values, PRESETS, run.vcore)
     read = tuple(int(values[f"read{index}"] > run.vcore / 2) for index in range(len(ROWS)))
     if read != EXPECTED:
         raise bench.BenchError(f"the column read {list(read)} for rows {list(ROWS)}, not {list(EXPECTED)}")

@@ -82,9 +82,7 @@ def figures(run, values):
     wanted = [f"{name}{index}" for index in range(len(ROWS)) for name in ("start", "preset", "read")] + ["end1", "end2"]
     if missing := [name for name in wanted if name not in values]:
         raise bench.BenchError(f"the run printed no {', '.join(missing)}")
-    held = tuple(int(values[f"preset{index}"] > run.vcore / 2) for index in range(len(ROWS)))
-    if held != PRESETS:
-        raise bench.BenchError(f"the latch held {list(held)} before the reads, not the presets {list(PRESETS)}")
+    column.check_presets(values, PRESETS, run.vcore)
     read = tuple(int(values[f"read{index}"] > run.vcore / 2) for index in range(len(ROWS)))
     if read != EXPECTED:
         raise bench.BenchError(f"the column read {list(read)} for rows {list(ROWS)}, not {list(EXPECTED)}")

@@ -187,3 +187,11 @@ def test_drawn_tells_the_extraction_from_the_schematic_column():
     assert column.drawn((ROOT / "tests/cases/blown_extracted.spice").read_text())
     assert not column.drawn((ROOT / "circuits/efuse_column.spice").read_text())
     assert not column.drawn((ROOT / "circuits/efuse_cell.spice").read_text())
+
+
+def test_check_presets_fails_on_a_latch_that_missed_its_preset():
+    column.check_presets({"preset0": 1.8, "preset1": 0.0}, (1, 0), 1.8)
+    with pytest.raises(bench.BenchError, match=r"held \[0, 0\].*presets \[1, 0\]"):
+        column.check_presets({"preset0": 0.1, "preset1": 0.0}, (1, 0), 1.8)
+    with pytest.raises(KeyError):
+        column.check_presets({"preset0": 1.8}, (1, 0), 1.8)

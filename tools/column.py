@@ -198,6 +198,13 @@ def reads(starts, presets, mode):
     return waves
 
 
+def check_presets(values, presets, vcore):
+    """Fail unless DOUT held each read's preset when RD rose (measures preset0, preset1, ...)."""
+    held = tuple(int(values[f"preset{index}"] > vcore / 2) for index in range(len(presets)))
+    if held != tuple(presets):
+        raise bench.BenchError(f"the latch held {list(held)} before the reads, not the presets {list(presets)}")
+
+
 def drive_chain(run, starts, presets, mode, row_select, rows=None):
     """Deck lines of the reads that reads() gives; row_select is [(time, 0 or 1)], 1 reads row 1 and 0 row 0."""
     text = netlist(run, rows)
