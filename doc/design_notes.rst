@@ -642,7 +642,10 @@ CPU time by bench
     would take about 97 CPU-minutes, so the aim of 130 needs the macro's two runs a corner at
     under a third of their cost, and every one of their figures is judged by a row. The macro's
     time points are set by the clock's edges and the sequencer's events (Fourth round of cuts),
-    which a designer would not loosen. The CI time stays on signoff/pending with this figure.
+    which a designer would not loosen. The next run, at commit 4f8f9a4, which only merged two
+    checks of the benches into one, printed the same figure for every row and took 29.0 minutes
+    and 181.2 CPU-minutes, 94.3 of them in the macro bench. The CPU time stays on
+    signoff/pending.
 
 Open failures
 ~~~~~~~~~~~~~

@@ -38,7 +38,7 @@ architecture's plan had one ninth row driver for both.
 
 ## Results
 
-Figures from `.ci/run` on a clean clone at commit 2c940cb (`signoff run` of each configuration in
+Figures from `.ci/run` on a clean clone at commit 4f8f9a4 (`signoff run` of each configuration in
 signoff/, eight cores), which ended in SIGNOFF PASS on all three with every planted fault caught.
 In every bench of signoff/efuse128.toml that holds the column, the column is Magic's extraction
 of the drawn layout, with the fingers of each transistor merged and every extracted capacitance
@@ -117,29 +117,32 @@ crossings` were last run at commit bd984bb, before the sequencer and the sense a
 
 ### Time
 
-The clean-clone CI run at commit 2c940cb took 31.9 minutes of wall time and 198.9 CPU-minutes
+The clean-clone CI run at commit 4f8f9a4 took 29.0 minutes of wall time and 181.2 CPU-minutes
 (user plus system, as ../shared/tools/clean-ci prints it) on eight cores with nothing else
-running, against the aims of 30 minutes and 130 CPU-minutes; both stand on signoff/pending. CPU
-time of each bench in that run, from samples of /proc twice a second by tools/cpu_by_bench.py
-(197.3 of the 198.9 minutes were seen; the rest went to processes shorter than a poll):
+running, against the aims of 30 minutes and 130 CPU-minutes; the CPU time stands on
+signoff/pending. The run before it, at commit 2c940cb, printed the same figure for every row and
+took 31.9 minutes and 198.9 CPU-minutes, so the machine's speed moves both by about a tenth. CPU
+time of each bench in the run at 4f8f9a4, from samples of /proc twice a second by
+tools/cpu_by_bench.py (179.6 of the 181.2 minutes were seen; the rest went to processes shorter
+than a poll):
 
 | Bench or step | CPU-minutes |
 |---|---|
-| macro (two runs at each of five corners) | 102.1 |
-| trip (five corners, 30 mismatch samples at tt) | 25.1 |
-| startup (five corners) | 23.8 |
-| switch (15 corner runs, 30 samples) | 15.8 |
-| planted faults read_reference_pvr_length and refcell_select_narrow | 11.5 |
-| flow (stock OpenROAD flow) | 4.5 |
-| standby (fast) | 4.1 |
-| model (five corners) | 3.1 |
-| make test, make build and the rest outside sign-off | 2.2 |
-| trip in signoff/crossings.toml (two corners) | 2.0 |
-| column (signoff/efuse_column.toml, five corners) | 1.5 |
-| access (slow) | 1.1 |
-| program, logic, reset, DRC, LVS, extraction and the other faults | 0.6 |
+| macro (two runs at each of five corners) | 94.3 |
+| trip (five corners, 30 mismatch samples at tt) | 22.5 |
+| startup (five corners) | 21.0 |
+| switch (15 corner runs, 30 samples) | 14.8 |
+| planted faults read_reference_pvr_length and refcell_select_narrow | 10.0 |
+| flow (stock OpenROAD flow) | 4.1 |
+| standby (fast) | 3.5 |
+| model (five corners) | 2.5 |
+| make test, make build and the rest outside sign-off | 2.0 |
+| trip in signoff/crossings.toml (two corners) | 1.9 |
+| column (signoff/efuse_column.toml, five corners) | 1.4 |
+| access (slow) | 0.9 |
+| program, logic, reset, DRC, LVS, extraction and the other faults | 0.7 |
 
-The macro bench alone takes 102 of the 199 CPU-minutes, which leaves 28 of the aim's 130 for
+The macro bench alone takes 94 of the 181 CPU-minutes, which leaves 36 of the aim's 130 for
 everything else, so the aim needs a shorter macro bench, and every figure of that bench is judged
 by a row (doc/design_notes.rst, Sign-off time).
 
