@@ -30,12 +30,13 @@ ROWS, COLUMNS = 8, 16
 
 NS = 1e-9
 CLOCK = 50 * NS
-PROGRAM_START = 1000 * NS
-# the address is set at the start of a slot, test_pgm rises 100 ns later, the sequencer's pgm
-# follows two to three cycles late and has fallen by 400 ns
-PROGRAM_SLOT = 450 * NS
+PROGRAM_ENABLE = 600 * NS
+PROGRAM_START = 800 * NS
+# the address is set at the start of a slot, test_pgm rises 50 ns later, the sequencer's pgm
+# follows two to three cycles late and has fallen by 350 ns, when the next address may come
+PROGRAM_SLOT = 350 * NS
 PULSE = 150 * NS
-PULSE_DELAY = 100 * NS
+PULSE_DELAY = 50 * NS
 # wafer-test power-up: the pad is driven, a verify is asked for, then the pad is released
 PAD_UP = 1000 * NS
 HELD_REQUEST = 1500 * NS
@@ -122,7 +123,7 @@ def tester_sources(run, waves):
 
 def program_deck(run):
     netlist = macro_netlist(run)
-    waves = {"test_pgm_en": step(800 * NS, 0, 1), "test_pvr_read": [(0, 0)], "test_din": [(0, 0)],
+    waves = {"test_pgm_en": step(PROGRAM_ENABLE, 0, 1), "test_pvr_read": [(0, 0)], "test_din": [(0, 0)],
              "test_pgm": [(0, 0)]} | {f"test_row[{k}]": [(0, 0)] for k in range(3)} | {f"test_col[{k}]": [(0, 0)] for k in range(4)}
     for index, (row, col) in enumerate(PATTERN):
         start = PROGRAM_START + index * PROGRAM_SLOT
@@ -156,7 +157,7 @@ def program_deck(run):
         for col in range(COLUMNS):
             fn, sl = link(run, row, col)
             control.append(f"let link_{row}_{col} = abs({sl} - {fn})")
-            control.append(f"meas tran peak_{row}_{col} max link_{row}_{col} from={800 * NS:.4g} to={stop:.6g}")
+            control.append(f"meas tran peak_{row}_{col} max link_{row}_{col} from={PROGRAM_ENABLE:.4g} to={stop:.6g}")
     for index, (row, col) in enumerate(PATTERN):
         # the sequencer's pgm follows test_pgm two to three cycles late
         middle = PROGRAM_START + index * PROGRAM_SLOT + PULSE_DELAY + 2.5 * CLOCK + PULSE / 2

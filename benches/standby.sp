@@ -56,7 +56,7 @@ xlhi vpgmhi 0 0 vcoretb vcoretb qhi sky130_fd_sc_hd__buf_2
 .control
 set num_threads=1
 save i(vvdd) i(vvcore) v(vpgm) v(vdd)
-tran 1n 5u
+tran 1n 5u 0 10n
 meas tran idd_vdd avg i(vvdd) from=4u to=5u
 meas tran idd_vcore avg i(vvcore) from=4u to=5u
 meas tran vpgm_idle find v(vpgm) at=5u
