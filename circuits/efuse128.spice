@@ -9,6 +9,7 @@ xdetpgm VCORE VPGM_INT VSS FORCEP vcore_detector
 rpad VPGM VPGM_INT 0.5
 
 * address lines on vcore, true and complement
+* 4/2 um: a row line drives the decode gates of four row drivers, 20 um, and a true line's inverter
 xranb0p RAN0 RA0 VCORE VCORE sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xranb0n RAN0 RA0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrat0p RAT0 RAN0 VCORE VCORE sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -21,6 +22,7 @@ xranb2p RAN2 RA2 VCORE VCORE sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1
 xranb2n RAN2 RA2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrat2p RAT2 RAN2 VCORE VCORE sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrat2n RAT2 RAN2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 8/4 um: a column line drives the decode gates of eight sl drivers, 40 um, twice a row line's load
 xcanb0p CAN0 CA0 VCORE VCORE sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcanb0n CAN0 CA0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcat0p CAT0 CAN0 VCORE VCORE sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -49,6 +51,7 @@ xrow6 RAN0 RAT1 RAT2 RD PGM FORCEP RWLD6 WWLD6 VCORE VPGM_INT VSS row_driver
 xrow7 RAT0 RAT1 RAT2 RD PGM FORCEP RWLD7 WWLD7 VCORE VPGM_INT VSS row_driver
 
 * reference word lines, one for each reference cell, decoded from pvr like a row address
+* 4/2 um, as the row lines, for one reference row driver each
 xpvrnp PVRN PVR VCORE VCORE sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpvrnn PVRN PVR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpvrtp PVRT PVRN VCORE VCORE sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58

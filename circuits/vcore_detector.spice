@@ -24,6 +24,7 @@ xdown SENSE VCORE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.1218
 xi1p SENSEB SENSE VHI VHI sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xi1n SENSEB SENSE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * output driver for the force inputs of the shifters
+* 6/3 um: up to 36 shifters in the vpgm domain, 5.5 um of force gate each
 xi2p ABSENT SENSEB VHI VHI sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xi2n ABSENT SENSEB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends vcore_detector

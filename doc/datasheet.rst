@@ -42,29 +42,36 @@ VCORE to its rail through a level shifter that a VCORE-absent detector forces lo
 Pins
 ----
 
-The pins are those of ``.subckt efuse128`` in circuits/efuse128.spice, in this order.
+The pins are those of ``.subckt efuse128`` in circuits/efuse128.spice, in this order. Every
+logic pin is on VCORE, and the inputs reach the VDD and VPGM domains inside the macro through
+level shifters. rtl/efuse128_model.sv holds the module ``efuse128``, a behavioural model with
+the same pins in the same order, with RA, CA and DOUT as buses whose most significant bit comes
+first. Its supply pins carry presence only, and its timing and trip parameters are listed in
+the sequencer page (Macro model).
 
-===============  ======  =========  ==============================================================
-Pin              Domain  Direction  Function
-===============  ======  =========  ==============================================================
-RA2 to RA0       VCORE   in         row address of a read, verify or program pulse
-CA3 to CA0       VCORE   in         column address of a program pulse
-DIN              VCORE   in         program data, 1 blows the addressed link
-PGM              VCORE   in         program pulse, high while the link is stressed
-RD               VCORE   in         read word-line enable
-PRE              VCORE   in         precharge of BL and REF to VSS, high to precharge
-BL_LOADB         VCORE   in         bit-line and reference loads, active low
-PVR              VCORE   in         1 selects the PVR load and reference, 0 the read ones
-SAEN             VCORE   in         comparator strobe
-PWSW_EN          VCORE   in         1 asks for VPGM = VDD through the power switch
-DOUT15 to DOUT0  VCORE   out        data of row RA, valid after the strobe
-VDD_OK           VCORE   out        VDD is high enough to read
-VPGM_HI          VCORE   out        VPGM is above VDD, so the switch is held open
-VDD              supply  in         1.62 to 3.6 V, the read supply and the fallback source of VPGM
-VCORE            supply  in         1.62 to 1.98 V, decoding and output stages
-VPGM             supply  in/out     the program rail and the pad, 4.6 V at wafer test, else open
-VSS              supply  in         ground
-===============  ======  =========  ==============================================================
+===============  ======  =========  ==================  ========================================================
+Pin              Domain  Direction  Model port          Function
+===============  ======  =========  ==================  ========================================================
+RA2 to RA0       VCORE   in         ``RA[2:0]``         row address of a read, verify or program pulse
+CA3 to CA0       VCORE   in         ``CA[3:0]``         column address of a program pulse
+DIN              VCORE   in         ``DIN``             program data, 1 blows the addressed link
+PGM              VCORE   in         ``PGM``             program pulse, high while the link is stressed
+RD               VCORE   in         ``RD``              read word-line enable
+PRE              VCORE   in         ``PRE``             precharge of BL and REF to VSS, high to precharge
+BL_LOADB         VCORE   in         ``BL_LOADB``        bit-line and reference loads, active low
+PVR              VCORE   in         ``PVR``             1 selects the PVR load and reference, 0 the read ones
+SAEN             VCORE   in         ``SAEN``            comparator strobe
+PWSW_EN          VCORE   in         ``PWSW_EN``         1 asks for VPGM = VDD through the power switch
+DOUT15 to DOUT0  VCORE   out        ``DOUT[15:0]``      data of row RA, valid after the strobe
+VDD_OK           VCORE   out        ``VDD_OK``          VDD is high enough to read
+VPGM_HI          VCORE   out        ``VPGM_HI``         VPGM is above VDD, so the switch is held open
+VDD              VDD     supply     ``VDD`` (inout)     1.62 to 3.6 V, the read supply and the fallback source of
+                                                        VPGM
+VCORE            VCORE   supply     ``VCORE`` (inout)   1.62 to 1.98 V, decoding and output stages
+VPGM             VPGM    supply     ``VPGM`` (inout)    the program rail and the pad, 4.6 V at wafer test, else
+                                                        open
+VSS              VSS     supply     ``VSS`` (inout)     ground of the whole macro and its substrate
+===============  ======  =========  ==================  ========================================================
 
 Modes
 -----
@@ -98,9 +105,14 @@ the row is read again. ``ready`` rises at the capture of row 7, 152 cycles (7.6 
 PWSW_EN when no row is read again. After the fourth disagreement on one row the sequencer's
 ``load_error`` rises and the row is still read again as long as the supplies are good, so
 ``ready`` never rises with a word that did not decide. A fall of VDD_OK or power-good, or a rise
-of VPGM_HI, stops the load and starts it again from the wait. In the macro bench of run CI, with
-the pad driven at power-up and released at 2.6 us, the shadow registers were loaded 10.33 us (tt)
-to 11.48 us (slow) after the start of the power-up.
+of VPGM_HI, stops the load and starts it again from the wait.
+
+In a packaged part the pad is open. With VCORE up in 100 ns, VDD ramped from 0.3 to 1.3 us and
+the chip's power-good high from 1.5 us, the shadow registers were loaded 9.23 us after the start
+of the power-up at tt, with every bit right (run OPEN). VDD_OK rose at 1.22 us, PWSW_EN at 1.63 us
+and ``ready`` 7.60 us later, and VPGM_HI never rose. The macro bench of run CI drives the pad at
+power-up as a wafer tester does and releases it at 2.6 us, and there the shadow registers were
+loaded 10.33 us (tt) to 11.48 us (slow) after the start.
 
 Read and verify
 ~~~~~~~~~~~~~~~
@@ -148,21 +160,70 @@ VSS. A pulse with the pad open or at the level of VDD blows nothing.
    A 1 us program pulse at slow, 1.62 V, 85 C with VPGM 4.6 V, into a link of 358 Ohm (the
    product link at that corner), through one row driver and the SL driver on the schematic. At
    600 ns the link saw 3.874 V with 4.578 V at the pad. Generated by tools/datasheet_plots.py
-   from the deck of the program bench in run CI.
+   from the deck of the program bench in run PLOT.
 
-Pad protocol
-~~~~~~~~~~~~
+Wafer test
+~~~~~~~~~~
+
+Links are blown one at a time, one pulse for each bit that must read 1. The sequencer sets no
+pulse width: PGM follows ``test_pgm`` and keeps its width to within one cycle. The width that
+blows a link is a property of the silicon, which ngspice cannot show, so the tester takes it from
+the silicon's own data. Design of eFuse OTP IP for Illumination Sensors Using Single Devices
+gives 200 us for its link (Table 2, program time). The macro holds the addressed link at the
+same voltage for as long as PGM is high, as these runs show.
+
+====================================  ==========================================  =========
+Pulse on transistors                  Link voltage over the pad voltage           Run
+====================================  ==========================================  =========
+150 ns, macro bench, 18 bits          0.815 or more at every corner (fast)        CI
+1 us, program bench                   0.809 or more (slow, 85 C, link 22% low)    CI
+200 us, copy of the program bench     0.809 at 600 ns and at 199 us (slow, 85 C)  LONG
+====================================  ==========================================  =========
+
+The pad must supply the current below during a pulse. It is the link's current with the
+drivers' static current, which is under 1 uA.
+
+===============================  ==========  ===========================  =========
+Pad current in a pulse           Steady      Peak, on the SL edge         Run
+===============================  ==========  ===========================  =========
+slow, 85 C, link nominal         10.8 mA     11.5 mA                      LONG
+slow, 85 C, link 22% low         13.3 mA     13.9 mA                      LONG
+fast, -40 C, link nominal        16.8 mA     18.1 mA                      LONG
+fast, -40 C, link 22% low        20.5 mA     21.8 mA                      LONG
+===============================  ==========  ===========================  =========
+
+The procedure:
 
 1. Enter program mode, so that PWSW_EN falls.
 2. Wait at least 5 us before the pad is driven. Without a trip the switch opens within 4.5 us of
    the fall of PWSW_EN (slow corner, power switch page).
-3. Drive the pad to 4.6 V. VPGM_HI rises once VPGM exceeds VDD by the interlock trip (0.084 to
-   0.117 V over the corners), holds the switch open and clears ``ready``.
-4. Give the program pulses, then verify. A verify asked for while the pad is driven is held and
-   answered after the pad is released and the rows are loaded again.
+3. Drive the pad to 4.6 V through 2 Ohm or less, with at least 22 mA available. VPGM_HI rises
+   once VPGM exceeds VDD by the interlock trip (0.084 to 0.117 V over the corners), holds the
+   switch open and clears ``ready``.
+4. For each bit that must read 1, set ``test_row`` and ``test_col`` to it and ``test_din`` high,
+   and give one pulse on ``test_pgm``. The address must be steady from one cycle before ``test_pgm``
+   rises until three cycles after it, and PGM has fallen three cycles after ``test_pgm`` falls.
+   The macro bench uses a slot of 350 ns for a 150 ns pulse, so a slot is the pulse plus
+   200 ns.
 5. Release the pad by driving it to the level of VDD and opening it, or by opening it and
    waiting for the bleed, which brings 20 pF from 3.6 V down to the interlock's release within
    19 us at every corner (power switch page).
+6. Leave program mode. The sequencer closes the switch and loads all rows again, and ``ready``
+   rises 7.6 us after PWSW_EN, 2 us of it the settle.
+7. Verify every row in program-verify-read with a request on ``test_pvr_read`` (10 to 11 cycles
+   from the request to ``test_valid``, sequencer page). A verify asked for while the pad is
+   driven is held and answered after the pad is released and the rows are loaded again. A
+   verify that cannot decide answers 0.
+8. A bit that must read 1 and verifies 0 gets another pulse in a new round from step 1. A bit
+   that must read 0 and verifies 1 cannot be mended, and the die fails. How many rounds a link
+   may take before the die fails is again a property of the silicon and is set by the tester.
+
+Programming all 128 bits takes 128 slots: 25.63 ms with 200 us pulses, or 44.8 us with the
+macro bench's 150 ns pulses, and one round adds about 5 us before the pad, the bleed if the pad
+is simply opened, the 7.6 us of the reload and 8 verifies of 0.7 us as in the macro bench. In the
+macro bench of run CI, each of the 18 pulses of 150 ns held its link at 0.815 of the pad or more
+with every other link under 50 mV, and the pattern, with its links set to 20 kOhm, verified right
+at all five corners (write_pattern and verify_pattern).
 
 On a misuse the macro protects itself as follows.
 
@@ -175,6 +236,32 @@ On a misuse the macro protects itself as follows.
 * A pad held below VDD once VPGM_HI has fallen is not caught. The switch then turns on into the
   tester, VPGM sits near VSS with VDD_OK high, and every read gives ones. The tester must never
   do this.
+
+Absolute maximum ratings
+------------------------
+
+The macro holds only the kit's 5 V devices, nfet_g5v0d10v5 and pfet_g5v0d10v5, which the kit's
+device list rates at 5 V from gate to source and 10.5 V from drain to source (SKY130 xschem
+library, sky130_fd_pr symbols). Every supply reaches some gate with the full rail against VSS, so
+the gate rating sets each limit. Outside the operating ranges nothing is characterised.
+
+=====================  ==========  ==========  ================================================================
+Pin                    Min         Max         Reason
+=====================  ==========  ==========  ================================================================
+VDD                    -0.3 V      5.0 V       gates of the sense amplifiers, the loads and the control
+                                               shifters' outputs swing from VSS to VDD
+VCORE                  -0.3 V      5.0 V       gates of the decoders and DOUT stages swing to VCORE; the
+                                               sequencer's sky130_fd_sc_hd cells on the same rail have lower
+                                               ratings of their own
+VPGM (pad)             -0.3 V      5.0 V       the SL pull-up and the word-line drivers see the pad from gate to
+                                               source when on, 4.6 V at wafer test
+VCORE inputs, outputs  -0.3 V      VCORE       each input is a gate on VCORE, each output a VCORE inverter
+                                   + 0.3 V
+=====================  ==========  ==========  ================================================================
+
+The 0.3 V beyond a rail forward-biases a drain junction. The pad must also never be held below
+VDD once VPGM_HI has fallen (Wafer test). The operating ranges are VDD 1.62 to 3.6 V, VCORE
+1.62 to 1.98 V, the pad at 4.6 V or open, and -40 to 85 C.
 
 Electrical characteristics
 --------------------------
@@ -202,17 +289,25 @@ extracted column.
 =====  ================================================================================================
 Run    Command and commit
 =====  ================================================================================================
-CI     ``signoff run signoff/efuse128.toml`` in the clean-clone CI run at commit 51beb7d, eight cores
+CI     ``signoff run signoff/efuse128.toml`` in the clean-clone CI run at commit 4f8f9a4, eight cores
 CI-X   ``signoff run signoff/crossings.toml``, same CI run
 CI-C   ``signoff run signoff/efuse_column.toml``, same CI run (the drawn column alone)
+PLOT   the clean-clone CI run at commit 51beb7d, whose spec folders made the plots of this page
+       (the read plot: the run at commit 2c940cb); the README's rows of the two runs differ only
+       in the read trip at the crossed corners (2.55 against 2.53 kOhm) and the flow's slack
 MODEL  ``signoff sim signoff/efuse128.toml model --corner C --samples 0 -j 1``, one corner at a time,
        with the files of the model page over commit 6feb938 (not run again since; the model
        bench of run CI gave a read_trip_error_pct of at most 6.34%, at sf)
 MISM   ``make mismatch`` at commit 7845196 (the trip under mismatch page)
+LONG   a copy of the program bench with a 200 us pulse that also reads the pad current, by
+       ``signoff sim`` at slow (ss, 1.62 V) with ``--at temp=85`` and at fast (ff, 3.6 V) with
+       ``--at temp=-40``, on commit d138412, outside the project
+OPEN   the power-up run of the macro bench with the tester and its relay taken out, so that the
+       pad is open from the start, by ``signoff sim`` at tt on commit d138412, outside the project
 =====  ================================================================================================
 
 =====================================  ================  ==============  ===============================  =========  ======
-Parameter                              Limit             Figure          Conditions                       Netlist    Run
+Parameter                              Limit             Figure          Worst at                         Netlist    Run
 =====================================  ================  ==============  ===============================  =========  ======
 PVR trip                               8 to 12 kOhm      8.75 to 10.70   fast, slow                       extracted  CI
 Read trip                              2 to 5 kOhm       2.83 to 3.44    fast, slow                       extracted  CI
@@ -221,7 +316,7 @@ Read trip, 3 sigma (stretch)           2 to 5 kOhm       2.90 to 3.38    tt, 30 
 Read trip, 3 sigma at the extremes     2 to 5 kOhm       2.70 to 3.73    fast and slow, 30 samples each   extracted  MISM
 PVR trip, 3 sigma at the extremes      8 to 12 kOhm      8.57 to 11.15   fast and slow, 30 samples each   extracted  MISM
 PVR trip, crossed corners              8 to 12 kOhm      8.02 to 11.67   see below                        extracted  CI-X
-Read trip, crossed corners             2 to 5 kOhm       2.55 to 3.77    see below                        extracted  CI-X
+Read trip, crossed corners             2 to 5 kOhm       2.53 to 3.77    see below                        extracted  CI-X
 Selected link over VPGM                0.6 or more       0.809           slow, 85 C, link 22% low         schematic  CI
 Unselected link                        under 50 mV       16.3 mV         slow, -40 C                      schematic  CI
 Standby current                        under 1 uA        0.357 uA        fast, after a read               extracted  CI
@@ -243,14 +338,44 @@ The crossed corners are ss with resistors low at 1.62 V and -40 C, and ff with r
 3.6 V and 85 C. The selected-link row steps the link over its 3-sigma range (0.779 to 1.221 of
 the product link), and its worst case is the low link.
 
+The conditions of each row follow. A read is the sequencer's seven-cycle read at 20 MHz, with
+the controls reaching the column through the control shifters, their wire estimate and the gates
+of fifteen more columns. Unless the row says otherwise the pad is open after the power-up, so
+VPGM comes from VDD through the switch. In the whole-macro benches each DOUT drives 5 fF, the
+input of a shadow register.
+
+======================================  =====================================================================
+Rows                                    Conditions
+======================================  =====================================================================
+Trips                                   link of row 0 in one column with its drive chain, bisected to 0.5% on
+                                        the transient decision, latch preset against the expected answer;
+                                        mismatch rows from 30 fixed seeds
+Read trip over unblown link             read trip over the product link at the same corner
+Selected and unselected link            one row driver and two SL drivers with sixteen cells, a 1 us pulse
+                                        from 4.6 V through 2 Ohm, slow at -40, 27 and 85 C, selected link at
+                                        0.779, 1 and 1.221 of the product link
+Standby current                         whole macro with the pad open, VDD and VCORE pins together, averaged
+                                        over 4 to 5 us after a read of row 0 at 2 us
+Cross-conduction                        power switch in each state with the pad driven at 4.6 V
+Read access                             RWL to DOUT, a blown bit after a virgin one and the reverse
+Row read supply current                 VDD and VCORE pins together, averaged over each row read of the
+                                        power-up load; the limit applies at tt, 1.8 V, 27 C
+Unblown link current                    peak current of a virgin link in a read at the corner
+Pattern rows                            whole macro with its sequencer: 18 links blown at 20 kOhm (2 of them
+                                        drifted to 6 kOhm in the read run), power-up load in read mode and a
+                                        PVR verify of every row
+Interlock trip, VDD_OK                  power switch alone, VPGM ramped above VDD at 1.62 and 3.6 V, VDD ramped
+                                        at 13.3 mV/us, and VCORE up in 100 ns with VDD at 0 V
+======================================  =====================================================================
+
 .. figure:: datasheet_trip.png
 
    Trip resistance in both modes at the five corners, where temperature is part of each corner.
    Filled circles are the transient trips, the bar the 3-sigma bounds of the 30 mismatch
-   samples of run CI at tt (seeds 1 to 30; the samples at slow and fast are in run MISM), and
+   samples at tt (seeds 1 to 30; the samples at slow and fast are in run MISM), and
    open squares the crossed resistor corners. Dashed lines are the
-   specification's limits. Extracted column, runs CI and CI-X. Generated by
-   tools/datasheet_plots.py from spec/values.csv of those runs.
+   specification's limits. Extracted column, run PLOT. Generated by
+   tools/datasheet_plots.py from spec/values.csv of that run and of its crossings run.
 
 Read model
 ----------
@@ -295,7 +420,7 @@ Drift median         tt      slow    fast    sf      fs
 .. figure:: datasheet_drift.png
 
    log10 of the 128-bit read failure rate against the median ten-year drift factor, model,
-   run CI at each corner. Generated by tools/datasheet_plots.py from the command.log of each
+   run PLOT at each corner. Generated by tools/datasheet_plots.py from the command.log of each
    run.
 
 Layout
@@ -318,5 +443,6 @@ The datasheet_*.png files are generated by tools/datasheet_plots.py (``make data
 from the spec/ folder of a run of signoff/efuse128.toml, which gives values.csv and the decks
 of the trip and program benches. The read and the program pulse are simulated again in ngspice
 from those decks, with the run's header and netlist. The plots of this page were made from run
-CI, with ``--crossings`` on run CI-X and ``--model`` on the model bench's five folders of run
-CI.
+PLOT, with ``--crossings`` on its run of signoff/crossings.toml and ``--model`` on its model
+bench's five folders, and the read plot from the run at commit 2c940cb. They were not made again
+from run CI.

@@ -650,4 +650,9 @@ CPU time by bench
 Open failures
 ~~~~~~~~~~~~~
 
-The open items, VDD_OK's level among them, are listed with their reasons on signoff/pending.
+signoff/pending holds four open items with their reasons: the CI time, VDD_OK's level, the PVR
+trip under mismatch at the slow, resistors-low crossing, and the architecture's five-cycle read
+against the sequencer's seven. One part that the design review asked for is neither built nor on
+that list: the VDD, VPGM and VSS straps on the upper metals with their resistance in the macro's
+netlist (R33), where the netlist still carries plain estimates (0.5 Ohm from the pad to VPGM and
+0.3 Ohm of ground strap to each column).

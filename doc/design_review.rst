@@ -9,9 +9,11 @@ on the kit models, added R14 to R18. A review of that repair and of the second r
 line added R19 to R22. A review of the drawn column and of the sign-off added R23 to R28. The
 decision check and the program rule that answer R24 and R26 were reviewed before they were built
 by a reviewer who had no part in them, given the specification and the new sequences, and that
-review added R34 to R37 (R29 to R33 are held by later work on the model, the datasheet and the
-drawn macro). Where the covering part is not built yet, the entry says which part will cover
-it, and the part stands on the pending list.
+review added R34 to R37. R31 and R32 have entries of their own. R29, R30 and R33 belong to
+later work on the model, the trip under mismatch and the drawn macro, and have no entry yet. R30's
+PVR trip at the slow, resistors-low crossing and R33's drawn macro with its supply straps stand
+on signoff/pending. Where the covering part
+of an entry below is not built yet, the entry says so and names its row on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -101,9 +103,9 @@ it, and the part stands on the pending list.
      - breaks the CI aim
      - Trip search as one .dc sweep and two confirming transients; two macro runs a corner
        with 1 us program pulses.
-     - CI wall time printed by .ci/run: 51 minutes on eight cores on a clean clone at commit
-       e4d4609, with the extracted column, over the aim; a macro run takes 11 to 13 minutes at tt
-       on a core of its own and 25 to 28 minutes in CI. It stands on the pending list.
+     - CI time of a clean clone: 29.0 minutes and 181.2 CPU-minutes on eight cores at commit
+       4f8f9a4, against the aims of 30 minutes and 130 CPU-minutes, 94.3 CPU-minutes of it in the
+       macro bench (README, Time). The CPU time stands on signoff/pending (ci_time).
    * - R12
      - The VDD_OK detector can rise at about 1.45 V, below the 1.62 V to which reads are
        budgeted, so a slow ramp or a dip can load wrong trim that nothing reloads.
@@ -291,6 +293,31 @@ it, and the part stands on the pending list.
        tests and plots go into a virtual environment under build/. The README lists the tools
        and says which blocks are extracted.
      - ``make macro`` in a clean clone; tests/test_measure.py (the verdict line)
+   * - R31
+     - The BL and REF labels exchanged on the drawn column pass DRC, LVS and every bench.
+     - none to the circuit; a misleading label in the drawing
+     - No change. Sign-off renames every drawn label before Magic extracts the column, netgen
+       matches the layout to the schematic by its devices, and the extracted netlist takes the
+       schematic's net names from that match. BL and REF are not ports of the column and their
+       devices differ (eight cells on BL, two reference cells and six dummy drains on REF), so
+       each net is named by what it connects and never by its label. layout/efuse_column.py
+       writes each label from the net that its riser was routed for.
+     - a scratch copy of commit d138412 with the two labels exchanged in layout/efuse_column.py:
+       ``signoff extract`` wrote an extracted column equal to the byte to the one as drawn, and
+       the LVS check of signoff/efuse_column.toml passed
+   * - R32
+     - The datasheet gave no pulse width, pulse count, retry rule or pad current for wafer test,
+       no absolute maximum ratings and no power-up time with the pad open, and several pages
+       contradicted each other or named a deleted bench.
+     - an integrator cannot program or power the part from the datasheet
+     - Datasheet, Wafer test: one pulse for each bit that must read 1, its width taken from the
+       silicon (200 us in the reference document), verify in PVR after the reload, another round
+       for a bit that verifies 0; pad current and the time for 128 bits. Absolute maximum ratings
+       from the 5 V devices' gate rating. The power-up time with the pad open. Pages mended to
+       name the clean-clone CI run at 4f8f9a4 or the run that made each figure.
+     - runs LONG and OPEN of the datasheet (a 200 us pulse at slow, 85 C and fast, -40 C; a
+       power-up with the pad open at tt, commit d138412); the program bench at eight corner and
+       temperature pairs at the same commit (program path page)
    * - R35
      - A request whose edge came in the cycle that a held verify started was lost: the verify
        cleared the pending request and answered the older row with test_valid high (1 of 60

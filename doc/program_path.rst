@@ -151,13 +151,14 @@ up for it, which keeps the cell unchanged.
 Program bench
 -------------
 
-The program bench (deck benches/program.sp) contains one addressed and one
+The program bench (benches/program.py) contains one addressed and one
 unaddressed row driver, the addressed and an unaddressed SL driver, the
 VPGM-domain detector, and sixteen cells: eight on each source line, rows 0 and
-1 on their word lines and rows 2 to 7 with their word lines at VSS. The
-addressed cell is a bench copy of the cell whose link length is scaled to
-0.779, 1 and 1.221 of the product value (the 3-sigma mismatch range), while
-the res corner of the run brings the corner spread. The inputs come from
+1 on their word lines and rows 2 to 7 with their word lines at VSS. In the
+addressed cell the blown-link step puts a resistor in place of the link, at
+0.779, 1 and 1.221 of the product link's resistance at the run's corner and
+temperature (the 3-sigma mismatch range), and the res corner of the run brings
+the corner spread. The inputs come from
 sky130_fd_sc_hd__buf_2 cells on VCORE and the pulse lasts 1 us. The
 estimates marked in the deck are listed below.
 
@@ -178,7 +179,10 @@ middle of the pulse. unselected_link_max_mv is the largest absolute voltage
 across any of the fifteen other links over the whole run. The bench also
 prints the series resistance of the program path from the pad (series_ohm)
 and the shortest SL edges (sl_rise_ns, sl_fall_ns). The figures below come
-from `signoff sim signoff/efuse128.toml program --corner CORNER`.
+from ``signoff sim signoff/efuse128.toml program --corner CORNER --at temp=T
+--samples 0 -j 1`` at commit d138412, one run for each row. The clean-clone CI
+run at commit 4f8f9a4 runs the bench at slow for the three temperatures, and
+its worst figures there were the same (0.809 and 16.3 mV).
 
 ======  =====  =======================  ======================  ==========  =========  =========
 Corner  Temp   selected_link_fraction   unselected_link_max_mv  series_ohm  SL rise    SL fall
@@ -216,7 +220,8 @@ Decks derived from the program bench also checked, at ss (-40 and 85 C), ff
 Not run
 -------
 
-The shifters and detector were not run under mismatch. The startup bench,
-the 200 us pulse and the macro bench belong to other parts of the project and
-were not run here. The crossing decks of the shifter, detector and drivers
-were scratch decks and are not kept in the project.
+The shifters and detector were not run under mismatch. The startup bench and
+the macro bench belong to other parts of the project and were not run here.
+The crossing decks of the shifter, detector and drivers were scratch decks and
+are not kept in the project, and so is the 200 us pulse of the datasheet
+(Wafer test), a copy of the program bench with its pulse lengthened.
