@@ -9,11 +9,11 @@ on the kit models, added R14 to R18. A review of that repair and of the second r
 line added R19 to R22. A review of the drawn column and of the sign-off added R23 to R28. The
 decision check and the program rule that answer R24 and R26 were reviewed before they were built
 by a reviewer who had no part in them, given the specification and the new sequences, and that
-review added R34 to R37. R31 and R32 have entries of their own. R29, R30 and R33 belong to
-later work on the model, the trip under mismatch and the drawn macro, and have no entry yet. R30's
-PVR trip at the slow, resistors-low crossing and R33's drawn macro with its supply straps stand
-on signoff/pending. Where the covering part
-of an entry below is not built yet, the entry says so and names its row on signoff/pending.
+review added R34 to R37. R29, R31 and R32 have entries of their own. R30 and R33 belong to
+later work on the trip under mismatch and the drawn macro, and have no entry yet. R30's PVR
+trip at the slow, resistors-low crossing and R33's drawn macro with its supply straps stand on
+signoff/pending. Where the covering part of an entry below is not built yet, the entry says so
+and names its row on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -293,6 +293,18 @@ of an entry below is not built yet, the entry says so and names its row on signo
        tests and plots go into a virtual environment under build/. The README lists the tools
        and says which blocks are extracted.
      - ``make macro`` in a clean clone; tests/test_measure.py (the verdict line)
+   * - R29
+     - The model's read trip was the column's DC crossing plus a small correction, so
+       model_agreement moved with the transistors and could hardly fail. Its failure rate
+       screened blown links at the PVR trip of the read's own corner, not at wafer test.
+     - a check that cannot fail; a failure rate at the wrong conditions
+     - The trip is solved from DC sweeps of the parts alone (load pair, reference cells, cells of
+       a bit line, SL driver) and the comparator's offset with its kickback from the sense
+       amplifier alone, with no use of the column's crossing. Blown links are screened at the PVR
+       trip of wafer test (1.8 V, 27 C, the run's process) with its mismatch spread and read at
+       the run's corner after the assumed drift (doc/model.rst).
+     - model_agreement at the five corners; the planted fault read_reference_pvr_length moves
+       the model's read trip out of its window; tests/test_model.py
    * - R31
      - The BL and REF labels exchanged on the drawn column pass DRC, LVS and every bench.
      - none to the circuit; a misleading label in the drawing

@@ -3,42 +3,66 @@ Read model
 
 The model (model/efuse_model.py) predicts the read trip of a column, its spread, and the rate
 at which a read of all 128 bits returns a wrong bit. The command bench ``model``
-(benches/model.py) takes every parameter from block simulations at its own corner through the
-header and netlist that sign-off gives it, and compares the model's read trip with the
-transient trip of the column with its drive chain, searched as the trip bench does.
+(benches/model.py) simulates each part of the read path alone at its own corner, through the
+header and netlist that sign-off gives it, and combines the parts' curves by the equations
+below. The column enters the model only through its leg noise. The model's read trip is
+compared with the transient trip of the column with its drive chain, searched as the trip bench
+does.
 
 Trip
 ----
 
-Both legs carry the same current at the trip, because their loads are copies and the
-comparator draws no current before the strobe. The link resistance at the trip is therefore
+The loads of both legs are copies, and the comparator draws no current before the strobe. The
+reference leg settles where the load's current meets the reference cell's, and the comparator
+turns where BL stands its input offset above REF. The trip is the link that puts BL there.
 
 .. math::
 
-   R_{trip} = R_{ref} + (R_{sel} - R_{pd}) + (R_{rep} - R_{rd}) + \frac{V_{os}}{dV/dR}
+   I_L(V_R) &= I_{ref}(V_R) \\
+   V_B &= V_R + V_{os} \\
+   I_B &= I_L(V_B) \\
+   I_{cell}(V_B, V_{FN}) &= I_B \\
+   I_{pd}(V_{SL}) &= I_B \\
+   R_{trip} &= \frac{V_{FN} - V_{SL}}{I_B}
 
-where each term is one function of the model.
+Each line is one function of the model, and each curve is a DC sweep of one part alone at the
+run's corner.
 
-=================  ==============================================  ==========================================
-Term               Meaning                                         Source
-=================  ==============================================  ==========================================
-R_ref              reference resistor of the mode                  .op of the reference cell alone, its REF
-                                                                   held at the column's leg voltage
-R_sel, R_pd        select of the reference cell, SL pull-down      R_sel from the same .op, R_pd as V(SL)
-                                                                   over the link current in the column's .dc
-R_rep, R_rd        replica and read device, each as its            R_rep from the reference cell's .op,
-                   gate-to-source drop over the current            R_rd from the column's .dc
-dV/dR              change of V(BL) - V(REF) with the link          column .dc at the static crossing and
-                                                                   1% either side
-V_os               comparator input offset                         zero at a corner, its spread below
-=================  ==============================================  ==========================================
+=================  ==========================================  ==============================================
+Term               Meaning                                     Source
+=================  ==========================================  ==============================================
+I_L(V)             load current into a leg at leg voltage V,   .dc of the sense amplifier alone (sense_amp),
+                   bit-line and reference halves apart         both legs swept together, loads on in the
+                                                               mode, comparator idle, at the run's VDD
+I_ref(V)           current of the reference leg's parts,       .dc of both reference cells (efuse_refcell)
+                   with FNR and SLR                            and the six dummy drains on a swept REF, the
+                                                               mode's cell selected; the resistor lengths
+                                                               are read from the column that sign-off gives
+I_cell(V_B, V_FN)  current of the read device with its drain   .dc of the eight cells of a bit line
+                   at V_B and its source at V_FN               (efuse_cell), row 0 read, BL and SL swept
+I_pd(V_SL)         current of the SL pull-down                 .dc of the SL driver alone (sl_driver) in
+                                                               read, VPGM on VDD, SL swept
+V_os               comparator input offset with the strobe     transient of the sense amplifier alone, see
+                   kickback, as V(BL) - V(REF) before the      below
+                   strobe
+=================  ==========================================  ==============================================
 
-The read device works as a source follower at the trip, so its drain-to-source resistance
-depends on the current and is not a usable series part. Its gate-to-source drop is used
-instead. The column parts come from the netlist that sign-off gives (the extracted column in
-sign-off), and the reference cell from circuits/efuse_refcell.spice with the length that
-circuits/efuse_column.spice gives each reference. The static crossing is found by the trip
-bench's .dc deck.
+The same solution can be split into series parts, which the bench prints (read_reference_ohm
+and the rest). With equal currents on both legs the trip is the reference resistor, plus the
+select less the SL pull-down, plus the replica's drain-to-source drop less the read device's,
+over the current. What the offset adds, because it moves BL along its load and so changes its
+current, is the last term. The read device works as a source follower at the trip, so its drop
+and not a resistance is used.
+
+The offset comes from the sense amplifier alone, with its controls through the control shifters
+from kit buffers and its strobe on the line of sixteen columns. Each leg stands on a Norton
+equivalent of its path (a current source, the path's small-signal conductance and the
+capacitance of its parts), all taken from the parts above at the trip with no offset. The bit
+line's current is stepped by bisection until the comparator's decision 30 ns after the strobe
+turns. The offset is the legs' difference before the strobe at the turn, and the kickback
+(read_kick_bl_mv, read_kick_ref_mv) is the lowest point of each leg during the strobe below its
+level before it. The legs carry the same capacitance, so the kickback is almost all common
+mode. The wire capacitance of the drawn column is not in the parts.
 
 Spread
 ------
@@ -57,13 +81,14 @@ read device   the same for the replica and the read device
 load          the trip times the relative mismatch of the bit-line load against its copy
               (both resistors in read, the weak one in PVR)
 offset        the input pair's offset (root two times the threshold coefficient over the root of the
-              12 um2 of each input device), over dV/dR
-noise         integrated noise over dV/dR
+              12 um2 of each input device), times the trip's move per volt of V_os
+noise         integrated noise, times the trip's move per volt of V_os
 ============  =====================================================================================
 
-The trip's move per volt of a gate is simulated in the column: the select and replica gates of
-the reference leg are lowered by 10 mV, which stands for a threshold 10 mV higher, and the
-change of V(BL) - V(REF) is divided by dV/dR. The pull-down and read device are taken to match
+The trip's move per volt of a gate comes from the parts: the reference cells' sweep is repeated
+with the mode's select gate, and then its replica gate, 10 mV lower, which stands for a
+threshold 10 mV higher, and the model's trip is solved again. The trip's move per volt of V_os
+is the model's own, solved 1 mV either side. The pull-down and read device are taken to match
 their copies in the reference leg with the same sigma. The load PMOS are left out of the load
 term.
 
@@ -81,7 +106,8 @@ Sense noise
 -----------
 
 ngspice has no periodic noise analysis and its devices make no noise in a transient, so the
-sense noise is an estimate. Two .noise runs are made at each mode's static crossing.
+sense noise is an estimate. Two .noise runs are made in each mode, with the link at the model's
+trip and the comparator's inputs at the model's leg voltage.
 
 1. The column with the comparator idle, output V(BL) - V(REF), input the VDD source.
 2. The comparator's input pair and tail with SAEN high (its sizes from circuits/sense_amp.spice),
@@ -102,14 +128,23 @@ Failure rate
 ------------
 
 A bit fails when an unblown link reads one or a blown link reads zero. Links and trips are
-compared in resistance.
+compared in resistance. The rate follows the part's life: every blown link was verified once at
+wafer test, and is read in the field at the run's corner after ten years of drift.
 
-* The unblown link is the link of a lone virgin cell in the .dc at the run's corner, with the
-  kit's res_generic_po mismatch for its 0.7 um by 3.8 um.
-* A blown link right after programming is lognormal. In read, after ten years, it is divided by
-  a lognormal drift factor, and only links above the PVR trip count, since the others fail the
-  verify at wafer test.
-* The trip is normal with the model's sigma (lognormal for the blown-link tail).
+* Wafer test is taken at 1.8 V and 27 C with the run's own process and resistor corner, since
+  a wafer keeps its process from test to the field. The bench solves the PVR trip there from
+  the same parts, simulated at those conditions (wafer_pvr_trip_kohm), with its mismatch sigma
+  (wafer_pvr_mismatch_sigma_pct). Noise is left out of the screen.
+* A blown link right after programming is lognormal. Only links that pass the verify count, each
+  with the probability that its own PVR trip, normal about the wafer-test trip, lies below it.
+* In the field the link is divided by a lognormal drift factor and read against the read trip of
+  the run's corner, normal with the model's sigma (lognormal for the blown-link tail).
+* The unblown link is the virgin link of the cell part at the run's corner, with the kit's
+  res_generic_po mismatch for its 0.7 um by 3.8 um.
+
+The drift is assumed, and so is the blown-link distribution. Links are taken not to change
+between the verify and the end of wafer test, and the drift factor is taken to be the same at
+every corner of use.
 
 The blown-link distribution is an assumption. Design of eFuse OTP IP for Illumination Sensors
 Using Single Devices (section II) gives the blown link as tens of kOhm or more, and the sense
@@ -127,55 +162,51 @@ drift factor sigma of ln       0.19
 
 The drift puts a factor of three, which the read trip allows a link that passed PVR, at 4.6
 sigma. Each bit is taken at its worse state, and the array rate is that of at least one of 128
-bits failing. The PVR rate counts blown links below the PVR trip right after programming, which
-the verify catches and the program step repeats.
+bits failing. The PVR rate (pvr_fail_log10) is taken at wafer test: blown links below the PVR
+trip right after programming, which the verify catches and the program step repeats, and
+unblown links above it.
 
 Results
 -------
 
-``signoff sim`` of the bench at tt and at slow, one corner at a time, with the extracted column
-and the other blocks' schematics, on the files of this page over commit 6feb938. The transistor
-trip is the transient trip of the column with its drive chain.
+``signoff sim`` of the bench at each corner, one corner a run, with the extracted column and
+the other blocks' schematics, on the files of this page (not yet committed). The transistor
+trips are the transient trip of the column with its drive chain and, for reference only, the
+column's static crossing, which the model does not use.
 
-===============================  ===========  ===========
-Figure (model.)                  tt           slow
-===============================  ===========  ===========
-read_trip_kohm (model)           3.264        3.479
-transistor_read_trip_kohm        3.168        3.470
-read_trip_error_pct              3.05         0.27
-read_trip_sigma_pct              1.82         2.23
-read_noise_sigma_pct             0.19         0.24
-pvr_trip_kohm (model)            9.895        10.663
-pvr_trip_sigma_pct               1.15         1.42
-unblown_link_ohm                 284          321
-read_fail_log10 (128 bits)       -7.68        -7.42
-pvr_fail_log10 (128 bits)        -1.85        -1.44
-run time                         46 s         50 s
-===============================  ===========  ===========
+=================================  =======  =======  =======  =======  =======
+Figure (model.)                    tt       slow     fast     sf       fs
+=================================  =======  =======  =======  =======  =======
+read_trip_kohm (model)             3.208    3.511    2.853    3.585    3.123
+transistor_read_trip_kohm          3.136    3.436    2.833    3.182    3.009
+transistor_read_static_trip_kohm   3.207    3.513    2.854    3.303    3.124
+read_trip_error_pct                2.28     2.20     0.72     12.65    3.79
+read_offset_mv                     0.13     -0.13    1.13     14.00    0.00
+read_trip_3sigma_low_kohm          3.025    3.274    2.773    3.332    2.876
+read_trip_3sigma_high_kohm         3.390    3.748    2.933    3.837    3.371
+pvr_trip_kohm (model)              9.907    10.835   8.846    10.229   9.624
+wafer_pvr_trip_kohm                9.907    11.145   8.550    9.906    9.901
+wafer_pvr_mismatch_sigma_pct       1.17     1.16     1.19     1.09     1.25
+read_fail_log10 (128 bits)         -7.88    -7.62    -8.37    -6.61    -8.14
+pvr_fail_log10 (128 bits)          -1.85    -1.22    -2.73    -1.85    -1.85
+CPU time of the run                59 s     53 s     66 s     74 s     64 s
+=================================  =======  =======  =======  =======  =======
 
-In the clean-clone CI run at commit 48f14dd (``signoff run signoff/efuse128.toml``) the bench
-ran at all five corners: read_trip_error_pct was 3.05 (tt), 0.27 (slow), 0.20 (fast), 4.77 (sf)
-and 3.55 (fs), against the specification's 15, and read_fail_log10 was -7.68, -7.42, -8.63,
--7.44 and -7.72. In the clean-clone CI run at commit 51beb7d, after the latch presets moved the
-column's transient trips, read_trip_error_pct was 3.56 (tt), 1.28 (slow), 0.20 (fast), 6.34
-(sf) and 5.11 (fs), and read_fail_log10 was the same to the last digit.
+The parts alone give the column's static crossing to within 0.1% at every corner but sf, where
+the model's trip is set by the comparator's offset. At tt, slow, fast and fs the comparator
+alone has an offset within 1.2 mV in read, and the transient trip lies 0.7 to 3.7% below the
+static crossing for reasons that the parts do not hold (the drawn column's wire capacitance
+and the legs' settling before the strobe).
 
-The largest mismatch terms of the read trip are the comparator offset (46 and 60 Ohm) and the
-read device against its replica (28 and 40 Ohm). The read failure rate is set by the drifted
-blown links in both runs, so it follows the assumption above and not the circuit. The trip
-bench's 30 mismatch samples at tt gave a 3-sigma read trip of 2.99 to 3.38 kOhm (README), a
-sigma near 2.0%, against the model's 1.82%.
+At sf the comparator alone does not turn once. With its legs on the stand-ins it reads one at
+-7.2 mV and -1.8 mV, zero at 1.8 mV, 7.2 mV and 12 mV, and one from 16 mV up, so the bisection
+lands on the turn at 14 mV. The column's transient reads turn once, near -5.8 mV. The model's
+error of 12.65% at sf is this offset. Why the comparator alone decides against its input near
+balance at sf is not yet known, and the margin to the limit of 15% is small there.
 
-The 3-sigma figures were run with ``signoff sim`` of the bench at slow and at fast, on commit
-bd3343a with the files of this page. They are given below, trips in kOhm, with the sigmas of the
-trip bench's 30 mismatch samples at the same corners (Trip under mismatch), which ran on a working
-tree whose sense amplifier differed from that commit.
-
-=====================================  ================  ================
-Figure                                 slow              fast
-=====================================  ================  ================
-read trip, 3 sigma (model)             3.248 to 3.711    2.748 to 2.907
-read mismatch sigma, model / samples   2.22% / 2.16%     0.94% / 1.06%
-PVR trip, 3 sigma (model)              10.210 to 11.115  8.563 to 8.939
-PVR mismatch sigma, model / samples    1.41% / 1.54%     0.72% / 0.85%
-=====================================  ================  ================
+Most of the CPU time is the transient search of the column (about 45 s). The parts take
+about 8 s and the comparator alone about 3 s a mode. With the read reference entered with
+the PVR length (the planted fault read_reference_pvr_length, applied to a copy with the column
+drawn again), the model's read trip is 9.920 kOhm at tt and 10.549 kOhm at sf, outside the
+window of 2 to 5 kOhm, against transient trips of 9.347 and 9.699 kOhm. The other corners
+were not run with the fault.

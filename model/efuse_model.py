@@ -5,6 +5,7 @@ figures of one corner. The blown-link distribution is an assumption (BLOWN below
 published distribution for it was found.
 """
 
+import bisect
 import math
 from dataclasses import dataclass
 
@@ -45,29 +46,159 @@ def _positive(**values):
             raise ModelError(f"{name} must be positive, not {value}")
 
 
+# block curves
+
+@dataclass(frozen=True)
+class Curve:
+    """y against x from a DC sweep of one block, x increasing, read by straight lines between points."""
+
+    x: tuple
+    y: tuple
+
+    def __post_init__(self):
+        if len(self.x) != len(self.y) or len(self.x) < 2:
+            raise ModelError(f"a curve needs two or more points, not {len(self.x)} and {len(self.y)}")
+        _finite(**{f"x{index}": value for index, value in enumerate(self.x)})
+        _finite(**{f"y{index}": value for index, value in enumerate(self.y)})
+        if any(later <= earlier for earlier, later in zip(self.x, self.x[1:])):
+            raise ModelError("the sweep does not increase")
+
+    def at(self, x):
+        _finite(x=x)
+        if not self.x[0] <= x <= self.x[-1]:
+            raise ModelError(f"{x:.6g} is outside the sweep, {self.x[0]:.6g} to {self.x[-1]:.6g}")
+        index = min(bisect.bisect_right(self.x, x), len(self.x) - 1)
+        x0, x1, y0, y1 = self.x[index - 1], self.x[index], self.y[index - 1], self.y[index]
+        return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
+
+    def where(self, y):
+        """The first x at which the curve reaches y."""
+        _finite(y=y)
+        for x0, x1, y0, y1 in zip(self.x, self.x[1:], self.y, self.y[1:]):
+            if min(y0, y1) <= y <= max(y0, y1) and y0 != y1:
+                return x0 + (x1 - x0) * (y - y0) / (y1 - y0)
+        raise ModelError(f"the curve never reaches {y:.6g} (it spans {min(self.y):.6g} to {max(self.y):.6g})")
+
+
+@dataclass(frozen=True)
+class Leg:
+    """Operating point of one leg at the trip: voltage, current, and the nodes of its series path."""
+
+    leg_v: float
+    current: float
+    source_v: float
+    bottom_v: float
+
+
 # trip
 
-def series_difference(reference_leg, bit_leg):
-    """Series resistance of the reference leg's switch or device less that of the bit line's."""
-    _positive(reference_leg=reference_leg, bit_leg=bit_leg)
-    return reference_leg - bit_leg
+def load_current(load, leg_v):
+    """Current that a leg's load pair half gives at a leg voltage."""
+    current = load.at(leg_v)
+    if current <= 0:
+        raise ModelError(f"the load gives {current:.3g} A at {leg_v:.4g} V")
+    return current
 
 
-def offset_term(offset_v, slope_v_per_ohm):
-    """Comparator offset as link resistance, through the leg's slope at the trip."""
-    _finite(offset_v=offset_v)
-    _positive(slope_v_per_ohm=slope_v_per_ohm)
-    return offset_v / slope_v_per_ohm
+def reference_leg(load, reference, fnr, slr):
+    """REF where the load's current meets the reference cell's, with the cell's inner nodes there.
+
+    fnr and slr are the reference cell's resistor ends against its REF voltage.
+    """
+    apart = Curve(load.x, tuple(supply - sink for supply, sink in zip(load.y, (reference.at(v) for v in load.x))))
+    leg_v = apart.where(0.0)
+    return Leg(leg_v, load_current(load, leg_v), fnr.at(leg_v), slr.at(leg_v))
 
 
-def trip(reference, select, pull_down, replica, read_device, offset_v, slope_v_per_ohm):
-    """Link resistance at which the bit line meets the reference leg."""
-    _positive(reference=reference)
-    found = (reference + series_difference(select, pull_down) + series_difference(replica, read_device)
-             + offset_term(offset_v, slope_v_per_ohm))
+def bit_leg_voltage(reference_v, offset_v):
+    """BL at the trip: the comparator decides where BL stands its input offset above REF."""
+    _finite(reference_v=reference_v, offset_v=offset_v)
+    return reference_v + offset_v
+
+
+def _bracket(cell, bl_v):
+    """The two swept BL voltages of the cell's curves around bl_v, and bl_v's share of the way between."""
+    levels = sorted(cell)
+    _finite(bl_v=bl_v)
+    if len(levels) < 2 or not levels[0] <= bl_v <= levels[-1]:
+        raise ModelError(f"BL at {bl_v:.4g} V is outside the cell's sweep")
+    upper = max(bisect.bisect_left(levels, bl_v), 1)
+    lower = upper - 1
+    return levels[lower], levels[upper], (bl_v - levels[lower]) / (levels[upper] - levels[lower])
+
+
+def read_device_source(cell, bl_v, current):
+    """FN at which the read device carries a current with its drain at bl_v.
+
+    cell is {BL voltage: Curve of BL current against FN}, from the cell alone; between two swept
+    BL voltages the FN voltages found at each are interpolated.
+    """
+    lower, upper, share = _bracket(cell, bl_v)
+    below, above = cell[lower].where(current), cell[upper].where(current)
+    return below + (above - below) * share
+
+
+def pull_down_voltage(pull_down, current):
+    """SL at which the SL driver's pull-down sinks a current."""
+    _positive(current=current)
+    return pull_down.where(current)
+
+
+def link_at_trip(bit):
+    """Link resistance that puts the bit line at its trip: the drop across the link over its current."""
+    _positive(current=bit.current)
+    found = (bit.source_v - bit.bottom_v) / bit.current
     if found <= 0:
-        raise ModelError(f"a trip of {found:.0f} ohm: the legs cannot carry equal currents at the crossing")
+        raise ModelError(f"a trip of {found:.0f} ohm: the bit line cannot reach the reference leg")
     return found
+
+
+def trip_legs(parts, offset_v):
+    """Both legs at the trip, from the curves of the parts: load (bit-line and reference halves),
+    reference cell with its inner nodes, cell and SL pull-down."""
+    reference = reference_leg(parts["load_ref"], parts["reference"], parts["fnr"], parts["slr"])
+    bl_v = bit_leg_voltage(reference.leg_v, offset_v)
+    current = load_current(parts["load_bl"], bl_v)
+    bit = Leg(bl_v, current, read_device_source(parts["cell"], bl_v, current),
+              pull_down_voltage(parts["pull_down"], current))
+    return reference, bit
+
+
+def trip(parts, offset_v):
+    """Link resistance at which the bit line meets the reference leg plus the comparator's offset."""
+    return link_at_trip(trip_legs(parts, offset_v)[1])
+
+
+def trip_terms(reference, bit):
+    """The trip split into the series parts of both legs, in ohms; they add up to the trip.
+
+    With equal currents the trip is the reference resistor, plus the select less the pull-down,
+    plus the replica's drop less the read device's over the current. What the unequal currents
+    leave (the offset moves BL along its load) is the last term.
+    """
+    replica_drop = reference.leg_v - reference.source_v
+    read_drop = bit.leg_v - bit.source_v
+    terms = {"reference": (reference.source_v - reference.bottom_v) / reference.current,
+             "select": reference.bottom_v / reference.current,
+             "pull_down": -bit.bottom_v / bit.current,
+             "read_devices": (replica_drop - read_drop) / reference.current}
+    terms["offset"] = link_at_trip(bit) - sum(terms.values())
+    return terms
+
+
+def bit_current(parts, bl_v, link_ohms, steps=60):
+    """Current of the bit line's path at a BL voltage and a link resistance, found by bisection."""
+    _positive(link_ohms=link_ohms)
+    lower, upper, _ = _bracket(parts["cell"], bl_v)
+    low = 0.0
+    high = min(max(parts["pull_down"].y), max(parts["cell"][lower].y), max(parts["cell"][upper].y))
+    for _ in range(steps):
+        current = (low + high) / 2
+        if read_device_source(parts["cell"], bl_v, current) - pull_down_voltage(parts["pull_down"], current) > current * link_ohms:
+            low = current
+        else:
+            high = current
+    return (low + high) / 2
 
 
 def trip_error_pct(model_ohms, transistor_ohms):
@@ -213,35 +344,46 @@ def unblown_fail(trip_ohms, trip_sigma, link_ohms, link_sigma):
     return log_upper_tail((trip_ohms - link_ohms) / spread)
 
 
-def blown_fail(trip_ohms, trip_sigma, blown=BLOWN, screen_ohms=None, drift=True, steps=2000):
+def blown_fail(trip_ohms, trip_sigma, blown=BLOWN, screen_ohms=None, screen_sigma=0.0, drift=True, steps=2000):
     """Log probability that a blown link reads zero, its resistance below the trip.
 
-    With a screen, only links above it (they passed program-verify-read) are counted, and the
-    probability is conditional on passing. The trip is taken as lognormal with its relative sigma.
+    With a screen, only links that passed program-verify-read at it count, and the probability is
+    conditional on passing. The screen is normal with screen_sigma (a step where it is zero) and
+    the trip is taken as lognormal with its relative sigma.
     """
     _positive(trip_ohms=trip_ohms, trip_sigma=trip_sigma, median=blown.median_ohms, sigma_ln=blown.sigma_ln,
               drift_median=blown.drift_median, drift_sigma_ln=blown.drift_sigma_ln)
+    _finite(screen_sigma=screen_sigma)
+    if screen_sigma < 0:
+        raise ModelError(f"negative screen spread {screen_sigma}")
     trip_ln = math.log(trip_ohms)
     spread = math.sqrt((trip_sigma / trip_ohms) ** 2 + (blown.drift_sigma_ln ** 2 if drift else 0))
     shift = math.log(blown.drift_median) if drift else 0.0
     centre = math.log(blown.median_ohms)
-    if screen_ohms is None:
-        low = centre - 12 * blown.sigma_ln
-    else:
+    low = centre - 12 * blown.sigma_ln
+    if screen_ohms is not None:
         _positive(screen_ohms=screen_ohms)
-        low = math.log(screen_ohms)
+        low = max(low, math.log(max(screen_ohms - 12 * screen_sigma, screen_ohms / 100)))
     high = centre + 12 * blown.sigma_ln
     if low >= high:
         raise ModelError(f"the screen at {screen_ohms} ohm passes no blown link")
 
-    # probability of the link below the trip, over the blown links above the screen
+    # probability of the link below the trip, over the blown links that pass the screen
     width = (high - low) / steps
     logs, weights = [], []
     for index in range(steps):
         link_ln = low + (index + 0.5) * width
-        density = math.exp(-0.5 * ((link_ln - centre) / blown.sigma_ln) ** 2)
+        weight = -0.5 * ((link_ln - centre) / blown.sigma_ln) ** 2
+        if screen_ohms is not None and screen_sigma > 0:
+            weight += log_upper_tail((screen_ohms - math.exp(link_ln)) / screen_sigma)
+        elif screen_ohms is not None and math.exp(link_ln) < screen_ohms:
+            continue
         logs.append(log_upper_tail((link_ln - shift - trip_ln) / spread))
-        weights.append(density)
+        weights.append(weight)
+    if not weights:
+        raise ModelError(f"the screen at {screen_ohms} ohm passes no blown link")
+    top = max(weights)
+    weights = [math.exp(weight - top) for weight in weights]
     peak = max(logs)
     total = sum(weights)
     return peak + math.log(sum(weight * math.exp(value - peak) for weight, value in zip(weights, logs)) / total)

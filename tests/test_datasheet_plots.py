@@ -74,13 +74,13 @@ def test_waves_refuses_a_short_line(tmp_path):
 
 
 # printed by signoff sim of the model bench at tt, extracted column
-TT = {"read_trip_kohm": 3.26416, "read_trip_sigma_pct": 1.82485, "pvr_trip_kohm": 9.89474,
-      "unblown_link_ohm": 284.41, "unblown_link_sigma_ohm": 20.926}
+TT = {"read_trip_kohm": 3.20771, "read_trip_sigma_pct": 1.9055, "wafer_pvr_trip_kohm": 9.90672,
+      "wafer_pvr_mismatch_sigma_pct": 1.16806, "unblown_link_ohm": 284.41, "unblown_link_sigma_ohm": 20.926}
 
 
 def test_drift_rates_rise_with_drift():
-    rates = plots.drift_rates(TT | {"read_fail_log10": -7.68148}, [1.25, 2.0, 3.0])
-    assert rates[0] == pytest.approx(-7.68148, abs=0.01)
+    rates = plots.drift_rates(TT | {"read_fail_log10": -7.88372}, [1.25, 2.0, 3.0])
+    assert rates[0] == pytest.approx(-7.88372, abs=0.01)
     assert rates[0] < rates[1] < rates[2] < 0
 
 

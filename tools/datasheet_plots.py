@@ -260,13 +260,14 @@ def drift_rates(figures, medians):
 
     The rate at the model's own drift median must come out as the bench printed it.
     """
-    trip, screen = figures["read_trip_kohm"] * 1e3, figures["pvr_trip_kohm"] * 1e3
+    trip, screen = figures["read_trip_kohm"] * 1e3, figures["wafer_pvr_trip_kohm"] * 1e3
     sigma = figures["read_trip_sigma_pct"] / 100 * trip
+    screen_sigma = figures["wafer_pvr_mismatch_sigma_pct"] / 100 * screen
 
     def rate(median):
         blown = replace(model.BLOWN, drift_median=median)
         bit = model.worst(model.unblown_fail(trip, sigma, figures["unblown_link_ohm"], figures["unblown_link_sigma_ohm"]),
-                          model.blown_fail(trip, sigma, blown=blown, screen_ohms=screen))
+                          model.blown_fail(trip, sigma, blown=blown, screen_ohms=screen, screen_sigma=screen_sigma))
         return model.array_fail_log10(bit)
 
     if abs(rate(model.BLOWN.drift_median) - figures["read_fail_log10"]) > 0.01:
