@@ -155,6 +155,17 @@ PVR trip under mismatch at the crossed resistor corners (open)
     gives only about 1.05% of the 1.48%. Not attempted. The specification's PVR row binds at the
     corners without mismatch, where the crossing sits at 8.02 kOhm.
 
+    The model's spread terms at slow (``signoff sim signoff/efuse128.toml model --corner slow``
+    on commit b41f70d, the model before it was built from its parts) put the PVR trip's sigma of
+    150 Ohm (1.41%) in the comparator's offset (111 Ohm), the read device and its replica
+    (79 Ohm), the loads (49 Ohm), the reference resistor (41 Ohm) and the select (1.5 Ohm).
+    Four times the input pair's area would halve the first and bring the sigma to about 116 Ohm
+    (1.09%), and at the slow, resistors-low crossing mean less three sigma to about 7.73 kOhm,
+    still under 8 kOhm, because the mean of the samples there, 7.997 kOhm, is itself under the
+    limit. No reduction of mismatch alone can meet this row. It needs a PVR trip that moves less
+    from the slow, resistors-low corner to the fast, resistors-high one (8.02 to 11.67 kOhm, most
+    of the window), which is a change of the reference and not of its matching. Not built.
+
 Schematic column loaded twice
     ``signoff sim --schematic`` of the trip bench stopped with "efuse_column is defined twice",
     since the bench appended the schematic column to the one that sign-off already gives. It now
