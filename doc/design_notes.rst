@@ -166,6 +166,18 @@ PVR trip under mismatch at the crossed resistor corners (open)
     from the slow, resistors-low corner to the fast, resistors-high one (8.02 to 11.67 kOhm, most
     of the window), which is a change of the reference and not of its matching. Not built.
 
+Comparator alone at sf turns twice (open)
+    The model bench finds the comparator's offset with the sense amplifier alone, its legs on
+    stand-ins for their paths and its strobe through the control shifters. At sf (1.62 V, 85 C)
+    it read one at -7.2 and -1.8 mV, zero at 1.8, 7.2 and 12 mV, and one again from 16 mV, so
+    the bisection took the turn at 14 mV and the model's read trip came out 12.65% above the
+    transient trip (3.585 against 3.182 kOhm), near the 15% of model_agreement. The outputs had
+    settled by 15 ns and stayed so to 100 ns. The column's own reads at sf turn once, near
+    -5.8 mV. Either the stand-ins miss the legs' impedance at the strobe's edge, or near balance
+    the decision at sf follows the kickback and the strobe more than the input. A run with the
+    same stand-in on both legs would tell the two apart; it was not made. The other four
+    corners give offsets within 1.2 mV (doc/model.rst, Results).
+
 Schematic column loaded twice
     ``signoff sim --schematic`` of the trip bench stopped with "efuse_column is defined twice",
     since the bench appended the schematic column to the one that sign-off already gives. It now

@@ -170,7 +170,7 @@ Results
 -------
 
 ``signoff sim`` of the bench at each corner, one corner a run, with the extracted column and
-the other blocks' schematics, on the files of this page (not yet committed). The transistor
+the other blocks' schematics, on the tree of commit 6a71064. The transistor
 trips are the transient trip of the column with its drive chain and, for reference only, the
 column's static crossing, which the model does not use.
 
