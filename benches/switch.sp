@@ -13,7 +13,7 @@
 * the interlock opens the switch.
 .options method=gear
 
-* supplies; vdd reaches only gates and the switch itself, so its current is the cross-conduction
+* supplies; vdd feeds the switch and the VDD_OK detector, whose copy below is taken off
 vvdd vdd 0 pwl(0 {vddstart} 5u {vddstart} 155u {vddend})
 * vcore is steady except in the power-up run
 vvcore vcore 0 pwl(0 {vcorestart} 1u {vcorestart} 1.1u {vcore})
@@ -42,6 +42,13 @@ xbpgm low_s 0 0 vcore vcore pgm sky130_fd_sc_hd__buf_2
 
 xswitch vdd vpgm pwsw_en pgm vcore 0 vdd_ok vpgm_hi power_switch
 
+* A copy of the VDD_OK detector on a vdd source of its own. The pad runs take its current off the
+* vdd current, so that what remains is the switch's cross-conduction. Placed after the switch, so
+* that the switch draws the same mismatch with and without it.
+vvddcopy vddcopy 0 pwl(0 {vddstart} 5u {vddstart} 155u {vddend})
+xdetector vddcopy vcore 0 okcopy vdd_ok_detector
+xlcopy okcopy 0 0 vcore vcore okcopyq sky130_fd_sc_hd__buf_2
+
 * next stage: the sequencer's synchronisers
 xlok vdd_ok 0 0 vcore vcore okq sky130_fd_sc_hd__buf_2
 xlhi vpgm_hi 0 0 vcore vcore hiq sky130_fd_sc_hd__buf_2
@@ -51,7 +58,7 @@ vmm mmflag 0 {MC_MM_SWITCH}
 
 .control
 set num_threads=1
-save i(vvdd) v(vdd) v(vpgm) v(vpgm_hi) v(vdd_ok) v(half) v(vcore) v(xswitch.n3) v(mmflag)
+save i(vvdd) i(vvddcopy) v(vdd) v(vpgm) v(vpgm_hi) v(vdd_ok) v(half) v(vcore) v(xswitch.n3) v(mmflag)
 
 * interlock trip on a slow pad ramp with the switch off: up at 10 mv/us, down at 20 mv/us
 alterparam closed=1
@@ -95,8 +102,17 @@ meas tran ok_at when v(vdd_ok)=v(half) rise=1
 meas tran ok_vdd find v(vdd) at=ok_at
 set vdd_ok_rise_v = "$&ok_vdd"
 
-* VDD_OK while vcore comes up in 100 ns with vdd still absent, where the pin must stay low
+* and on a falling ramp, 2 to 0 v at the same rate, from 5 us at 2 v
+alterparam vddstart=2
 alterparam vddend=0
+reset
+tran 10n 160u
+meas tran ok_low_at when v(vdd_ok)=v(half) fall=1
+meas tran ok_low_vdd find v(vdd) at=ok_low_at
+set vdd_ok_fall_v = "$&ok_low_vdd"
+
+* VDD_OK while vcore comes up in 100 ns with vdd still absent, where the pin must stay low
+alterparam vddstart=0
 alterparam vcorestart=0
 alterparam enable=0
 reset
@@ -107,6 +123,7 @@ echo "interlock_trip_v = $interlock_trip_v"
 echo "interlock_release_v = $interlock_release_v"
 echo "well_float_mv = $well_float_mv"
 echo "vdd_ok_rise_v = $vdd_ok_rise_v"
+echo "vdd_ok_fall_v = $vdd_ok_fall_v"
 echo "vdd_ok_power_up_mv = $&vdd_ok_power_up_mv"
 
 * Pad runs, 10 and 50 ohm, at the corners only: the mismatch rows are the thresholds above.
@@ -135,14 +152,15 @@ foreach source 10 50
   alterparam rsource=$source
   reset
   tran 10n 160u
+  let iswitch = i(vvdd) - i(vvddcopy)
 
   * Windows, current into vdd positive when vpgm feeds vdd. The interlock's tail node takes some
   * 40 us to settle after a trip, and the gate of its vdd side carries that as a displacement
   * current of up to 1 na out of vdd, so the fallback window starts at 70 us.
-  meas tran idle avg i(vvdd) from=15u to=19u
-  meas tran late avg i(vvdd) from=70u to=78u
-  meas tran program avg i(vvdd) from=110u to=118u
-  meas tran reset avg i(vvdd) from=150u to=158u
+  meas tran idle avg iswitch from=15u to=19u
+  meas tran late avg iswitch from=70u to=78u
+  meas tran program avg iswitch from=110u to=118u
+  meas tran reset avg iswitch from=150u to=158u
   meas tran open_v find v(vpgm) at=19u
   meas tran hi_late min v(vpgm_hi) from=70u to=78u
   meas tran hi_reset min v(vpgm_hi) from=150u to=158u
@@ -156,9 +174,9 @@ foreach source 10 50
   * Contention: from the start of the pad edge to the last time that more than the
   * specification's 1 ua of cross-conduction flows into vdd. A switch that never opens gives 58 us.
   let window = (time ge 19u) * (time le 78u)
-  let last = vecmax(time * window * (i(vvdd) gt 1u))
+  let last = vecmax(time * window * (iswitch gt 1u))
   let run_contention = (last - 20u) * 1e6
-  let run_peak = vecmax(i(vvdd) * window) * 1000
+  let run_peak = vecmax(iswitch * window) * 1000
 
   * n3 against the higher rail over the whole run
   let rail = (v(vpgm) gt v(vdd)) * v(vpgm) + (v(vpgm) le v(vdd)) * v(vdd)

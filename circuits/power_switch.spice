@@ -1,3 +1,60 @@
+* vdd_ok_detector
+.subckt vdd_ok_detector VDD VCORE VSS VDD_OK
+
+* bias current
+* 4070 um of 0.35 um xhigh poly in ten bars, about 30 megohm: 17 na at the slow trip, 110 na at
+* 3.6 v and 85 c. All bars sit on the substrate, so BIAS holds up for microseconds after a vdd drop.
+xref1 VDD REF1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=407
+xref2 REF1 REF2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=407
+xref3 REF2 REF3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=407
+xref4 REF3 REF4 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=407
+xref5 REF4 REF5 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=407
+xref6 REF5 REF6 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=407
+xref7 REF6 REF7 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=407
+xref8 REF7 REF8 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=407
+xref9 REF8 REF9 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=407
+xref10 REF9 BIAS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=407
+* 0.42/4 um pair, 6 mv of threshold sigma each; small so that BIAS settles within 1 us of vdd at 1 v
+xbias BIAS BIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsink SENSE BIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* sense divider, TAP at 0.257 vdd, 0.245 vdd while VDD_OK is high
+* 10.9 mm of 0.35 um xhigh poly, about 80 megohm, 54 na at 3.6 v and 85 c. The top seven bars lie over
+* an n-well on vdd so that TAP leads vdd on a fast rise and the sense device stays off until BIAS is up.
+xtop1 VDD TOP1 VDD sky130_fd_pr__res_xhigh_po w=0.35 l=1000
+xtop2 TOP1 TOP2 VDD sky130_fd_pr__res_xhigh_po w=0.35 l=1000
+xtop3 TOP2 TOP3 VDD sky130_fd_pr__res_xhigh_po w=0.35 l=1000
+xtop4 TOP3 TOP4 VDD sky130_fd_pr__res_xhigh_po w=0.35 l=1000
+xtop5 TOP4 TOP5 VDD sky130_fd_pr__res_xhigh_po w=0.35 l=1000
+xtop6 TOP5 TOP6 VDD sky130_fd_pr__res_xhigh_po w=0.35 l=1000
+xtop7 TOP6 TOP7 VDD sky130_fd_pr__res_xhigh_po w=0.35 l=1000
+xtop8 TOP7 TAP VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1000
+xbottom TAP HYST VSS sky130_fd_pr__res_xhigh_po w=0.35 l=2596
+xhyst HYST VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=168
+* hysteresis: shorting 168 um of the bottom lowers TAP by 1.2% of vdd, about 40 mv at the trip
+xhystsw HYST VDD_OK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Sense pmos. It conducts the sink current once vdd exceeds its own threshold by the 0.26 vdd on TAP,
+* so the trip follows the pmos threshold of the corner, as the lowest deciding vdd does.
+* 1.5/6 um, 9 um2: 4 mv of threshold sigma, and still light enough for SENSE to fall within 0.2 us
+xsense SENSE TAP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=6 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* reader on vcore
+* The minimum pull-up keeps the charge that a rising vcore couples onto SENSE under 0.1 v, because
+* nothing discharges SENSE until vdd and BIAS are up.
+xreadp RDB SENSE VCORE VCORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xreadn RDB SENSE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 4 um2 from vcore to RDB, so that RDB rises with vcore at power-up and the pin stays low
+xfollow RDB VCORE RDB RDB sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* output inverter
+* 1 um long so that it loses to the gate coupling while vcore comes up
+xokp VDD_OK RDB VCORE VCORE sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xokn VDD_OK RDB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 25 um2 of gate holds the pin low while vcore comes up
+xokc VSS VDD_OK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+.ends vdd_ok_detector
+
 * power_switch
 .subckt power_switch VDD VPGM PWSW_EN PGM VCORE VSS VDD_OK VPGM_HI
 
@@ -126,18 +183,7 @@ xwellhi N3 OPENB VPGM N3 sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=
 * 3.6 v come down to the interlock's release within 20 us, and a 4.6 v pad sees 3 to 7 ua in all.
 xbleed VPGM BLEED VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* VDD_OK: vdd on gates only, fed from vcore. The pmos is off once vdd nears vcore, and the stack
-* of two thresholds then wins, at 0.95 to 1.56 v on a 13 mv/us ramp; 20 um settles within 4 us at
-* ss and -40 c.
-xlowp VDD_LOW VDD VCORE VCORE sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=21.16 ps=41.16
-xlown VDD_LOW VDD VDD_LOW1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xlowd VDD_LOW1 VDD_LOW1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* output inverter
-* 1 um: with vdd absent a wider drain-to-well junction lifts the pin with vcore
-xokp VDD_OK VDD_LOW VCORE VCORE sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xokn VDD_OK VDD_LOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 25 um2 of gate holds the pin low while vcore comes up
-xokc VSS VDD_OK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xvddok VDD VCORE VSS VDD_OK vdd_ok_detector
 
 * logic on vcore; the vpgm-level inputs stop at gates
 xenbp PWSW_ENB PWSW_EN VCORE VCORE sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -120,38 +120,77 @@ bleed and the interlock together.
 VDD_OK
 ------
 
-VDD reaches only gates. A 20 um PMOS from VCORE with VDD on its gate pulls a node up, and two
-20/1 NMOS in series, one with VDD on its gate and one as a diode, pull it down. The PMOS turns
-off as VDD approaches VCORE, and the stack of two thresholds then wins. On a VDD ramp of
-13.3 mV/us VDD_OK rises at 0.95 V (sf) to 1.55 V (fs), which includes the lag of the detector on
-the ramp. A higher trip needs a weaker stack, which at ss and -40 C settles in hundreds of
-microseconds, so VDD_OK is a coarse guard behind the chip's power-good input. It draws only
-leakage once VDD is up.
+The VDD_OK detector (subcircuit vdd_ok_detector) compares two currents drawn from VDD. A sense
+PMOS (1.5/6 um) has its source on VDD and its gate on TAP, a tap of an xhigh poly divider at
+0.257 VDD, so it conducts once 0.743 VDD exceeds its threshold. Against it an NMOS mirror of two
+0.42/4 um devices sinks the current of a 30 MOhm xhigh poly resistor from VDD into the mirror's
+diode, 17 nA at the slow trip. SENSE goes to VDD above the trip and to VSS below it. The trip is
+thus the PMOS threshold of the corner divided by 0.743, and the resistor current enters only
+through the logarithm of the sense device's current. This follows the lowest VDD at which every
+read of the macro decides, which is the PMOS threshold of the corner plus 0.14 to 0.25 V.
 
-The output inverter is on VCORE. While VCORE comes up with VDD still absent, every device of the
-detector is under its threshold, and the output would follow VCORE through the drain-to-well
-junction of its PMOS: a 4 um PMOS lifted the pin to 0.79 V at slow with a kit buffer on it. The
-PMOS is therefore 1 um, enough to drive the sequencer's input, and 25 um2 of NMOS gate from the
-pin to VSS hold it low: 54 mV at slow in the same run.
+While VDD_OK is high, an NMOS shorts the lowest 168 um of the divider and TAP drops to 0.245 VDD,
+which gives about 30 mV of hysteresis at tt with VDD held, 30 to 38 mV on a ramp of 1.33 mV/us
+(tt, slow and fast) and 67 to 86 mV on the 13.3 mV/us ramps of the switch bench, where the lag of
+SENSE adds to it. VCORE reaches only the reader, the output inverter and the hysteresis switch, so
+the trip moves by under 5 mV between VCORE 1.62 and 1.98 V.
 
-Keeping VDD free of detector current has a second purpose: the current of the VDD supply is
-then the VPGM-to-VDD cross-conduction alone, and the switch bench reads it directly. The only
-other path from VDD is the reference reset of the interlock, which conducts only while VPGM is more
-than a PMOS threshold below VDD.
+Nothing in the detector is self-biased. Both resistors are slow RC lines, though: 30 and 80 MOhm
+of 0.35 um poly with 0.1 fF/um2 to the substrate settle in microseconds, and a bias that lags VDD
+leaves the sink off while the sense device already conducts. Two choices keep VDD_OK low while
+they settle. The top seven bars of the divider lie over an n-well tied to VDD, so on a rising VDD
+TAP leads its final value and the sense device stays off until BIAS is up. The bias resistor lies
+over the substrate, so after a drop of VDD BIAS holds the sink at its old current while SENSE
+falls. The reader's PMOS is of minimum size because, with VCORE up first, nothing discharges SENSE
+until BIAS is up, and a larger gate coupled 0.75 V onto SENSE as VCORE came up.
+
+The reader and the output inverter are on VCORE. While VCORE comes up with VDD absent, RDB rides
+on VCORE through 4 um2 of PMOS gate, the output PMOS is 1 um long, and 25 um2 of NMOS gate hold
+the pin low.
+
+The detector draws 46 nA from VDD at 1.3 V (tt) and 275 nA at 3.6 V, 85 C (ff), the resistor,
+the sink and the divider in about equal parts at the trip.
+In ngspice the xhigh poly resistor has no temperature coefficient. Scratch runs with the bias
+resistor scaled by the kit's coefficient (1.10 at -40 C, 0.915 at 85 C) move the trip by 6 to
+8 mV.
+
+The table gives the rise and fall from the switch bench (`signoff sim`, one corner at a time),
+against the lowest VDD at which every read of the pattern decides, and, from scratch runs of the
+detector alone with a kit buffer on its pin, the delay from a step of VDD from 1.62 to 1.0 V,
+the highest VDD_OK while VDD stays at 1.0 V for 8 us after VCORE is up, and the time at which
+VDD_OK rises counted from the end of a 1 us VDD ramp that starts 1 us after VCORE (negative
+where it rises during the ramp).
+
+======  ========  ========  ==============  ==========  ============  ============
+Corner  Rise (V)  Fall (V)  Lowest          Step to     Stall at      Start (us)
+                            deciding (V)    1 V (ns)    1 V (mV)
+======  ========  ========  ==============  ==========  ============  ============
+tt      1.358     1.283     1.06                                      -0.19
+slow    1.562     1.476     1.26            232         0.01          0.01
+fast    1.178     1.111     0.98                                      -0.63
+sf      1.353     1.279     1.10            146         0.01          -0.14
+fs      1.386     1.306     1.20                                      -0.06
+======  ========  ========  ==============  ==========  ============  ============
+
+Over the 30 mismatch samples at tt (seeds 1 to 30) the rise has a mean of 1.357 V and a sigma of
+16 mV (1.405 V at plus three sigma), and the fall a mean of 1.281 V and a sigma of 18 mV
+(1.226 V at minus three sigma).
 
 Static current
 --------------
 
 In the idle fallback state the standing current is the tail and reference of the interlock and
 the gate pull-up, together 0.164 uA at ff, 3.6 V and 85 C (switch bench, figure
-switch_idle_ua), plus 1 nA from VCORE.
+switch_idle_ua), plus 1 nA from VCORE and the VDD_OK detector's 275 nA from VDD.
 
 Switch bench
 ------------
 
 The switch bench (benches/switch.sp) holds the power switch alone, with 20 pF and 1 MOhm on
-VPGM and kit buffers on VCORE at its inputs and outputs. It runs five transients: three
-threshold runs, then two pad runs.
+VPGM and kit buffers on VCORE at its inputs and outputs. It runs six transients: four
+threshold runs, then two pad runs. A copy of the VDD_OK detector on a VDD source of its own
+follows the same VDD, and the pad runs subtract its current from the VDD current, so that the
+current figures below are the switch's own.
 
 In two pad runs a tester behind 10 Ohm and then behind 50 Ohm is connected at 19 us at the level
 of the open pad, and ramps to 4.6 V between 20 and 22 us while the switch is on. PWSW_EN falls at
@@ -179,11 +218,12 @@ therefore starts 48 us after the pad edge.
 The interlock run ramps the pad through 10 Ohm from VDD - 0.3 V to VDD + 0.7 V at 10 mV/us with the
 switch off, and back at 20 mV/us. interlock_trip_v and interlock_release_v are VPGM - VDD where
 VPGM_HI crosses half of VCORE. The VDD_OK run ramps VDD from 0 to 2 V at 13.3 mV/us with the pad open,
-and vdd_ok_rise_v is VDD where VDD_OK crosses half of VCORE. The power-up run brings VCORE up in 100 ns
+and vdd_ok_rise_v is VDD where VDD_OK crosses half of VCORE. The same ramp from 2 V down to 0 V
+gives vdd_ok_fall_v where VDD_OK falls through half of VCORE. The power-up run brings VCORE up in 100 ns
 with VDD at 0 V, and vdd_ok_power_up_mv is the highest VDD_OK over 3 us (the project's row
 vdd_ok_power_up, at most 100 mV). A mismatch sample, where the kit's mismatch switch is on,
-stops after these three, since the mismatch rows are the interlock trip and
-the VDD_OK rise.
+stops after these four, since the mismatch rows are the interlock trip and
+the VDD_OK rise and fall.
 
 Results
 -------
