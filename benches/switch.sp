@@ -71,7 +71,7 @@ alterparam padt3=110u
 alterparam padt4=160u
 alterparam pad2={vdd-0.3}
 reset
-tran 10n 160u
+tran 10n 160u 0 100n
 let is_sample = v(mmflag)[0]
 set is_sample = "$&is_sample"
 let vcore_v = v(vcore)[0]
@@ -97,7 +97,7 @@ alterparam tclose=1
 alterparam vddstart=0
 alterparam vddend=2
 reset
-tran 10n 160u
+tran 10n 160u 0 100n
 meas tran ok_at when v(vdd_ok)=v(half) rise=1
 meas tran ok_vdd find v(vdd) at=ok_at
 set vdd_ok_rise_v = "$&ok_vdd"
@@ -106,7 +106,7 @@ set vdd_ok_rise_v = "$&ok_vdd"
 alterparam vddstart=2
 alterparam vddend=0
 reset
-tran 10n 160u
+tran 10n 160u 0 100n
 meas tran ok_low_at when v(vdd_ok)=v(half) fall=1
 meas tran ok_low_vdd find v(vdd) at=ok_low_at
 set vdd_ok_fall_v = "$&ok_low_vdd"
@@ -151,7 +151,7 @@ set well = 0
 foreach source 10 50
   alterparam rsource=$source
   reset
-  tran 10n 160u
+  tran 10n 160u 0 100n
   let iswitch = i(vvdd) - i(vvddcopy)
 
   * Windows, current into vdd positive when vpgm feeds vdd. The interlock's tail node takes some

@@ -405,6 +405,40 @@ VDD_OK under the VDD at which reads decide (R24, open)
     the ramp hysteresis to 150 to 200 mV; and with VDD at 1.2 V before VCORE, VDD_OK was high
     for 4.2 us at slow before the start-up acted (detector alone, scratch).
 
+    Attempt 3, the detector now in circuits/power_switch.spice (vdd_ok_detector, commit
+    b590469): powered from VDD with nothing self-biased. A 1.5/6 um pmos has its source on VDD
+    and its gate on a tap at 0.257 VDD of an 80 MOhm divider of xhigh poly, and works against a
+    17 nA sink mirrored from a 30 MOhm resistor on VDD, so it turns on once 0.743 VDD exceeds its
+    threshold and the trip follows the corner's pmos threshold as the deciding VDD does. The
+    resistor current enters only through the logarithm of the sense device's current. A switch
+    on VDD_OK shorts 168 um of the divider's foot for the hysteresis. In the switch bench (one
+    corner a run, the tree of b590469) it rose at 1.178 (fast) to 1.562 V (slow) and fell at
+    1.111 (fast) to 1.476 V (slow), 56 mV (fs) to 173 mV (tt) above the deciding VDD, with 67 to
+    86 mV of hysteresis on the 13.3 mV/us ramps and about 30 mV held. Under 30 mismatch samples
+    at tt the rise had a sigma of 16 mV (1.405 V at three sigma) and the fall 18 mV (1.226 V at
+    minus three sigma). Scratch runs of the detector alone: the trips moved by at most 4.5 mV
+    between VCORE 1.62 and 1.98 V; on the macro's 1 us VDD ramp VDD_OK rose within 0.01 us of
+    VDD reaching its level; with VDD held at 1.0 V for 8 us after VCORE, VDD_OK stayed under
+    0.02 mV at slow and sf; after a step from 1.62 to 1.0 V it fell in 232 ns at slow and 146 ns
+    at sf. The standby bench at fast gave 0.633 uA for the macro against 0.357 uA. On the way:
+    a sense gate at VSS with a resistor-fed mirror fell at 1.184 V at fs, 66 mV short, because
+    its trip rose from 0.07 V over the threshold cold to 0.28 V hot; a reference fed from VCORE
+    moved the trip by 40 to 80 mV over VCORE; a resistor in the sense device's source gave
+    0.92 V at fs and 2.0 V at sf. With both resistors on the substrate they are RC lines of
+    about 9 us, so with VDD stalled at 1.0 V at sf the tap lagged and the sense device was on
+    while the sink was still off, and VDD_OK stood high from 1.64 us; the top seven bars of the
+    divider over an n-well on VDD make the tap lead VDD on a rise and cured it, while the bias
+    line stays on the substrate so that the sink holds after a drop. A 2/0.5 reader pmos let a
+    rising VCORE couple 0.75 V onto the sense node and raised VDD_OK for 3 us in the slow stall,
+    and took 323 ns to fall after the step; a minimum reader and 4 um2 from VCORE to its output
+    mended both. One version fell 22 mV short at fs, mended by half the hysteresis step and a
+    higher tap. The switch bench then read zero cross-conduction, because the detector's 88 nA
+    from VDD masked it; the bench now places a copy of the detector on a VDD source of its own
+    and takes its current off, and the cross-conduction and idle figures are again those of the
+    switch alone. ngspice leaves out the xhigh poly's temperature coefficient; scaling the bias
+    resistor by the kit's coefficient (1.10 at -40 C, 0.915 at 85 C) moved the trips by 6 to
+    8 mV in scratch runs.
+
 Decision check passed a wrong word at sf, 1.0 V
     In the stall run of ``make supply`` at sf (commit 6cd5a28), with VDD held at 1.0 V for 8 us
     and the chip's power-good high, VDD_OK rose, the load ran at 1.0 V and ended with ready high
