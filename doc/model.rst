@@ -209,4 +209,6 @@ about 8 s and the comparator alone about 3 s a mode. With the read reference ent
 the PVR length (the planted fault read_reference_pvr_length, applied to a copy with the column
 drawn again), the model's read trip is 9.920 kOhm at tt and 10.549 kOhm at sf, outside the
 window of 2 to 5 kOhm, against transient trips of 9.347 and 9.699 kOhm. The other corners
-were not run with the fault.
+were not run with the fault. In CI the planted fault read_reference_pvr_length_model holds the model's
+read trip to the row read_trip_model (2 to 5 kOhm at every corner), next to
+read_reference_pvr_length, which holds the transistors' trip to read_trip.
