@@ -19,19 +19,20 @@ xbias BIAS BIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.1218 a
 xsink SENSE BIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * sense divider, TAP at 0.257 vdd, 0.245 vdd while VDD_OK is high
-* 10.9 mm of 0.35 um xhigh poly, about 80 megohm, 54 na at 3.6 v and 85 c. The top seven bars lie over
+* 5.4 mm of 0.35 um xhigh poly, about 40 megohm, 108 na at 3.6 v and 85 c. The top seven bars lie over
 * an n-well on vdd so that TAP leads vdd on a fast rise and the sense device stays off until BIAS is up.
-xtop1 VDD TOP1 VDD sky130_fd_pr__res_xhigh_po w=0.35 l=1000
-xtop2 TOP1 TOP2 VDD sky130_fd_pr__res_xhigh_po w=0.35 l=1000
-xtop3 TOP2 TOP3 VDD sky130_fd_pr__res_xhigh_po w=0.35 l=1000
-xtop4 TOP3 TOP4 VDD sky130_fd_pr__res_xhigh_po w=0.35 l=1000
-xtop5 TOP4 TOP5 VDD sky130_fd_pr__res_xhigh_po w=0.35 l=1000
-xtop6 TOP5 TOP6 VDD sky130_fd_pr__res_xhigh_po w=0.35 l=1000
-xtop7 TOP6 TOP7 VDD sky130_fd_pr__res_xhigh_po w=0.35 l=1000
-xtop8 TOP7 TAP VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1000
-xbottom TAP HYST VSS sky130_fd_pr__res_xhigh_po w=0.35 l=2596
-xhyst HYST VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=168
-* hysteresis: shorting 168 um of the bottom lowers TAP by 1.2% of vdd, about 40 mv at the trip
+* Twice this length kept TAP above its level for 7 us after a 1 us rise at slow, and VDD_OK fell again.
+xtop1 VDD TOP1 VDD sky130_fd_pr__res_xhigh_po w=0.35 l=500
+xtop2 TOP1 TOP2 VDD sky130_fd_pr__res_xhigh_po w=0.35 l=500
+xtop3 TOP2 TOP3 VDD sky130_fd_pr__res_xhigh_po w=0.35 l=500
+xtop4 TOP3 TOP4 VDD sky130_fd_pr__res_xhigh_po w=0.35 l=500
+xtop5 TOP4 TOP5 VDD sky130_fd_pr__res_xhigh_po w=0.35 l=500
+xtop6 TOP5 TOP6 VDD sky130_fd_pr__res_xhigh_po w=0.35 l=500
+xtop7 TOP6 TOP7 VDD sky130_fd_pr__res_xhigh_po w=0.35 l=500
+xtop8 TOP7 TAP VSS sky130_fd_pr__res_xhigh_po w=0.35 l=500
+xbottom TAP HYST VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1298
+xhyst HYST VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=84
+* hysteresis: shorting 84 um of the bottom lowers TAP by 1.2% of vdd, about 40 mv at the trip
 xhystsw HYST VDD_OK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Sense pmos. It conducts the sink current once vdd exceeds its own threshold by the 0.26 vdd on TAP,
