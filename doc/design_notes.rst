@@ -439,6 +439,24 @@ VDD_OK under the VDD at which reads decide (R24, open)
     resistor by the kit's coefficient (1.10 at -40 C, 0.915 at 85 C) moved the trips by 6 to
     8 mV in scratch runs.
 
+    VDD_OK fell again after the start (attempt 3, second version). The macro bench at slow on
+    commit 320478d met every row, but ready rose at 16.4 us against 11.5 us. A rerun of its
+    power-up deck with the detector's nodes saved showed VDD_OK rise at 1.31 us, fall at 3.81 us
+    and rise again at 8.67 us, with VDD steady at 1.62 V from 1.3 us: the divider's top bars over
+    the VDD well lifted TAP to 0.57 V at 2.6 us against 0.40 V at rest, and once BIAS came up the
+    sink won until TAP had settled, about 7 us, because at slow VDD ends only 60 mV above the
+    trip. The scratch start runs had measured the first rise only. Scratch runs of the detector
+    alone on the macro's ramp and on a 1.0 V stall at the five corners tried the number of
+    divider bars over the well (2 to 7 of 8; under 7 VDD_OK rose during the stall at tt, fast
+    and sf), bias bars over the well (3, 5 or all 10; the glitch stayed, or with all ten VDD_OK
+    no longer fell after a step at fast and tt) and the divider's length. Fix: the divider at
+    half its length, 40 MOhm in 5.4 mm, so that it settles four times faster with the same ratio.
+    VDD_OK then rose once at every corner and stayed high to 30 us, stayed low through the stall
+    at every corner, and fell 105 to 223 ns after a step to 1.0 V (1.44 us from 3.6 V at fast).
+    A quarter of the length let VDD_OK rise during the stall at fast. The switch bench on commit
+    512522a gives rises of 1.173 (fast) to 1.554 V (slow) and falls of 1.117 (fast) to 1.486 V
+    (slow), and the standby bench 0.686 uA at fast.
+
 Decision check passed a wrong word at sf, 1.0 V
     In the stall run of ``make supply`` at sf (commit 6cd5a28), with VDD held at 1.0 V for 8 us
     and the chip's power-good high, VDD_OK rose, the load ran at 1.0 V and ended with ready high

@@ -129,47 +129,52 @@ thus the PMOS threshold of the corner divided by 0.743, and the resistor current
 through the logarithm of the sense device's current. This follows the lowest VDD at which every
 read of the macro decides, which is the PMOS threshold of the corner plus 0.14 to 0.25 V.
 
-While VDD_OK is high, an NMOS shorts the lowest 168 um of the divider and TAP drops to 0.245 VDD,
-which gives about 30 mV of hysteresis at tt with VDD held, 30 to 38 mV on a ramp of 1.33 mV/us
-(tt, slow and fast) and 67 to 86 mV on the 13.3 mV/us ramps of the switch bench, where the lag of
-SENSE adds to it. VCORE reaches only the reader, the output inverter and the hysteresis switch, so
+While VDD_OK is high, an NMOS shorts the lowest 84 um of the divider and TAP drops to 0.245 VDD,
+which gives about 30 mV of hysteresis at tt with VDD held and 55 to 68 mV on the 13.3 mV/us
+ramps of the switch bench, where the lag of SENSE adds to it. VCORE reaches only the reader, the output inverter and the hysteresis switch, so
 the trip moves by under 5 mV between VCORE 1.62 and 1.98 V.
 
-Nothing in the detector is self-biased. Both resistors are slow RC lines, though: 30 and 80 MOhm
+Nothing in the detector is self-biased. Both resistors are slow RC lines, though: 30 and 40 MOhm
 of 0.35 um poly with 0.1 fF/um2 to the substrate settle in microseconds, and a bias that lags VDD
 leaves the sink off while the sense device already conducts. Two choices keep VDD_OK low while
 they settle. The top seven bars of the divider lie over an n-well tied to VDD, so on a rising VDD
 TAP leads its final value and the sense device stays off until BIAS is up. The bias resistor lies
 over the substrate, so after a drop of VDD BIAS holds the sink at its old current while SENSE
 falls. The reader's PMOS is of minimum size because, with VCORE up first, nothing discharges SENSE
-until BIAS is up, and a larger gate coupled 0.75 V onto SENSE as VCORE came up.
+until BIAS is up, and a larger gate coupled 0.75 V onto SENSE as VCORE came up. The divider's
+length is a compromise between the two dangers: at 10.9 mm TAP stayed above its level for about
+7 us after the macro's 1 us VDD ramp at slow, where VDD ends only 60 mV above the trip, and
+VDD_OK rose, fell when BIAS came up and rose again 7.4 us later; at 2.7 mm it no longer led VDD
+long enough, and VDD_OK rose at fast with VDD held at 1.0 V.
 
 The reader and the output inverter are on VCORE. While VCORE comes up with VDD absent, RDB rides
 on VCORE through 4 um2 of PMOS gate, the output PMOS is 1 um long, and 25 um2 of NMOS gate hold
 the pin low.
 
-The detector draws 46 nA from VDD at 1.3 V (tt) and 275 nA at 3.6 V, 85 C (ff), the resistor,
-the sink and the divider in about equal parts at the trip.
+The detector draws about 330 nA from VDD at 3.6 V and 85 C (ff): the standby bench gives 0.686 uA
+for the macro with it and 0.357 uA with the detector that it replaced.
 In ngspice the xhigh poly resistor has no temperature coefficient. Scratch runs with the bias
 resistor scaled by the kit's coefficient (1.10 at -40 C, 0.915 at 85 C) move the trip by 6 to
 8 mV.
 
-The table gives the rise and fall from the switch bench (`signoff sim`, one corner at a time),
-against the lowest VDD at which every read of the pattern decides, and, from scratch runs of the
-detector alone with a kit buffer on its pin, the delay from a step of VDD from 1.62 to 1.0 V,
-the highest VDD_OK while VDD stays at 1.0 V for 8 us after VCORE is up, and the time at which
-VDD_OK rises counted from the end of a 1 us VDD ramp that starts 1 us after VCORE (negative
-where it rises during the ramp).
+The table gives the rise and fall from the switch bench (`signoff sim`, one corner at a time, on
+commit 512522a), against the lowest VDD at which every read of the pattern decides, and, from
+scratch runs of the detector alone at the same commit with a kit buffer on its pin, the delay
+from a step of VDD from the corner's level to 1.0 V in 10 ns,
+the highest VDD_OK while VDD stays at 1.0 V for 8 us after VCORE is up (the bump that VCORE's
+own rise leaves on the pin), and the time at which VDD_OK rises counted from the end of the
+macro's VDD ramp, 0.3 to 1.3 us with VCORE up at 0.1 us (negative where it rises during the
+ramp). In these start runs VDD_OK rose once and stayed high to 30 us at every corner.
 
 ======  ========  ========  ==============  ==========  ============  ============
 Corner  Rise (V)  Fall (V)  Lowest          Step to     Stall at      Start (us)
                             deciding (V)    1 V (ns)    1 V (mV)
 ======  ========  ========  ==============  ==========  ============  ============
-tt      1.358     1.283     1.06                                      -0.19
-slow    1.562     1.476     1.26            232         0.01          0.01
-fast    1.178     1.111     0.98                                      -0.63
-sf      1.353     1.279     1.10            146         0.01          -0.14
-fs      1.386     1.306     1.20                                      -0.06
+tt      1.351     1.291     1.06            105         28            -0.12
+slow    1.554     1.486     1.26            223         36            0.39
+fast    1.173     1.117     0.98            1440        15            -0.58
+sf      1.346     1.287     1.10            142         18            -0.07
+fs      1.379     1.314     1.20            146         38            0.02
 ======  ========  ========  ==============  ==========  ============  ============
 
 Over the 30 mismatch samples at tt (seeds 1 to 30) the rise has a mean of 1.357 V and a sigma of

@@ -9,11 +9,11 @@ module efuse128 #(
   parameter real UNBLOWN_OHMS        = 275.0,
   parameter real BLOWN_OHMS          = 20000.0,
 
-  // Supplies and power switch. VDD_OK rises at 1.358 V and falls at 1.283 V on the switch
+  // Supplies and power switch. VDD_OK rises at 1.351 V and falls at 1.291 V on the switch
   // bench's ramps at tt. VDD_DECIDE_VOLTS is the lowest VDD at which every read of the macro
   // bench's pattern decides at tt.
-  parameter real VDD_OK_RISE_VOLTS   = 1.358,
-  parameter real VDD_OK_FALL_VOLTS   = 1.283,
+  parameter real VDD_OK_RISE_VOLTS   = 1.351,
+  parameter real VDD_OK_FALL_VOLTS   = 1.291,
   parameter real VDD_DECIDE_VOLTS    = 1.06,
   parameter real INTERLOCK_VOLTS     = 0.1,
   parameter real PROGRAM_VOLTS       = 4.6,
