@@ -334,7 +334,7 @@ Links disturbed by a pad-first power-up at fs (startup_quiet)
     The price is a slower answer to losing VCORE, 1.6 us in place of 0.65 us at ss, -40 C and VHI
     1.62 V, which no row depends on.
 
-VDD_OK under the VDD at which reads decide (R24, open)
+VDD_OK under the VDD at which reads decide (R24)
     VDD_OK rises at 0.95 V at sf, where a read with the legs at 20 and 24 mV at the strobe does
     not decide, and it has no hysteresis. A scratch bench through the column's drive chain on
     the extracted column, with the latch preset against the expected answer and VDD stepped down
@@ -457,6 +457,13 @@ VDD_OK under the VDD at which reads decide (R24, open)
     512522a gives rises of 1.173 (fast) to 1.554 V (slow) and falls of 1.117 (fast) to 1.486 V
     (slow), and the standby bench 0.686 uA at fast.
 
+    The stall runs of ``make supply`` on commit 512522a: with VDD held at 1.0 V for 8 us at sf
+    and at slow, VDD_OK stayed low, the switch stayed open and the load ran once VDD was up,
+    with no wrong bit. With VDD held at 1.4 V at slow, under the ramp trip of 1.554 V, VDD_OK
+    was high for a time about 3.8 us into the start and the switch closed: the divider has
+    settled by then while the bias line has not, and the sink is still weak. Reads decide at
+    1.4 V at slow (1.26 V), and the load ended with no wrong bit. Not mended.
+
 Decision check passed a wrong word at sf, 1.0 V
     In the stall run of ``make supply`` at sf (commit 6cd5a28), with VDD held at 1.0 V for 8 us
     and the chip's power-good high, VDD_OK rose, the load ran at 1.0 V and ended with ready high
@@ -466,6 +473,8 @@ Decision check passed a wrong word at sf, 1.0 V
     decision check catches a comparator that does not decide, not one that decides wrong, and
     only a VDD_OK above the lowest deciding VDD (1.10 V at sf) removes this case. It stays a
     listed miss of the stall bench, and VDD_OK's level stands on signoff/pending.
+    With the third VDD_OK detector (commit 512522a) the same stall run keeps VDD_OK low until
+    VDD is up, and the load ends with no wrong bit.
 
 Column layout
 ~~~~~~~~~~~~~

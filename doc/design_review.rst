@@ -230,28 +230,31 @@ and names its row on signoff/pending.
      - Built: every read presets the sense latches while the legs are held at VSS, each row of
        the load is read twice, with the latches preset to 0 and then to 1, and written only when
        both words agree; a row that disagrees is read again, and load_error rises at the fourth
-       disagreement. Not built: a VDD_OK that rises above the lowest VDD at which every read
-       decides (0.98 V at fast to 1.26 V at slow) and under 1.62 V with hysteresis. The first
-       attempt met the five corners but moved with VCORE and started too slowly. The second,
-       powered from VDD, met the five corners and held within 15 mV over VCORE 1.62 to 1.98 V,
-       but its rise spread to 1.874 V at three sigma under mismatch and it raised VDD_OK for
-       1.5 us with VDD held at 1.0 V at sf (design notes, VDD_OK under the VDD at which reads
-       decide). The requirement stands on signoff/pending.
+       disagreement. And a VDD_OK detector powered from VDD, whose trip follows the pmos
+       threshold of the corner as the deciding VDD does: on the switch bench's ramps it rises at
+       1.173 (fast) to 1.554 V (slow) and falls at 1.117 to 1.486 V, at least 50 mV above the
+       lowest VDD at which every read decides at each corner (rows vdd_ok_fall_tt to
+       vdd_ok_fall_fs), with 55 to 68 mV of hysteresis. Two earlier detectors were set aside
+       (design notes, VDD_OK under the VDD at which reads decide).
      - the logic bench (VDD_OK high with strobes that cannot decide, then VDD up: no wrong word
-       with ready high); the stall runs of ``make supply`` at sf and slow, where the run at sf
-       with VDD held at 1.0 V still ends with 110 wrong shadow bits and ready high, because the
-       comparator decides there on its own offset (a listed miss, doc/supply_cases.rst)
+       with ready high); the switch bench's rows at every corner and under mismatch at tt; the
+       stall runs of ``make supply`` at sf and slow on commit 512522a, where with VDD held at
+       1.0 V VDD_OK stays low, the load waits for VDD and ends with no wrong bit
+       (doc/supply_cases.rst). With VDD held at 1.4 V at slow, VDD_OK was high for a time about
+       3.8 us into the start, under its ramp trip but above the 1.26 V at which reads decide
+       there; the load still ended with no wrong bit.
    * - R34
      - Below about 1.15 V at slow the control shifters no longer swing, so neither the preset nor
        the strobe reaches the latch; both reads of a row then give the word that the latch held,
-       they agree, and a stale word is written. The present VDD_OK trips at 0.95 V in DC at slow
-       and stays high for over 400 us after a step to 1.0 V.
+       they agree, and a stale word is written. The first VDD_OK tripped at 0.95 V in DC at slow
+       and stayed high for over 400 us after a step to 1.0 V.
      - breaks the decision check under a deep dip or stall
-     - Asked: a VDD_OK that falls above the presets' floor at every corner and at three sigma,
-       and within 300 ns of a step from 1.62 to 1.0 V. Not built, with R24's detector.
-     - signoff/pending. No run here shows it: the stall runs reach 1.0 V from below, and at slow
-       VDD_OK then stays low until VDD is up; a dip from 1.62 V to 1.0 V on transistors is not
-       built
+     - Built with R24's detector: VDD_OK falls at 1.486 V at slow, above the presets' floor,
+       and at three sigma under mismatch at tt above 1.11 V (row vdd_ok_fall_3sigma); after a
+       step of VDD to 1.0 V it falls in 223 ns at slow and 142 ns at sf.
+     - the switch bench's fall rows; scratch runs of the detector alone for the step
+       (doc/power_switch.rst, VDD_OK). A dip from 1.62 V to 1.0 V of the whole macro on
+       transistors is not built.
    * - R25
      - In a mismatch sample the trip bench's static trip and its transient trip came from
        different draws, because the reads deck placed about 90 drive-chain instances ahead of the

@@ -12,7 +12,7 @@ the corners at 1.62 V only). Its open-pad run enters program mode with the pad o
 for two pulses: open_pad_pulses counts pulses that reached the macro and
 open_pad_link_max_mv is the largest voltage across any link.
 
-Run by ``make supply`` at commit 27256ef with the extracted column and the other blocks'
+Run by ``make supply`` at commit 512522a with the extracted column and the other blocks'
 schematics, outside CI. Failures are listed as they were printed.
 
 Not run at that commit: supply at tt, supply at slow, supply at fs.
@@ -20,14 +20,14 @@ Not run at that commit: supply at tt, supply at slow, supply at fs.
 stall, sf
 ---------
 
-    stall_1v0_ready_rises=1, stall_1v0_wrong_at_ready=110, stall_1v0_wrong_at_end=110, stall_1v0_vdd_ok_high=1, stall_1v0_switch_on=1, stall_1v0_load_error=0, stall_1v0_ready_us=9.3789, stall_1v4_ready_rises=1, stall_1v4_wrong_at_ready=0, stall_1v4_wrong_at_end=0, stall_1v4_vdd_ok_high=1, stall_1v4_switch_on=1, stall_1v4_load_error=0, stall_1v4_ready_us=8.9282, open_pad_pulses=0, open_pad_link_max_mv=0.066697, open_pad_rail_max_v=1.6223
+    stall_1v0_ready_rises=1, stall_1v0_wrong_at_ready=0, stall_1v0_wrong_at_end=0, stall_1v0_vdd_ok_high=0, stall_1v0_switch_on=0, stall_1v0_load_error=0, stall_1v0_ready_us=17.778, stall_1v4_ready_rises=1, stall_1v4_wrong_at_ready=0, stall_1v4_wrong_at_end=0, stall_1v4_vdd_ok_high=1, stall_1v4_switch_on=1, stall_1v4_load_error=0, stall_1v4_ready_us=9.0782, open_pad_pulses=0, open_pad_link_max_mv=0.066723, open_pad_rail_max_v=1.6223
 
 stall, slow
 -----------
 
-    stall_1v0_ready_rises=1, stall_1v0_wrong_at_ready=0, stall_1v0_wrong_at_end=0, stall_1v0_vdd_ok_high=0, stall_1v0_switch_on=0, stall_1v0_load_error=0, stall_1v0_ready_us=20.378, stall_1v4_ready_rises=1, stall_1v4_wrong_at_ready=0, stall_1v4_wrong_at_end=0, stall_1v4_vdd_ok_high=0, stall_1v4_switch_on=0, stall_1v4_load_error=0, stall_1v4_ready_us=19.328, open_pad_pulses=0, open_pad_link_max_mv=0.15855, open_pad_rail_max_v=1.6225
+    stall_1v0_ready_rises=1, stall_1v0_wrong_at_ready=0, stall_1v0_wrong_at_end=0, stall_1v0_vdd_ok_high=0, stall_1v0_switch_on=0, stall_1v0_load_error=0, stall_1v0_ready_us=18.328, stall_1v4_ready_rises=1, stall_1v4_wrong_at_ready=0, stall_1v4_wrong_at_end=0, stall_1v4_vdd_ok_high=1, stall_1v4_switch_on=1, stall_1v4_load_error=0, stall_1v4_ready_us=18.028, open_pad_pulses=0, open_pad_link_max_mv=0.11132, open_pad_rail_max_v=1.6224
 
 stall, fast
 -----------
 
-    open_pad_pulses=0, open_pad_link_max_mv=0.039557, open_pad_rail_max_v=3.6011
+    open_pad_pulses=0, open_pad_link_max_mv=0.039448, open_pad_rail_max_v=3.6016
