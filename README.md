@@ -107,13 +107,13 @@ of the power-up, with each row read twice, and the supply current of a row read 
 9.7 mA (fast; the row is judged at tt).
 
 Runs outside CI: `make mismatch` at commit 7845196 (doc/mismatch.rst) and the stall and open-pad
-runs of `make supply` at commit 27256ef (doc/supply_cases.rst). With power-good held high and
-VDD stalled at 1.0 V at sf, VDD_OK rose, the comparators decided on their own offset, both
-reads of every row agreed and the load ended with 110 wrong shadow bits and ready high; this is a
-listed miss, and VDD_OK's level stands on signoff/pending. The other stall runs (1.4 V at sf,
-1.0 and 1.4 V at slow) ended with every shadow bit right, and no program request with the pad
-open reached the macro (at most 0.16 mV on any link). The supply bench's dip and ramp and `make
-crossings` were last run at commit bd984bb, before the sequencer and the sense amplifier changed.
+runs of `make supply` at commit 512522a (doc/supply_cases.rst). With power-good held high and
+VDD stalled at 1.0 V at sf and at slow, VDD_OK stayed low and the load ran once VDD was up, with
+every shadow bit right; the same run at sf with the first VDD_OK detector had ended with 110
+wrong shadow bits and ready high. With VDD held at 1.4 V every shadow bit was right too, and no
+program request with the pad open reached the macro (at most 0.11 mV on any link). The supply
+bench's dip and ramp and `make crossings` were last run at commit bd984bb, before the sequencer
+and the sense amplifier changed.
 
 ### Time
 
