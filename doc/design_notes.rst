@@ -731,6 +731,29 @@ CPU time by bench
     and 181.2 CPU-minutes, 94.3 of them in the macro bench. The CPU time stays on
     signoff/pending.
 
+Fifth round of cuts
+    The macro's program run now starts at 800 ns in slots of 350 ns (test_pgm 50 ns into the
+    slot) in place of 1000 ns and 450 ns, 7.3 us against 9.3 us; the macro bench at slow met
+    every row with it, with the selected link at 0.887 of the pad. The standby bench's transient
+    has a largest step of 10 ns in place of 1 ns: 90 s of CPU at fast against 300 s, and
+    0.35676 against 0.35709 uA. The switch bench's 160 us ramps have a largest step of 100 ns in
+    place of 10 ns: 72 s of CPU at slow against 160 to 290 s a corner with the new VDD_OK
+    detector, the VDD_OK rise at 1.5619 against 1.5621 V and the contention at 0.384 against
+    0.435 us (commit 320478d). Timed by hand, ngspice reads the macro's deck in about 180 s in
+    its default mode, because the kit's transistors hold their model bins inside each subcircuit
+    and every instance gets copies; the sign-off's own .spiceinit already sets the HSPICE mode
+    (ngbehavior hsa), in which the same deck is read in a few seconds with the same figures, so
+    no bench gained from it.
+
+    The clean-clone CI run at commit 16e13dd was green but took 45.6 minutes and 270.1
+    CPU-minutes against 29.0 and 181.2 at 4f8f9a4: the macro bench 133.7 CPU-minutes against
+    94.3, the unchanged trip bench 38.8 against 22.5, the startup bench 29.2 against 21.0, the
+    planted faults 27.4 against 10.0 with one more, while the standby bench fell to 1.3 from
+    3.5. Alone after the run, the trip search at slow took 78.7 s of CPU against 73.0 s when it
+    was last timed. The growth of a bench that did not change points at the machine and at more
+    benches sharing the cores; the wall time ended with the startup bench at sf alone for
+    several minutes. The CPU time stands on signoff/pending.
+
 Open failures
 ~~~~~~~~~~~~~
 

@@ -170,7 +170,8 @@ Results
 -------
 
 ``signoff sim`` of the bench at each corner, one corner a run, with the extracted column and
-the other blocks' schematics, on the tree of commit 6a71064. The transistor
+the other blocks' schematics, on the tree of commit 6a71064. The model bench of the clean-clone
+CI run at commit 16e13dd printed the same figures. The transistor
 trips are the transient trip of the column with its drive chain and, for reference only, the
 column's static crossing, which the model does not use.
 

@@ -177,9 +177,9 @@ sf      1.346     1.287     1.10            142         18            -0.07
 fs      1.379     1.314     1.20            146         38            0.02
 ======  ========  ========  ==============  ==========  ============  ============
 
-Over the 30 mismatch samples at tt (seeds 1 to 30) the rise has a mean of 1.357 V and a sigma of
-16 mV (1.405 V at plus three sigma), and the fall a mean of 1.281 V and a sigma of 18 mV
-(1.226 V at minus three sigma).
+Over the 30 mismatch samples at tt (seeds 1 to 30) of the clean-clone CI run at commit 16e13dd
+the rise has a mean of 1.350 V and a sigma of 16 mV (1.398 V at plus three sigma), and the fall
+a mean of 1.289 V and a sigma of 18 mV (1.234 V at minus three sigma).
 
 Static current
 --------------
@@ -253,7 +253,7 @@ The two trip values are at 3.6 V and at 1.62 V. The longest contention is always
 VDD at 3.6 V, where the pad rises only 1 V over its 2 us edge; with VDD at 1.62 V it is 0.35 to
 0.43 us. VPGM_HI stayed at VCORE (reverse_flag_fraction 1) in every run. In the 30 mismatch
 samples at tt (seeds 1 to 30) the interlock trip has a mean of 0.100 V and a sigma of 9.3 mV
-(0.072 to 0.128 V at three sigma), and VDD_OK rises at 1.19 to 1.21 V at three sigma.
+(0.072 to 0.128 V at three sigma), and VDD_OK rises at 1.302 to 1.398 V at three sigma.
 
 The bench was checked against broken copies of the block (scratch runs of `signoff sim` on a
 copy of the circuits, slow corner). The first design, whose fine interlock

@@ -38,7 +38,7 @@ architecture's plan had one ninth row driver for both.
 
 ## Results
 
-Figures from `.ci/run` on a clean clone at commit 4f8f9a4 (`signoff run` of each configuration in
+Figures from `.ci/run` on a clean clone at commit 16e13dd (`signoff run` of each configuration in
 signoff/, eight cores), which ended in SIGNOFF PASS on all three with every planted fault caught.
 In every bench of signoff/efuse128.toml that holds the column, the column is Magic's extraction
 of the drawn layout, with the fingers of each transistor merged and every extracted capacitance
@@ -56,15 +56,15 @@ given. Rows not yet met or built, and the project's open items, stand in signoff
 | read_trip_3sigma (stretch) | 2 to 5 kOhm | 2.90 to 3.38 | tt, 30 samples, seeds 1 to 30 | extracted | met |
 | program_selected | 0.6 or more | 0.809 | slow, 85 C | schematic (no column in the bench) | met |
 | program_unselected | under 50 mV | 16.3 mV | slow, -40 C | schematic (no column in the bench) | met |
-| standby_current | under 1 uA | 0.357 uA | fast | extracted | met |
+| standby_current | under 1 uA | 0.686 uA | fast | extracted | met |
 | switch_cross_program | under 1 uA | 0.00016 uA | sf | no column in the bench | met |
 | switch_cross_fallback | under 1 uA | 0.00028 uA | sf | no column in the bench | met |
 | read_supply | under 15 mA | 2.69 mA | tt | extracted | met |
 | unblown_link_current | under 2 mA | 0.517 mA | fast | extracted | met |
-| startup_fallback | under 100 mV | 0.86 mV | fs | extracted | met |
-| startup_quiet | under 50 mV | 0.35 mV | slow | extracted | met |
+| startup_fallback | under 100 mV | 0.50 mV | fs | extracted | met |
+| startup_quiet | under 50 mV | 0.32 mV | fs | extracted | met |
 | read_access | under 200 ns | 55.7 ns | slow | extracted | met |
-| model_agreement | under 15% | 6.34% | sf | extracted | met |
+| model_agreement | under 15% | 12.65% | sf | extracted | met |
 | logic_bench (logic.failures) | 0 | 0 of 383 checks | Icarus, no corner | RTL | met |
 | logic_reset (reset.unknown_outputs) | 0 | 0 of 218 samples | Icarus, no corner | RTL | met |
 | flow_route | 0 | 0 | stock OpenROAD flow, sky130hd | routed sequencer | met |
@@ -75,16 +75,19 @@ Rows of the project's own configuration, from the same run:
 
 | Row | Limit | Figure | Corner | Column |
 |---|---|---|---|---|
-| read_trip_3sigma_model_low, _high (stretch) | 2 to 5 kOhm | 2.75 to 3.71 | model, fast and slow | extracted |
-| pvr_trip_3sigma_model_low, _high (stretch) | 8 to 12 kOhm | 8.56 to 11.12 | model, fast and slow | extracted |
-| switch_reverse_contention | under 2 us | 1.13 us | slow, 3.6 V | no column in the bench |
+| read_trip_model | 2 to 5 kOhm | 2.85 to 3.58 | model, fast and sf | extracted |
+| read_trip_3sigma_model_low, _high (stretch) | 2 to 5 kOhm | 2.77 to 3.75 | model, fast and slow | extracted |
+| pvr_trip_3sigma_model_low, _high (stretch) | 8 to 12 kOhm | 8.66 to 11.30 | model, fast and slow | extracted |
+| switch_reverse_contention | under 2 us | 1.09 us | slow, 3.6 V | no column in the bench |
 | switch_reverse_flag | 0.9 or more | 1 | all five, 1.62 and 3.6 V | no column in the bench |
-| switch_well_bias | under 400 mV | 245 mV | fast, 3.6 V | no column in the bench |
+| switch_well_bias | under 400 mV | 298 mV | sf, 3.6 V | no column in the bench |
 | switch_interlock_trip | 0 to 0.5 V | 0.084 to 0.117 V | all five, 1.62 and 3.6 V | no column in the bench |
 | switch_interlock_trip_3sigma | 0 to 0.5 V | 0.072 to 0.128 V | tt, 30 samples, seeds 1 to 30 | no column in the bench |
-| vdd_ok_rise | under 1.62 V | 1.55 V | fs | no column in the bench |
-| vdd_ok_power_up | under 100 mV | 54 mV | slow | no column in the bench |
-| vdd_ok_rise_3sigma | under 1.62 V | 1.21 V | tt, 30 samples, seeds 1 to 30 | no column in the bench |
+| vdd_ok_rise | under 1.62 V | 1.554 V | slow | no column in the bench |
+| vdd_ok_power_up | under 100 mV | 45 mV | fs | no column in the bench |
+| vdd_ok_rise_3sigma | under 1.62 V | 1.398 V | tt, 30 samples, seeds 1 to 30 | no column in the bench |
+| vdd_ok_fall_tt, _slow, _fast, _sf, _fs | 1.11, 1.31, 1.03, 1.15, 1.25 V or more | 1.291, 1.486, 1.117, 1.287, 1.314 V | one corner each | no column in the bench |
+| vdd_ok_fall_3sigma | 1.11 V or more | 1.234 V | tt, 30 samples, seeds 1 to 30 | no column in the bench |
 | verify_held_while_pad_driven | 0 answers | 0 | all five | extracted |
 | pvr_trip, read_trip (signoff/crossings.toml) | as above | 8.02 to 11.67, 2.53 to 3.77 kOhm | ss with resistors low at 1.62 V and -40 C, ff with resistors high at 3.6 V and 85 C | extracted |
 | column_read_access (signoff/efuse_column.toml) | under 200 ns | 56.9 ns | slow | extracted, column alone |
@@ -99,10 +102,10 @@ bench now takes it 20 ns after the strobe (doc/design_notes.rst).
 
 The drawn column (signoff/efuse_column.toml) passed DRC (the kit's KLayout deck and Magic's full
 rules) and LVS against its schematic, in 17501 um2 (doc/layout.png, made by layout/plot.py).
-The four planted faults were caught in the same run.
+The five planted faults were caught in the same run.
 
 The selected link saw at least 0.815 of the pad voltage in every program pulse of the macro
-bench (fast). The shadow registers were loaded 10.33 us (tt) to 11.48 us (slow) after the start
+bench (fast). The shadow registers were loaded 10.33 us (tt) to 10.78 us (fast) after the start
 of the power-up, with each row read twice, and the supply current of a row read was at most
 9.7 mA (fast; the row is judged at tt).
 
@@ -117,34 +120,37 @@ and the sense amplifier changed.
 
 ### Time
 
-The clean-clone CI run at commit 4f8f9a4 took 29.0 minutes of wall time and 181.2 CPU-minutes
+The clean-clone CI run at commit 16e13dd took 45.6 minutes of wall time and 270.1 CPU-minutes
 (user plus system, as ../shared/tools/clean-ci prints it) on eight cores with nothing else
-running, against the aims of 30 minutes and 130 CPU-minutes; the CPU time stands on
-signoff/pending. The run before it, at commit 2c940cb, printed the same figure for every row and
-took 31.9 minutes and 198.9 CPU-minutes, so the machine's speed moves both by about a tenth. CPU
-time of each bench in the run at 4f8f9a4, from samples of /proc twice a second by
-tools/cpu_by_bench.py (179.6 of the 181.2 minutes were seen; the rest went to processes shorter
-than a poll):
+running. That is over the aims of 30 minutes and 130 CPU-minutes, and over the 150 CPU-minutes
+that the project allows itself; both stand on signoff/pending (ci_time). The run before, at
+commit 4f8f9a4, took 29.0 minutes and 181.2 CPU-minutes. CPU time of each bench in the run at
+16e13dd, from samples of /proc twice a second by tools/cpu_by_bench.py (267.7 of the 270.1
+minutes were seen), with the run at 4f8f9a4 beside it:
 
-| Bench or step | CPU-minutes |
-|---|---|
-| macro (two runs at each of five corners) | 94.3 |
-| trip (five corners, 30 mismatch samples at tt) | 22.5 |
-| startup (five corners) | 21.0 |
-| switch (15 corner runs, 30 samples) | 14.8 |
-| planted faults read_reference_pvr_length and refcell_select_narrow | 10.0 |
-| flow (stock OpenROAD flow) | 4.1 |
-| standby (fast) | 3.5 |
-| model (five corners) | 2.5 |
-| make test, make build and the rest outside sign-off | 2.0 |
-| trip in signoff/crossings.toml (two corners) | 1.9 |
-| column (signoff/efuse_column.toml, five corners) | 1.4 |
-| access (slow) | 0.9 |
-| program, logic, reset, DRC, LVS, extraction and the other faults | 0.7 |
+| Bench or step | CPU-minutes at 16e13dd | at 4f8f9a4 |
+|---|---|---|
+| macro (two runs at each of five corners) | 133.7 | 94.3 |
+| trip (five corners, 30 mismatch samples at tt) | 38.8 | 22.5 |
+| startup (five corners) | 29.2 | 21.0 |
+| switch (15 corner runs, 30 samples) | 14.4 | 14.8 |
+| planted faults read_reference_pvr_length and refcell_select_narrow | 20.2 | 10.0 |
+| planted fault read_reference_pvr_length_model | 7.2 | not in the run |
+| model (five corners) | 5.1 | 2.5 |
+| flow (stock OpenROAD flow) | 4.8 | 4.1 |
+| trip in signoff/crossings.toml (two corners) | 4.3 | 1.9 |
+| column (signoff/efuse_column.toml, five corners) | 2.2 | 1.4 |
+| access (slow) | 1.7 | 0.9 |
+| standby (fast) | 1.3 | 3.5 |
+| make test, make build, program, logic, reset, DRC, LVS, extraction, the other faults and the time no poll saw | 7.2 | 4.3 |
 
-The macro bench alone takes 94 of the 181 CPU-minutes, which leaves 36 of the aim's 130 for
-everything else, so the aim needs a shorter macro bench, and every figure of that bench is judged
-by a row (doc/design_notes.rst, Sign-off time).
+The trip bench did not change between the two runs and took 72% more CPU time in the second,
+and the trip search at slow took 78.7 s of CPU alone after it against 73.0 s when it was last
+timed, so most of the growth is the machine and the number of benches that ran side by side,
+not the work. The work that was added is the model built from its parts, one planted fault and
+a VDD_OK detector in every whole-macro bench; the work that was cut is 22% of the macro's
+program run, 70% of the standby bench and most of the time points of the switch bench's ramps
+(doc/design_notes.rst, Sign-off time).
 
 doc/datasheet.rst is the reference manual of the macro: pins and the Verilog model's ports, modes,
 sequences and their timing, the wafer-test procedure, absolute maximum ratings, the electrical
