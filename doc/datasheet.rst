@@ -109,10 +109,10 @@ of VPGM_HI, stops the load and starts it again from the wait.
 
 In a packaged part the pad is open. With VCORE up in 100 ns, VDD ramped from 0.3 to 1.3 us and
 the chip's power-good high from 1.5 us, the shadow registers were loaded 9.23 us after the start
-of the power-up at tt, with every bit right (run OPEN). VDD_OK rose at 1.22 us, PWSW_EN at 1.63 us
+of the power-up at tt, with every bit right (run OPEN). VDD_OK rose at 1.19 us, PWSW_EN at 1.63 us
 and ``ready`` 7.60 us later, and VPGM_HI never rose. The macro bench of run CI drives the pad at
 power-up as a wafer tester does and releases it at 2.6 us, and there the shadow registers were
-loaded 10.33 us (tt) to 11.48 us (slow) after the start.
+loaded 10.33 us (tt) to 10.78 us (fast) after the start.
 
 Read and verify
 ~~~~~~~~~~~~~~~
@@ -228,7 +228,7 @@ On a misuse the macro protects itself as follows.
 
 * A pad driven against the closed switch trips the interlock, which is always on while VCORE is
   present. VPGM_HI rises, the switch opens in tens of nanoseconds and the sequencer keeps
-  PWSW_EN low. The current into VDD stayed above 1 uA for at most 1.13 us (slow, 3.6 V, 50 Ohm
+  PWSW_EN low. The current into VDD stayed above 1 uA for at most 1.09 us (slow, 3.6 V, 50 Ohm
   tester, switch bench of run CI).
 * A strobe with the pad driven leaves the latches as they were, and the sequencer never makes
   such a read (verify_held_while_pad_driven, 0 answers at every corner).
@@ -258,7 +258,7 @@ VCORE inputs, outputs  -0.3 V      VCORE       each input is a gate on VCORE, ea
                                    + 0.3 V
 =====================  ==========  ==========  ================================================================
 
-The 0.3 V beyond a rail forward-biases a drain junction. The pad must also never be held below
+More than 0.3 V beyond a rail starts to forward-bias a drain junction. The pad must also never be held below
 VDD once VPGM_HI has fallen (Wafer test). The operating ranges are VDD 1.62 to 3.6 V, VCORE
 1.62 to 1.98 V, the pad at 4.6 V or open, and -40 to 85 C.
 
@@ -299,7 +299,7 @@ LONG   a copy of the program bench with a 200 us pulse that also reads the pad c
        ``signoff sim`` at slow (ss, 1.62 V) with ``--at temp=85`` and at fast (ff, 3.6 V) with
        ``--at temp=-40``, on commit d138412, outside the project
 OPEN   the power-up run of the macro bench with the tester and its relay taken out, so that the
-       pad is open from the start, by ``signoff sim`` at tt on commit d138412, outside the project
+       pad is open from the start, by ``signoff sim`` at tt on commit f297dfc, outside the project
 =====  ================================================================================================
 
 =====================================  ================  ==============  ===============================  =========  ======

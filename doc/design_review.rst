@@ -329,10 +329,10 @@ and names its row on signoff/pending.
        silicon (200 us in the reference document), verify in PVR after the reload, another round
        for a bit that verifies 0; pad current and the time for 128 bits. Absolute maximum ratings
        from the 5 V devices' gate rating. The power-up time with the pad open. Pages mended to
-       name the clean-clone CI run at 4f8f9a4 or the run that made each figure.
-     - runs LONG and OPEN of the datasheet (a 200 us pulse at slow, 85 C and fast, -40 C; a
-       power-up with the pad open at tt, commit d138412); the program bench at eight corner and
-       temperature pairs at the same commit (program path page)
+       name the clean-clone CI run (now the one at 16e13dd) or the run that made each figure.
+     - runs LONG and OPEN of the datasheet (a 200 us pulse at slow, 85 C and fast, -40 C, commit
+       d138412; a power-up with the pad open at tt, commit f297dfc); the program bench at eight
+       corner and temperature pairs at commit d138412 (program path page)
    * - R35
      - A request whose edge came in the cycle that a held verify started was lost: the verify
        cleared the pending request and answered the older row with test_valid high (1 of 60
