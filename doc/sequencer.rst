@@ -162,9 +162,8 @@ PVR_TRIP_LOW_OHMS      8790       lowest PVR trip, same runs
 PVR_TRIP_HIGH_OHMS     10810      highest PVR trip, same runs
 UNBLOWN_OHMS           275        unblown link, 250 to 300 Ohm nominal
 BLOWN_OHMS             20000      blown link of the specification's pattern rows
-VDD_OK_RISE_VOLTS      1.2        VDD_OK rise at tt in the switch bench
-VDD_OK_FALL_VOLTS      1.2        VDD_OK fall, the same level, since the detector has no
-                                  hysteresis
+VDD_OK_RISE_VOLTS      1.351      VDD_OK rise at tt on the switch bench's rising ramp
+VDD_OK_FALL_VOLTS      1.291      VDD_OK fall at tt on the switch bench's falling ramp
 VDD_DECIDE_VOLTS       1.06       lowest VDD at which every read of the macro bench's pattern
                                   decides at tt (design notes, VDD_OK under the VDD at which
                                   reads decide)
