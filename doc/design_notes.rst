@@ -175,8 +175,18 @@ Comparator alone at sf turns twice (open)
     settled by 15 ns and stayed so to 100 ns. The column's own reads at sf turn once, near
     -5.8 mV. Either the stand-ins miss the legs' impedance at the strobe's edge, or near balance
     the decision at sf follows the kickback and the strobe more than the input. A run with the
-    same stand-in on both legs would tell the two apart; it was not made. The other four
-    corners give offsets within 1.2 mV (doc/model.rst, Results).
+    same stand-in on both legs would tell the two apart. The other four corners give offsets
+    within 1.2 mV (doc/model.rst, Results).
+
+    Later runs at sf on the decks of the clean-clone CI run at commit 16e13dd, by hand: the
+    comparator alone with the reference leg's stand-in on both legs turns between 0 and 1.3 mV,
+    and reads wrong again with BL 16 mV or more above REF, as with the bench's own stand-ins; and
+    the column with its drive chain read every link from 3.3 to 12 kOhm right (BL from 0.2 mV
+    under REF to 213 mV over it before the strobe, latch preset against the answer). So the
+    second turn belongs to the comparator on stand-ins and not to the circuit, and the model's
+    offset of 14 mV at sf, and with it its read trip there, is an artefact of the model bench.
+    model_agreement is met at sf on that figure. Not mended; the model's offset at sf stands on
+    signoff/pending.
 
 Schematic column loaded twice
     ``signoff sim --schematic`` of the trip bench stopped with "efuse_column is defined twice",
