@@ -202,8 +202,11 @@ and the legs' settling before the strobe).
 At sf the comparator alone does not turn once. With its legs on the stand-ins it reads one at
 -7.2 mV and -1.8 mV, zero at 1.8 mV, 7.2 mV and 12 mV, and one from 16 mV up, so the bisection
 lands on the turn at 14 mV. The column's transient reads turn once, near -5.8 mV. The model's
-error of 12.65% at sf is this offset. Why the comparator alone decides against its input near
-balance at sf is not yet known, and the margin to the limit of 15% is small there.
+error of 12.65% at sf is this offset. With the same stand-in on both legs the comparator alone
+turns near 0 to 1.3 mV and reads wrong again from 16 mV, and the column itself reads every link
+from 3.3 to 12 kOhm right at sf, so the 14 mV belongs to the stand-ins and the bench's bracket,
+not to the circuit (design notes, Comparator alone at sf turns twice). It stands on
+signoff/pending.
 
 Most of the CPU time is the transient search of the column (about 45 s). The parts take
 about 8 s and the comparator alone about 3 s a mode. With the read reference entered with
