@@ -760,9 +760,13 @@ Fifth round of cuts
     94.3, the unchanged trip bench 38.8 against 22.5, the startup bench 29.2 against 21.0, the
     planted faults 27.4 against 10.0 with one more, while the standby bench fell to 1.3 from
     3.5. Alone after the run, the trip search at slow took 78.7 s of CPU against 73.0 s when it
-    was last timed. The growth of a bench that did not change points at the machine and at more
-    benches sharing the cores; the wall time ended with the startup bench at sf alone for
-    several minutes. The CPU time stands on signoff/pending.
+    was last timed, so the trip bench's growth points at the machine and at more benches sharing
+    the cores. The macro bench, though, grew by itself: alone at tt it took 26.0 CPU-minutes
+    (1566 s) against 19.2 (1156 s) at commit d138412, with the same ready time, so the third
+    VDD_OK detector, whose resistors are 20 kit subcircuits on slow RC lines, made every
+    whole-macro run about a third dearer. Why its nodes cost so many time points was not
+    looked into. The wall time ended with the startup bench at sf alone for several minutes.
+    The CPU time stands on signoff/pending.
 
 Open failures
 ~~~~~~~~~~~~~

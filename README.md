@@ -144,13 +144,13 @@ minutes were seen), with the run at 4f8f9a4 beside it:
 | standby (fast) | 1.3 | 3.5 |
 | make test, make build, program, logic, reset, DRC, LVS, extraction, the other faults and the time no poll saw | 7.2 | 4.3 |
 
-The trip bench did not change between the two runs and took 72% more CPU time in the second,
-and the trip search at slow took 78.7 s of CPU alone after it against 73.0 s when it was last
-timed, so most of the growth is the machine and the number of benches that ran side by side,
-not the work. The work that was added is the model built from its parts, one planted fault and
-a VDD_OK detector in every whole-macro bench; the work that was cut is 22% of the macro's
-program run, 70% of the standby bench and most of the time points of the switch bench's ramps
-(doc/design_notes.rst, Sign-off time).
+Two causes add up. The new VDD_OK detector made the macro bench dearer: alone at tt after the
+run it took 26.0 CPU-minutes against 19.2 at commit d138412, although its program run is 22%
+shorter. And the machine ran slower with more benches side by side: the trip bench did not
+change between the two runs and took 72% more CPU time in the second, while its search at slow
+took 78.7 s alone against 73.0 s when it was last timed. Also added are the model built from its
+parts and one planted fault; cut are 22% of the macro's program run, 70% of the standby bench
+and most of the time points of the switch bench's ramps (doc/design_notes.rst, Sign-off time).
 
 doc/datasheet.rst is the reference manual of the macro: pins and the Verilog model's ports, modes,
 sequences and their timing, the wafer-test procedure, absolute maximum ratings, the electrical
