@@ -103,9 +103,9 @@ and names its row on signoff/pending.
      - breaks the CI aim
      - Trip search as one .dc sweep and two confirming transients; two macro runs a corner
        with 1 us program pulses.
-     - CI time of a clean clone: 29.0 minutes and 181.2 CPU-minutes on eight cores at commit
-       4f8f9a4, against the aims of 30 minutes and 130 CPU-minutes, 94.3 CPU-minutes of it in the
-       macro bench (README, Time). The CPU time stands on signoff/pending (ci_time).
+     - CI time of a clean clone: 45.6 minutes and 270.1 CPU-minutes on eight cores at commit
+       16e13dd, against the aims of 30 minutes and 130 CPU-minutes, 133.7 CPU-minutes of it in
+       the macro bench (README, Time). Both stand on signoff/pending (ci_time).
    * - R12
      - The VDD_OK detector can rise at about 1.45 V, below the 1.62 V to which reads are
        budgeted, so a slow ramp or a dip can load wrong trim that nothing reloads.

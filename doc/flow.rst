@@ -48,7 +48,7 @@ The floorplan is set by a core utilisation of 40% with an aspect ratio of 1 and 
 Results
 -------
 
-The bench runs in CI. In the clean-clone CI run at commit 4f8f9a4 it printed a setup slack of 0.415 ns, a hold slack of 0.113 ns and no route violation. The figures below, each corner's slack among them, are from one run of ``signoff sim signoff/efuse128.toml flow`` on this machine with two threads, on commit 54d3551 with the binary state register of Sequencer (Size), the RTL that commit 2b7e770 committed (git blob 4f5ef51). The same run on commit 54d3551 itself, with the one-hot state, gave a setup slack of 0.2642 ns at slow and a hold slack of 0.1169 ns at fast.
+The bench runs in CI. In the clean-clone CI run at commit 16e13dd it printed a setup slack of 0.415 ns, a hold slack of 0.113 ns and no route violation. The figures below, each corner's slack among them, are from one run of ``signoff sim signoff/efuse128.toml flow`` on this machine with two threads, on commit 54d3551 with the binary state register of Sequencer (Size), the RTL that commit 2b7e770 committed (git blob 4f5ef51). The same run on commit 54d3551 itself, with the one-hot state, gave a setup slack of 0.2642 ns at slow and a hold slack of 0.1169 ns at fast.
 
 =====================  ==========  ==========  ==============
 Figure                 Slow        Fast        Bench figure

@@ -181,7 +181,7 @@ prints the series resistance of the program path from the pad (series_ohm)
 and the shortest SL edges (sl_rise_ns, sl_fall_ns). The figures below come
 from ``signoff sim signoff/efuse128.toml program --corner CORNER --at temp=T
 --samples 0 -j 1`` at commit d138412, one run for each row. The clean-clone CI
-run at commit 4f8f9a4 runs the bench at slow for the three temperatures, and
+run at commit 16e13dd runs the bench at slow for the three temperatures, and
 its worst figures there were the same (0.809 and 16.3 mV).
 
 ======  =====  =======================  ======================  ==========  =========  =========
