@@ -1,18 +1,26 @@
 #!/usr/bin/env python3
-"""Program pulse through one row driver and two SL drivers into their array section.
+"""Program pulses: one through a row driver and two SL drivers into their array section, and two
+back to back through the whole macro and its sequencer.
 
-The selected cell is the product cell made unique by the blown-link step, its link a resistor
-stepped over the 3-sigma mismatch range of the link (12% over the square root of 2.66 um2, so
-7.4% sigma) about the product link's own resistance at the run's corner and temperature. Every
-other cell is the product cell.
+In the first run the selected cell is the product cell made unique by the blown-link step, its
+link a resistor stepped over the 3-sigma mismatch range of the link (12% over the square root of
+2.66 um2, so 7.4% sigma) about the product link's own resistance at the run's corner and
+temperature. Every other cell is the product cell.
+
+The second run gives the sequencer two pulses with test_pgm low for two clock edges between
+them, the second on a new row and a new column, and takes the largest voltage across any link
+that neither pulse addresses from the fall of the first pulse on. unselected_link_max_mv is the
+larger of the two runs' peaks.
 """
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tools import bench, blown  # noqa: E402
+from benches import macro  # noqa: E402
+from tools import bench, blown, cosim  # noqa: E402
 
 ARRAY = """\
 * supplies
@@ -212,12 +220,94 @@ def deck(run):
                       bench.kit_cells("sky130_fd_sc_hd__buf_2"), CONTROL])
 
 
+# Back to back: two pulses at the shortest spacing that the sequencer allows a tester, through
+# the whole macro. test_pgm falls just after a clock edge, the tester moves the address 10 ns
+# later, and test_pgm rises again after the second edge, so the sequencer sees it low at two
+# edges. Each pulse moves both the row and the column, with DIN high.
+FIRST = (5, 10)
+SECOND = (0, 15)
+PULSE_START = 851 * macro.NS
+PULSE = 300 * macro.NS
+LOW_EDGES = 2
+BACK_STOP = PULSE_START + 2 * PULSE + LOW_EDGES * macro.CLOCK + 600 * macro.NS
+
+
+def back_to_back_deck(run):
+    second_rise = PULSE_START + PULSE + LOW_EDGES * macro.CLOCK
+    waves = {"test_pgm_en": macro.step(macro.PROGRAM_ENABLE, 0, 1), "test_pvr_read": [(0, 0)],
+             "test_pgm": [(0, 0), (PULSE_START, 0), (PULSE_START + macro.NS, 1), (PULSE_START + PULSE, 1),
+                          (PULSE_START + PULSE + macro.NS, 0), (second_rise, 0), (second_rise + macro.NS, 1),
+                          (second_rise + PULSE, 1), (second_rise + PULSE + macro.NS, 0)]}
+    move = PULSE_START + PULSE + 10 * macro.NS
+    for bits, name, first, second in ((3, "test_row", FIRST[0], SECOND[0]), (4, "test_col", FIRST[1], SECOND[1])):
+        for k in range(bits):
+            waves[f"{name}[{k}]"] = [(0, (first >> k) & 1), (move, (first >> k) & 1), (move + macro.NS, (second >> k) & 1)]
+    waves["test_din"] = [(0, 1)]
+    nodes = {name: name.replace("[", "").replace("]", "") for name in waves}
+    lines = macro.common(run, macro.macro_netlist(run), {name: nodes[name] for name in waves})
+    lines += macro.tester_sources(run, {nodes[name]: points for name, points in waves.items()})
+    lines += [
+        "vvdd vdd 0 pwl(0 0 100n {vdd})",
+        "vvcore vcore 0 pwl(0 0 100n {vcore})",
+        "vvcoreseq vcoreseq 0 pwl(0 0 100n {vcore})",
+        "* tester at the pad: 4.6 V through its own 2 ohm, before reset is released",
+        "vtester tester 0 pwl(0 0 100n 0 300n {vpgm})",
+        "rtester tester pad 2",
+        f"vrst rst_n 0 {macro.pwl([(0, 0), (500 * macro.NS, 0), (501 * macro.NS, run.vcore)])}",
+        f"vgood vdd_good 0 {macro.pwl([(0, 0), (500 * macro.NS, 0), (501 * macro.NS, run.vcore)])}",
+    ]
+    half = run.vcore / 2
+    links = [(row, col) for row in range(macro.ROWS) for col in range(macro.COLUMNS)]
+    control = [".control", "set num_threads=1", "set xtrtol=7",
+               "save v(pad) v(pgm) " + " ".join(" ".join(macro.link(run, r, c)) for r, c in links),
+               f"tran 1n {BACK_STOP:.6g} 0 10n",
+               f"meas tran pgm_first_fall when v(pgm)={half:.4g} fall=1",
+               f"meas tran pgm_second_rise when v(pgm)={half:.4g} rise=2",
+               "let back_pgm_low_ns = (pgm_second_rise - pgm_first_fall) * 1e9",
+               "echo \"back_pgm_low_ns = $&back_pgm_low_ns\"",
+               "let unselected = 0"]
+    for row, col in links:
+        fn, sl = macro.link(run, row, col)
+        control.append(f"let link_{row}_{col} = abs({sl} - {fn})")
+        if (row, col) in (FIRST, SECOND):
+            # each selected link is stressed by its own pulse
+            control.append(f"meas tran stress_{row}_{col} max link_{row}_{col} from={macro.PROGRAM_ENABLE:.4g} to={BACK_STOP:.6g}")
+        else:
+            control.append(f"meas tran peak_{row}_{col} max link_{row}_{col} from=$&pgm_first_fall to={BACK_STOP:.6g}")
+    control.append(".endc")
+    return "\n".join(lines + control)
+
+
+def back_to_back_figures(run, back):
+    """The largest unselected peak of the back-to-back run, after checking that both pulses came."""
+    for row, col in (FIRST, SECOND):
+        stress = back[f"stress_{row}_{col}"]
+        if stress < 0.6 * run.vpgm:
+            raise bench.BenchError(f"back to back: the link of row {row}, column {col} saw at most {stress:.3f} V, "
+                                   "so its pulse did not come")
+    peaks = {key: value for key, value in back.items() if key.startswith("peak_")}
+    if len(peaks) != macro.ROWS * macro.COLUMNS - 2:
+        raise bench.BenchError(f"back to back: {len(peaks)} unselected links measured")
+    worst = max(peaks, key=peaks.get)
+    _, row, col = worst.split("_")
+    print(f"back to back: largest unselected link voltage {peaks[worst] * 1e3:.1f} mV at row {row}, column {col}; "
+          f"PGM low for {back['back_pgm_low_ns']:.1f} ns between the pulses", file=sys.stderr)
+    return {"back_to_back_unselected_mv": peaks[worst] * 1e3, "back_to_back_pgm_low_ns": back["back_pgm_low_ns"]}
+
+
 def main():
     run = bench.Run()
-    values = run.simulate("program", deck(run))
-    bench.report({name: values[name] for name in ("selected_link_fraction", "unselected_link_max_mv", "series_ohm",
-                                                  "sl_rise_ns", "sl_fall_ns", "link_nominal_ohm")})
+    decks = {"program": deck(run), "program_back_to_back": back_to_back_deck(run)}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        done = {name: pool.submit(run.simulate, name, text, 10) for name, text in decks.items()}
+    values = done["program"].result()
+    back = back_to_back_figures(run, done["program_back_to_back"].result())
+    figures = {name: values[name] for name in ("selected_link_fraction", "series_ohm", "sl_rise_ns", "sl_fall_ns",
+                                                "link_nominal_ohm")}
+    # the single pulse and the back-to-back pulses are judged together
+    figures["unselected_link_max_mv"] = max(values["unselected_link_max_mv"], back["back_to_back_unselected_mv"])
+    bench.report(figures | back)
 
 
 if __name__ == "__main__":
-    bench.main(main, "program", (blown.NetlistError,))
+    bench.main(main, "program", (blown.NetlistError, cosim.CompileError))
