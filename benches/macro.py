@@ -32,9 +32,10 @@ NS = 1e-9
 CLOCK = 50 * NS
 PROGRAM_ENABLE = 600 * NS
 PROGRAM_START = 800 * NS
-# the address is set at the start of a slot, test_pgm rises 50 ns later, the sequencer's pgm
-# follows two to three cycles late and has fallen by 350 ns, when the next address may come
-PROGRAM_SLOT = 350 * NS
+# The address is set at the start of a slot and test_pgm rises 50 ns later. The sequencer's pgm
+# follows two to three cycles late and has fallen by 350 ns, when the next address may come, and
+# test_pgm is low at six clock edges, the sequencer's rest, so each pulse starts on time.
+PROGRAM_SLOT = 450 * NS
 PULSE = 150 * NS
 PULSE_DELAY = 50 * NS
 # wafer-test power-up: the pad is driven, a verify is asked for, then the pad is released

@@ -226,7 +226,7 @@ def deck(run):
 # edges. Each pulse moves both the row and the column, with DIN high.
 FIRST = (5, 10)
 SECOND = (0, 15)
-PULSE_START = 851 * macro.NS
+PULSE_START = macro.PROGRAM_START + 51 * macro.NS
 PULSE = 300 * macro.NS
 LOW_EDGES = 2
 BACK_STOP = PULSE_START + 2 * PULSE + LOW_EDGES * macro.CLOCK + 600 * macro.NS

@@ -150,9 +150,13 @@ Program mode (``test_pgm_en`` at the sequencer) holds PWSW_EN low and keeps PRE,
 and SAEN idle. RA, CA and DIN are frozen from the cycle before PGM rises to the cycle after it
 falls, and PGM follows the tester's pulse two to three cycles late. A pulse starts only on an
 edge of the tester's pulse seen with VPGM_HI high, and ends when VPGM_HI falls, so nothing is
-pulsed with the pad open. A pulse with DIN high drives
-WWL of the row and SL of the column to VPGM, and the program NMOS pulls the link's other end to
-VSS. A pulse with the pad open or at the level of VDD blows nothing.
+pulsed with the pad open. After each pulse the sequencer keeps PGM low for six cycles, 300 ns
+at 20 MHz: after PGM falls, SL of the pulse's column takes up to 169 ns to fall under 0.1 V
+(slow, 85 C), and a word line of another row that rose sooner would put up to 0.93 V on the
+link of its row in that column (program path page). A tester's pulse that starts in the rest
+begins as the rest ends and is shorter by that wait. A pulse with DIN high drives WWL of the
+row and SL of the column to VPGM, and the program NMOS pulls the link's other end to VSS. A
+pulse with the pad open or at the level of VDD blows nothing.
 
 .. figure:: datasheet_program.png
 
@@ -202,8 +206,9 @@ The procedure:
 4. For each bit that must read 1, set ``test_row`` and ``test_col`` to it and ``test_din`` high,
    and give one pulse on ``test_pgm``. The address must be steady from one cycle before ``test_pgm``
    rises until three cycles after it, and PGM has fallen three cycles after ``test_pgm`` falls.
-   The macro bench uses a slot of 350 ns for a 150 ns pulse, so a slot is the pulse plus
-   200 ns.
+   Keep ``test_pgm`` low at six clock edges or more between pulses, so that no pulse waits for
+   the sequencer's rest. The macro bench uses a slot of 450 ns for a 150 ns pulse, so a slot is
+   the pulse plus 300 ns.
 5. Release the pad by driving it to the level of VDD and opening it, or by opening it and
    waiting for the bleed, which brings 20 pF from 3.6 V down to the interlock's release within
    19 us at every corner (power switch page).
@@ -217,7 +222,7 @@ The procedure:
    that must read 0 and verifies 1 cannot be mended, and the die fails. How many rounds a link
    may take before the die fails is again a property of the silicon and is set by the tester.
 
-Programming all 128 bits takes 128 slots: 25.63 ms with 200 us pulses, or 44.8 us with the
+Programming all 128 bits takes 128 slots: 25.64 ms with 200 us pulses, or 57.6 us with the
 macro bench's 150 ns pulses, and one round adds about 5 us before the pad, the bleed if the pad
 is simply opened, the 7.6 us of the reload and 8 verifies of 0.7 us as in the macro bench. In the
 macro bench of run CI, each of the 18 pulses of 150 ns held its link at 0.815 of the pad or more

@@ -256,6 +256,28 @@ Pulse with the pad open (R26)
     Fix: a pulse starts only on an edge of test_pgm seen with VPGM_HI high. The same run with
     the new sequencer gave no pulse and at most 0.16 mV on any link at slow.
 
+Pulses back to back
+    The sequencer let PGM rise again after two cycles low, when the tester kept test_pgm low
+    at two clock edges. After PGM falls, the SL driver holds SL at VPGM until its starved gate
+    GP has crossed the Miller plateau and the GN stack has risen, about 110 to 170 ns, so the
+    next pulse's word line rose while the old column's SL was still high, and the cell of the
+    new row in the old column passed SL's charge through its link. The back-to-back run of the
+    program bench (two pulses through the whole macro and its sequencer, the second on a new
+    row and column) showed it at commit 4111161: 603, 894 and 933 mV at slow and -40, 27 and
+    85 C, 817 mV at tt, 667 mV at fast and 85 C, 755 mV at sf, always on the link of the new
+    row in the old column; fast and fs at -40 C stayed under 12 mV. The single pulse of the
+    program bench and the 200 ns gaps of the macro bench had never shown it. Scratch copies of
+    that run with test_pgm low at four edges (200 ns of PGM low) gave 8 to 12 mV everywhere,
+    with SL of the old column under 0.1 V 114 ns (slow, -40 C) to 169 ns (slow, 85 C) after
+    PGM fell; at three edges (150 ns) slow at 85 C still gave 587 mV. Fix: the sequencer holds
+    PGM low for six cycles after every pulse (300 ns, 1.8 times the longest release), also across
+    a program mode left and entered again, and a test_pgm edge that comes in the rest starts its
+    pulse as the rest ends. The SL driver was left as it is, so its edges and the drawn column
+    are unchanged. The macro model flags a pulse on another row within 170 ns of a pulse with
+    DIN high and damages the link between them. The sequencer grew from 593 to 624 cells, over
+    the architecture's 600 (signoff/pending, sequencer_cells). Figures after the fix are on the
+    program path page, Pulses back to back.
+
 Power switch
 ~~~~~~~~~~~~
 

@@ -358,7 +358,14 @@ and names its row on signoff/pending.
        and the sequencer's cell budget of 600.
      - risk to the CI aim and the cell budget
      - Measured, not avoided: the load is 152 cycles with the settle, and the macro's read run is
-       longer by that. The sequencer mapped to 605 cells with the state recoded one-hot and maps
-       to 593 with its binary code kept (doc/sequencer.rst, Size). The cell budget is the
-       architecture's and gates no row of the specification.
+       longer by that. The sequencer mapped to 605 cells with the state recoded one-hot and to
+       593 with its binary code kept, and maps to 624 since the rest after a program pulse
+       (doc/sequencer.rst, Size; signoff/pending). The cell budget is the architecture's and gates
+       no row of the specification.
      - the clean-clone CI time in the README; ``make build`` (Yosys cell count)
+   * - R38
+     - Pulses with test_pgm low two edges apart: the new row's WWL rose under the old column's
+       SL at VPGM, 0.93 V on an unselected link.
+     - damaged link
+     - PGM rests low six cycles after each pulse.
+     - program bench back-to-back run; logic bench

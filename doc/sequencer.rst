@@ -74,16 +74,16 @@ A verify read is served only from the idle state, that is with the supplies good
 
 A verify read starts on a rising edge of ``test_pvr_read``, so a pulse of one clock period or a held level both give exactly one read. The edge that takes the request also takes ``test_row`` from its synchroniser, and the verify reads that row whenever it is served, at once from idle or after program mode, a load or a supply restart. A second request before the first is served replaces the row, and only the last request is answered. A request taken on the edge at which a held verify starts leaves that verify's answer invalid and is read next. The read uses the seven cycles above with the latches preset to 0 and ``pvr`` high in cycles 3 to 6, puts ``dout`` on ``test_data``, and leaves ``trim`` unchanged. A strobe that does not decide therefore answers 0 (not blown), never a stale 1. The read starts three to four cycles after the request when the sequencer is idle. ``test_valid`` falls on every new request, two to three cycles after its rising edge because the request passes a synchroniser, and rises with the capture of its answer, 10 to 11 cycles after the request when the sequencer is idle. A tester polls ``test_valid`` no sooner than four cycles after its request. A verify read that is interrupted, because ``vdd_ok`` or ``vdd_good`` falls, ``vpgm_hi`` rises or ``test_pgm_en`` rises, captures nothing. The request stays held and the read is made again from its first cycle once the sequencer is idle.
 
-While ``test_pgm_en`` is high, ``pwsw_en`` is held low and ``pre``, ``rd``, ``bl_loadb`` and ``saen`` stay idle. ``ra``, ``ca`` and ``din`` follow ``test_row``, ``test_col`` and ``test_din`` while no pulse is asked for, and are frozen from the cycle before ``pgm`` rises to the cycle after it falls. A pulse needs the pad driven. ``pgm`` rises two to three cycles after a rising edge of ``test_pgm`` only when the synchronised ``vpgm_hi`` is high as that edge comes out of its synchroniser, and it falls two to three cycles after ``test_pgm`` or ``vpgm_hi`` falls, so its width is kept to within one cycle. A ``test_pgm`` that rises with the pad open gives no pulse, also when the pad is driven later, and the floating VPGM rail is never pulsed. Program mode does not touch ``trim`` or ``ready``, also when it is entered during the settle that follows program mode. Program mode ends when ``test_pgm_en`` falls and ``pgm`` has fallen, so a ``test_pgm`` left high is ignored. When it ends with ``ready`` still high, ``pwsw_en`` rises again and the sequencer waits 40 cycles before it serves a request. A driven pad raises ``vpgm_hi`` and so clears ``ready``, and the load then runs once the pad is released. The tester releases the pad by driving it to the level of VDD and then opening it, or by opening it and waiting for the bleed of the power switch to discharge VPGM. The pad must never be held below VDD once ``vpgm_hi`` has fallen: the switch then turns on into the tester, VPGM sits near VSS with ``vdd_ok`` still high, the legs rise to VDD, and every read gives ones.
+While ``test_pgm_en`` is high, ``pwsw_en`` is held low and ``pre``, ``rd``, ``bl_loadb`` and ``saen`` stay idle. ``ra``, ``ca`` and ``din`` follow ``test_row``, ``test_col`` and ``test_din`` while no pulse is asked for, and are frozen from the cycle before ``pgm`` rises to the cycle after it falls. A pulse needs the pad driven. ``pgm`` rises two to three cycles after a rising edge of ``test_pgm`` only when the synchronised ``vpgm_hi`` is high as that edge comes out of its synchroniser, and it falls two to three cycles after ``test_pgm`` or ``vpgm_hi`` falls, so its width is kept to within one cycle. After each pulse ``pgm`` rests low for six cycles (300 ns), also when program mode is left and entered again in that time: the SL of a pulse's column takes up to 169 ns to fall under 0.1 V after ``pgm`` falls (slow, 85 C, program path page), and a word line of another row that rose sooner would stress the link of its row in that column. A rising edge of ``test_pgm`` that comes out of its synchroniser in the rest starts its pulse as the rest ends, which shortens the pulse by the wait, and a ``test_pgm`` that rises and falls again within the rest gives no pulse. A tester that keeps ``test_pgm`` low at six clock edges between pulses never meets the rest. A ``test_pgm`` that rises with the pad open gives no pulse, also when the pad is driven later, and the floating VPGM rail is never pulsed. Program mode does not touch ``trim`` or ``ready``, also when it is entered during the settle that follows program mode. Program mode ends when ``test_pgm_en`` falls and ``pgm`` has fallen, so a ``test_pgm`` left high is ignored. When it ends with ``ready`` still high, ``pwsw_en`` rises again and the sequencer waits 40 cycles before it serves a request. A driven pad raises ``vpgm_hi`` and so clears ``ready``, and the load then runs once the pad is released. The tester releases the pad by driving it to the level of VDD and then opening it, or by opening it and waiting for the bleed of the power switch to discharge VPGM. The pad must never be held below VDD once ``vpgm_hi`` has fallen: the switch then turns on into the tester, VPGM sits near VSS with ``vdd_ok`` still high, the legs rise to VDD, and every read gives ones.
 
-The three bits of ``test_row`` pass the synchroniser each on its own, so ``test_row`` must be steady from one cycle before to one cycle after the rising edge of ``test_pvr_read``. In program mode ``test_row``, ``test_col`` and ``test_din`` are sampled without synchronisers, so they must be steady from one cycle before ``test_pgm`` rises until three cycles after it, by when the sequencer has frozen them.
+The three bits of ``test_row`` pass the synchroniser each on its own, so ``test_row`` must be steady from one cycle before to one cycle after the rising edge of ``test_pvr_read``. In program mode ``test_row``, ``test_col`` and ``test_din`` are sampled without synchronisers, so they must be steady from one cycle before ``test_pgm`` rises until three cycles after it, by when the sequencer has frozen them. The address of a new pulse is taken only in a cycle in which neither ``test_pgm`` nor ``pgm`` is high, so ``test_pgm`` must be low at two clock edges at least between pulses to different links.
 
 Size
 ----
 
-The RTL has 217 flip-flops: 128 shadow bits, 16 test data bits, the 16-bit word of a row's first read, 18 synchroniser stages, 2 reset stages, 19 registered controls and status bits, a 3-bit state, a 7-bit counter shared by the settle wait and the reads (row, read and cycle), 2 bits that count disagreements, the 3-bit verify row, and 3 bits that hold the last request, a waiting request and the last ``test_pgm``. This is well above the architecture's estimate of about 150.
+The RTL has 220 flip-flops: 128 shadow bits, 16 test data bits, the 16-bit word of a row's first read, 18 synchroniser stages, 2 reset stages, 19 registered controls and status bits, a 3-bit state, a 7-bit counter shared by the settle wait and the reads (row, read and cycle), a 3-bit count of the rest after a pulse, 2 bits that count disagreements, the 3-bit verify row, and 3 bits that hold the last request, a waiting request and the last ``test_pgm``. This is well above the architecture's estimate of about 150.
 
-The synthesis of ``make build`` (Yosys with ``read_slang``, ``synth``, ``dfflibmap`` and ``abc`` on sky130_fd_sc_hd__tt_025C_1v80) maps it to 593 cells in Yosys 0.69, under the architecture's limit of 600 cells. 217 of them are flip-flops, as in the RTL, and 157 are mux2 cells, most of them the load enables of the 160 captured bits, since the cell library has no flip-flop with both an asynchronous reset and an enable. The state register carries the attribute ``fsm_encoding = "none"``, which keeps its three-bit code. ``synth`` otherwise recodes the six states one-hot, and the same RTL then maps to 605 cells, 220 of them flip-flops. The load with one read of each row synthesised to 476 cells with the one-hot state, so the second read, its comparison, the retry count, the seven-cycle read and the latched verify row cost 129 cells there.
+The synthesis of ``make build`` (Yosys with ``read_slang``, ``synth``, ``dfflibmap`` and ``abc`` on sky130_fd_sc_hd__tt_025C_1v80) maps it to 624 cells in Yosys 0.69, 24 over the architecture's limit of 600 cells. Before the rest after a pulse was added it mapped to 593. Other ways of writing the rest (the 7-bit counter shared with the reads, counting up or down, a 3-bit count inside the state logic, a five-stage history of ``pgm``) mapped to 612 to 668 cells, and the one kept is the smallest that also keeps the rest across a program mode left and entered again. 220 of the cells are flip-flops, as in the RTL, and 159 are mux2 cells, most of them the load enables of the 160 captured bits, since the cell library has no flip-flop with both an asynchronous reset and an enable. The state register carries the attribute ``fsm_encoding = "none"``, which keeps its three-bit code. ``synth`` otherwise recodes the six states one-hot, and the RTL before the rest then mapped to 605 cells, 220 of them flip-flops. The load with one read of each row synthesised to 476 cells with the one-hot state, so the second read, its comparison, the retry count, the seven-cycle read and the latched verify row cost 129 cells there.
 
 The flow's own Yosys script, which buffers for timing, counts 740 cells (9,231 um2) with the binary state and 649 cells (8,979 um2) with the one-hot state, and the routed block grows from 12,388 to 12,696 um2 of cells, while the setup slack at slow rises from 0.26 to 0.42 ns (Sequencer flow). The architecture's limit is read against the synthesis of ``make build``, the count that the rest of this page gives.
 
@@ -104,12 +104,12 @@ The worst setup path runs at slow from ``dout[14]`` through its input buffer, th
 Verification
 ------------
 
-tb/efuse_sequencer_tb.sv checks the sequencer against a behavioural macro model whose ``dout`` takes the level of ``pvr`` 60 ns after a strobe with ``pre`` high (a preset) and resolves 60 ns after ``saen`` rises in a read, only when ``rd`` is high, ``bl_loadb`` low and ``pre`` low (``dout`` is unknown otherwise). A flag of the bench makes the read strobes keep the latch, as a VDD too low to decide does. A monitor samples every output 1 ns after each clock edge. It takes up a read at its preset strobe, checks that the cycle before had the idle controls with ``ra`` and ``pvr`` already set, and checks the rest of the read against the cycle table, the two reads of each row with their presets, each program pulse against the address rules, and ``pwsw_en`` against ``vpgm_hi`` and ``test_pgm_en`` at every change. The bench covers reset values with no unknown output, a supply ramp with ``vdd_ok`` 5 us ahead of ``vdd_good``, a pad driven at power-up, the load of all rows, verify reads by pulse and by level, program mode with the pad open (no pulse) and a verify asked for in it and served after ``test_row`` has moved, pulses with the pad driven, a pad released during a pulse, ``test_pgm`` left high when program mode ends, restarts on ``vdd_ok``, ``vdd_good`` and ``vpgm_hi`` during the load, verify requests held while the pad is driven and while a load is stopped and answered once the pad is released, ``vdd_ok`` falling in a verify read, a load whose reads never agree (``load_error`` after four rounds, kept after the load ends and cleared by the next load), and a reset in operation. Its macro model keeps ``dout`` unchanged when a strobe comes with the switch open, as the comparators do with the pad driven, so a verify answered in that state reads the old latch and fails the bench. A copy of the RTL that serves a waiting verify from the wait state, as the first design did, failed seven of its checks. It is run with::
+tb/efuse_sequencer_tb.sv checks the sequencer against a behavioural macro model whose ``dout`` takes the level of ``pvr`` 60 ns after a strobe with ``pre`` high (a preset) and resolves 60 ns after ``saen`` rises in a read, only when ``rd`` is high, ``bl_loadb`` low and ``pre`` low (``dout`` is unknown otherwise). A flag of the bench makes the read strobes keep the latch, as a VDD too low to decide does. A monitor samples every output 1 ns after each clock edge. It takes up a read at its preset strobe, checks that the cycle before had the idle controls with ``ra`` and ``pvr`` already set, and checks the rest of the read against the cycle table, the two reads of each row with their presets, each program pulse against the address rules, and ``pwsw_en`` against ``vpgm_hi`` and ``test_pgm_en`` at every change. The bench covers reset values with no unknown output, a supply ramp with ``vdd_ok`` 5 us ahead of ``vdd_good``, a pad driven at power-up, the load of all rows, verify reads by pulse and by level, program mode with the pad open (no pulse) and a verify asked for in it and served after ``test_row`` has moved, pulses with the pad driven, a pad released during a pulse, ``test_pgm`` left high when program mode ends, restarts on ``vdd_ok``, ``vdd_good`` and ``vpgm_hi`` during the load, verify requests held while the pad is driven and while a load is stopped and answered once the pad is released, ``vdd_ok`` falling in a verify read, a load whose reads never agree (``load_error`` after four rounds, kept after the load ends and cleared by the next load), two pulses on different links with ``test_pgm`` low at two clock edges between them (the second must come after the rest of six cycles, on its own address, shortened by the wait), a ``test_pgm`` that rises and falls within a rest (no pulse), and a reset in operation. Its monitor also counts the cycles that ``pgm`` is low between pulses and reports any pulse that comes after fewer than six. Its macro model keeps ``dout`` unchanged when a strobe comes with the switch open, as the comparators do with the pad driven, so a verify answered in that state reads the old latch and fails the bench. A copy of the RTL that serves a waiting verify from the wait state, as the first design did, failed seven of its checks. It is run with::
 
     iverilog -g2012 -o efuse_sequencer_tb.vvp tb/efuse_sequencer_tb.sv rtl/efuse_sequencer.sv
     vvp -n efuse_sequencer_tb.vvp
 
-and ends with ``71 passed, 0 failed`` in Icarus 13.0. Copies of the RTL that shorten ``saen`` to one cycle, settle for 39 cycles, drop the gating of ``pwsw_en``, ignore ``vdd_good``, capture two cycles early, write ``trim`` in a verify read, skip the settle after program mode, drive ``pgm`` from the unsynchronised ``test_pgm``, pulse without ``vpgm_hi``, write the first read's word, raise ``load_error`` on the third disagreement, keep it through the next load or read in six cycles each made the bench fail. A capture one cycle early, 100 ns after the strobe, was not caught, because the model's ``dout`` has settled 60 ns after it. Freezing the address one cycle later than the design does was not caught either, because the bench never changes the test port while a pulse is pending.
+and ends with ``75 passed, 0 failed`` in Icarus 13.0. Copies of the RTL that shorten ``saen`` to one cycle, settle for 39 cycles, drop the gating of ``pwsw_en``, ignore ``vdd_good``, capture two cycles early, write ``trim`` in a verify read, skip the settle after program mode, drive ``pgm`` from the unsynchronised ``test_pgm``, pulse without ``vpgm_hi``, write the first read's word, raise ``load_error`` on the third disagreement, keep it through the next load or read in six cycles each made the bench fail, and so did the RTL before the rest was added (four failed checks). A capture one cycle early, 100 ns after the strobe, was not caught, because the model's ``dout`` has settled 60 ns after it. Freezing the address one cycle later than the design does was not caught either, because the bench never changes the test port while a pulse is pending.
 
 Macro model
 -----------
@@ -141,12 +141,13 @@ A link above the upper trip of the mode reads 1, below the lower trip 0, and bet
 
 The preset acts at any VDD in the model, and it is taken as PVR once SAEN has been high for ``DECIDE_NS``. The model has no skew between its pins and no comparator decision during a preset. It counts a PVR that moves less than ``SHIFT_NS`` after a preset strobe falls as a misuse instead, because the preset devices conduct until SAEN has fallen at the output of its own shifter.
 
-A pulse that has the pad above VDD but is cut short, comes from a pad under ``PROGRAM_VOLTS``, or has its address moved while PGM is high marks the link as damaged, and a damaged link reads unknown in both modes. A pulse with the pad open or at the level of VDD leaves the link as it was. ngspice cannot blow a fuse, so ``BLOW_NS`` is a rule of the model and not a property of the link.
+A pulse that has the pad above VDD but is cut short, comes from a pad under ``PROGRAM_VOLTS``, or has its address moved while PGM is high marks the link as damaged, and a damaged link reads unknown in both modes. A pulse on another row whose PGM rises less than ``RELEASE_NS`` after a pulse with DIN high fell marks the link of its row in that pulse's column as damaged, because that column's SL is still high as the new word line rises. A pulse with the pad open or at the level of VDD leaves the link as it was. ngspice cannot blow a fuse, so ``BLOW_NS`` is a rule of the model and not a property of the link.
 
 The model counts each misuse of its pins in ``violations`` and prints it with its time:
 
 * PGM high with PWSW_EN high, or during a read (RD high, PRE low, BL_LOADB low or SAEN high), or PWSW_EN or RD rising during PGM;
 * RA, CA or DIN moving while PGM is high, less than ``SHIFT_NS`` before PGM rises, or less than ``SHIFT_NS`` after it falls;
+* PGM rising on another row less than ``RELEASE_NS`` after a pulse with DIN high fell;
 * SAEN outside a read or a preset, less than ``SHIFT_NS`` after a change of RD, PRE, BL_LOADB, RA or PVR, shorter than ``DECIDE_NS``, or with one of them moving while it is high (a change on the edge that lowers SAEN excepted), and a preset with PVR unknown;
 * PVR moving less than ``SHIFT_NS`` after a preset strobe falls, on that edge included;
 * the pad held below VDD against the closed switch.
@@ -176,9 +177,12 @@ SHIFT_NS               20         level shifter delay at slow
 DECIDE_NS              30         comparator decision time at slow
 DOUT_NS                60         strobe to DOUT, as in the model of tb/efuse_sequencer_tb.sv
 BLOW_NS                100        rule of the model; the tester's pulses are 200 us nominal
+RELEASE_NS             170        longest time from the fall of PGM until the SL of the pulse's
+                                  column is under 0.1 V, 169 ns at slow and 85 C (program path
+                                  page, back-to-back pulses)
 =====================  =========  ==================================================================
 
-tb/efuse128_model_tb.sv checks the model alone: the links of a second instance preset from a file given as ``LINKS_FILE``, the decisions of a link at 275, 2700, 3000, 3600, 6000, 9900 and 20000 Ohm in both modes, the VDD_OK rise and fall on either side of a hysteresis (the bench gives its instance levels of 1.45, 1.40 and 1.3 V of its own), presets to 0 and 1 and a read that overwrites them, a preset with PVR moved 50 ns after the strobe (no misuse), 10 ns before it, under it, on the edge that ends it and 10 ns after it, the preset of a six-cycle read, whose strobe rises with PRE, an address moved under a read strobe after the decision, reads at 1.5 V that decide and at 1.2 V that keep the preset, a dip under a strobe shorter than a cycle, the closing and opening times of the switch, the trip on a driven pad, the latch kept under a driven pad, a preset under a driven pad, a full pulse, a pulse with DIN low, a short pulse, a pulse from a 4.0 V pad, an address moved in a pulse, the bleed after the pad opens, a pulse with the pad open, a pulse with PWSW_EN high and the outputs without VCORE. tests/test_logic.py runs it with a links file of its own, 43 checks in all.
+tb/efuse128_model_tb.sv checks the model alone: the links of a second instance preset from a file given as ``LINKS_FILE``, the decisions of a link at 275, 2700, 3000, 3600, 6000, 9900 and 20000 Ohm in both modes, the VDD_OK rise and fall on either side of a hysteresis (the bench gives its instance levels of 1.45, 1.40 and 1.3 V of its own), presets to 0 and 1 and a read that overwrites them, a preset with PVR moved 50 ns after the strobe (no misuse), 10 ns before it, under it, on the edge that ends it and 10 ns after it, the preset of a six-cycle read, whose strobe rises with PRE, an address moved under a read strobe after the decision, reads at 1.5 V that decide and at 1.2 V that keep the preset, a dip under a strobe shorter than a cycle, the closing and opening times of the switch, the trip on a driven pad, the latch kept under a driven pad, a preset under a driven pad, a full pulse, a pulse with DIN low, a short pulse, a pulse from a 4.0 V pad, a pulse on another row 150 ns after a pulse with DIN high (a violation, and the link of its row in the first pulse's column damaged) and another 250 ns after one (no violation), an address moved in a pulse, the bleed after the pad opens, a pulse with the pad open, a pulse with PWSW_EN high and the outputs without VCORE. tests/test_logic.py runs it with a links file of its own, 45 checks in all.
 
 Logic bench
 -----------
@@ -188,18 +192,18 @@ tb/efuse_sequencer_logic_tb.sv places the sequencer around the macro model at 20
 * Power-up. VDD rises from 0 to 1.8 V in 50 mV steps of 200 ns, with no read before power-good, and the load of all eight rows in 16 reads.
 * Supply dips. VDD falls to 1.0 V at row 3 of a load while power-good is held high (a power-good that filters short dips), so only ``vdd_ok`` falls. VDD falls to 1.45 V at row 5 of a load, where ``vdd_ok`` stays high and power-good falls. Power-good falls during the settle. Each of the two dips also comes during a verify read, in its cycle 3 or 4, which must be made again once the supplies are back.
 * Drifted link. A blown bit of row 2 is set to 6 kOhm. Its verify reads 0 and the next load still reads 1.
-* Wafer test. Program mode is entered, the pad is driven 5 us later, and six pulses follow, four with DIN high. A verify asked for with the pad driven is held until the pad is released at the level of VDD, and is then answered after the reload. The second programming ends with the pad opened from 4.6 V, and no read may come before the rail has bled.
+* Wafer test. Program mode is entered, the pad is driven 5 us later, and six pulses follow, four with DIN high, then two with DIN high on different rows and columns with ``test_pgm`` low at two clock edges between them. Every link must then hold what the pulses gave it, none damaged. A verify asked for with the pad driven is held until the pad is released at the level of VDD, and is then answered after the reload. The second programming ends with the pad opened from 4.6 V, and no read may come before the rail has bled.
 * Program mode edges. With the pad open ``test_pgm`` gives no pulse, and a verify asked for in program mode is answered after the settle. A pad brought to the level of VDD during a pulse ends it within three cycles. Program mode ends once with ``test_pgm`` stuck high and the pad driven, and a verify must still be answered once the pad is released. A verify of row 5 asked for before a pulse on row 0, with ``test_row`` at 0 when it is served, must answer row 5.
 * Close requests. Two requests two cycles apart follow a verify under way, at seven offsets from its cycle 2. At the first the second request is taken on the edge that starts the read of the first, and at the second the first request is taken on the capture edge of the verify under way. The second request must be answered.
 * Reads that cannot decide. VDD is at 1.0 V with ``vdd_ok`` forced high and power-good held high. The load reads row 0 again and again, ``load_error`` rises on the fourth disagreement, a verify asked for during a repeated read is held, and nothing is written. VDD then returns to 1.8 V, the load must finish right with ``load_error`` still high, and the next load must clear it. A verify in the same state must answer 0.
 * A dip under a second read. VDD falls to 1.0 V for 30 ns from 5 ns after the strobe of the second read of row 4, between two clock edges, so the synchroniser never passes on the fall of ``vdd_ok``. The row must be read again and the load must finish right.
 * Requests during a load. For each row of the load and each of six requests, the request comes in cycle (row + 2 request) mod 7 of the first read of that row when row + request is even, and of its second read otherwise. The requests are a verify, program mode, a pulse in program mode (with the pad open, so no pulse), ``test_pgm`` outside program mode, ``test_row``, ``test_col`` and ``test_din`` moving for 12 cycles, and the pad driven without program mode and released at the level of VDD. Each of these 48 cases starts from a new link pattern preset in the model while the sequencer is idle, so that a row that the load skips keeps an old value and fails.
 
-Monitors run through the whole bench. They check the static rules of the controls and that none is unknown, each read against the cycle table, and each load read as the first (preset 0) or second (preset 1) read of its row. A preset strobe must come after a full cycle with ``pre`` high, ``rd`` low, ``bl_loadb`` high and ``saen`` low, in which ``ra`` is set, and ``pvr`` must hold from that cycle to the one after the strobe. A load must start at row 0 with ``load_error`` low, at least 40 cycles after ``pwsw_en`` rises, and go on without a gap. The monitors follow ``vdd_ok``, ``vdd_good``, ``vpgm_hi`` and ``test_pgm_en`` through a copy of the two-stage synchroniser, so they know whether the edge after cycle 6 captured or stopped the read. A row must be written at the capture of its second read exactly when the two words agree, and read again otherwise, and a stopped read must capture nothing. ``load_error`` must follow the count of disagreements in a row, and ``ready`` may rise only with the capture of row 7. A load clears ``load_error`` as its cycle 0 starts, and the monitors know a read for a load only in its cycle 3, so ``load_error`` is judged one cycle late and not at all in cycles 0 to 2 of a read that follows a pause. A verify must be preset to 0 and read the row of the last request taken, which the bench follows through a copy of the two-stage synchroniser. The monitors also check ``pgm`` two to three cycles after each edge of ``test_pgm`` and ``pwsw_en`` against ``vpgm_hi`` and ``test_pgm_en`` at every change. Every row written into ``trim`` must equal the read-mode value of its links, and every verify answer the PVR value of the row asked for, or 0 where no strobe can decide. The bench ends with a line such as ``logic bench: 383 checks, 0 failed, 0 monitor faults, 0 model violations`` and with ``failures = N``, the sum of the three counts.
+Monitors run through the whole bench. They check the static rules of the controls and that none is unknown, each read against the cycle table, and each load read as the first (preset 0) or second (preset 1) read of its row. A preset strobe must come after a full cycle with ``pre`` high, ``rd`` low, ``bl_loadb`` high and ``saen`` low, in which ``ra`` is set, and ``pvr`` must hold from that cycle to the one after the strobe. A load must start at row 0 with ``load_error`` low, at least 40 cycles after ``pwsw_en`` rises, and go on without a gap. The monitors follow ``vdd_ok``, ``vdd_good``, ``vpgm_hi`` and ``test_pgm_en`` through a copy of the two-stage synchroniser, so they know whether the edge after cycle 6 captured or stopped the read. A row must be written at the capture of its second read exactly when the two words agree, and read again otherwise, and a stopped read must capture nothing. ``load_error`` must follow the count of disagreements in a row, and ``ready`` may rise only with the capture of row 7. A load clears ``load_error`` as its cycle 0 starts, and the monitors know a read for a load only in its cycle 3, so ``load_error`` is judged one cycle late and not at all in cycles 0 to 2 of a read that follows a pause. A verify must be preset to 0 and read the row of the last request taken, which the bench follows through a copy of the two-stage synchroniser. The monitors also check ``pgm`` two to three cycles after each edge of ``test_pgm``, or as the rest of six cycles ends for an edge that came in it, a pulse never less than six cycles after the last one fell, and ``pwsw_en`` against ``vpgm_hi`` and ``test_pgm_en`` at every change. Every row written into ``trim`` must equal the read-mode value of its links, and every verify answer the PVR value of the row asked for, or 0 where no strobe can decide. The bench ends with a line such as ``logic bench: 385 checks, 0 failed, 0 monitor faults, 0 model violations`` and with ``failures = N``, the sum of the three counts.
 
-benches/logic.py compiles and runs it (``python3 benches/logic.py --folder DIR``, or as the sign-off bench ``logic`` in $SIGNOFF_DIR) and prints ``failures`` and ``checks``. It exits with 1 and prints no figure when iverilog fails, vvp fails, the bench reaches its limit of 20 ms of simulated time, or the summary is missing, repeated or does not add up. The run takes about 0.6 s in Icarus 13.0 and gives 383 checks and 0 failures.
+benches/logic.py compiles and runs it (``python3 benches/logic.py --folder DIR``, or as the sign-off bench ``logic`` in $SIGNOFF_DIR) and prints ``failures`` and ``checks``. It exits with 1 and prints no figure when iverilog fails, vvp fails, the bench reaches its limit of 20 ms of simulated time, or the summary is missing, repeated or does not add up. The run takes about 0.6 s in Icarus 13.0 and gives 385 checks and 0 failures.
 
-Copies of the RTL with one slip each were run through the logic bench:
+Copies of the RTL with one slip each were run through the logic bench. The figures of the first rows come from the bench before its back-to-back pulses were added (383 checks); the planted fault and the last row were run on the present bench (385 checks), and the others were not run again:
 
 =====================================================================  ========
 Slip                                                                   failures
@@ -244,6 +248,7 @@ the six-cycle read, with the preset strobe in the cycle ``pre`` rises  6502
 ``pvr`` at the mode from cycle 2 of the second read                    1237
 ``pvr`` at the preset level only from cycle 1 of the second read       1244
 a stopped read lowers ``pvr`` at once                                  5
+no rest after a pulse (the planted fault sequencer_no_rest)            37
 =====================================================================  ========
 
 A capture at the end of cycle 5 takes ``dout`` 100 ns after the strobe, and the model's ``dout`` has settled 60 ns after it, so that slip reads the same words. Clearing ``ready`` when a load stops changes no behaviour, because ``ready`` is already low in every load. The later freeze was not caught, because the bench holds the test port steady from four cycles before each pulse, as a tester must. The slips of the load's sequence count high because the monitors report every read that follows from the wrong one.
@@ -251,6 +256,8 @@ A capture at the end of cycle 5 takes ``dout`` 100 ns after the strobe, and the 
 The six-cycle read is the read of the first RTL with presets. Of its 6502 failures, 2448 are reports of the preset rule (a preset strobe straight after cycle 6 of the read before, and ``pvr`` moving as the strobe rises or falls) and 1948 are pin rule violations of the macro model. The slips that move ``pvr`` at an edge of the preset strobe are reported by the preset rule and the model in equal numbers. The last slip moves ``pvr`` only when a stop ends a preset strobe, which two of the requests during a load do, and fails 5 times.
 
 The planted fault tests/faults/load_restart_vdd_ok_only.patch is the first slip. With it the load reads on through a power-good dip and with the pad driven. Where the pad is driven, the presets make the two reads of a row disagree, so no stale row reaches ``trim`` any more. The bench then fails 50 times. 40 are monitor faults on reads that follow a read which the sequencer's synchronised supplies should have stopped, and 10 are checks on the reads and the switch that the load should have stopped.
+
+The planted fault tests/faults/sequencer_no_rest.patch takes the rest out of the condition for a new pulse, so ``pgm`` rises two cycles after it fell when ``test_pgm`` was low at two edges. In the wafer test's back-to-back pulses the macro model then counts one violation and damages the link of row 5, column 3, the monitor reports the pulse, and 35 checks fail: the damaged link reads unknown in every later load and verify. The bench fails 37 times.
 
 Reset test
 ----------

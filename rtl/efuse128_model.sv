@@ -21,11 +21,13 @@ module efuse128 #(
   parameter real OPEN_NS             = 4500.0,
   parameter real BLEED_NS            = 19000.0,
 
-  // pin timing
+  // pin timing; RELEASE_NS is the longest time from the fall of PGM until the SL of the pulse's
+  // column is under 0.1 V, 169 ns at slow and 85 C
   parameter real SHIFT_NS            = 20.0,
   parameter real DECIDE_NS           = 30.0,
   parameter real DOUT_NS             = 60.0,
   parameter real BLOW_NS             = 100.0,
+  parameter real RELEASE_NS          = 170.0,
 
   parameter      INIT_FILE           = ""
 ) (
@@ -280,8 +282,8 @@ module efuse128 #(
 
   // program pulses
   realtime     address_changed = 0.0, pulse_start = 0.0, pulse_end = -1.0e9;
-  logic [6:0]  pulse_link;
-  logic        pulse_data, pulse_armed, pulse_spoiled;
+  logic [6:0]  pulse_link, released_link;
+  logic        pulse_data, pulse_armed, pulse_spoiled, released_data = 1'b0;
 
   function automatic logic powered();
     return core_on && pad_driven && pad_level >= PROGRAM_VOLTS;
@@ -318,6 +320,12 @@ module efuse128 #(
     // a pad above VDD but under the program level may leave a link partly blown
     pulse_spoiled = pad_high && (^{RA, CA, DIN} === 1'bx || (!powered() && DIN === 1'b1));
     if ($realtime - address_changed < SHIFT_NS) violation("PGM less than SHIFT_NS after RA, CA or DIN");
+    // SL of the last pulse's column stays at VPGM for RELEASE_NS after PGM falls, so a word line
+    // of another row that rises sooner stresses the link of its row in that column
+    if (released_data === 1'b1 && $realtime - pulse_end < RELEASE_NS && RA !== released_link[6:4]) begin
+      violation("PGM less than RELEASE_NS after a pulse on another row");
+      if (powered() && ^RA !== 1'bx) link_damaged[{RA, released_link[3:0]}] = 1'b1;
+    end
     if (PWSW_EN !== 1'b0) violation("PGM with PWSW_EN high");
     if (RD !== 1'b0 || PRE !== 1'b1 || BL_LOADB !== 1'b1 || SAEN !== 1'b0)
       violation("PGM during a read");
@@ -329,7 +337,9 @@ module efuse128 #(
     if (PGM === 1'b1 && pulse_armed && !powered()) pulse_spoiled = 1'b1;
 
   task automatic end_pulse();
-    pulse_end = $realtime;
+    pulse_end     = $realtime;
+    released_link = pulse_link;
+    released_data = pulse_data;
     if (pulse_data === 1'b1 && (pulse_armed || pulse_spoiled) && ^pulse_link !== 1'bx) begin
       if (pulse_armed && !pulse_spoiled && $realtime - pulse_start >= BLOW_NS) begin
         link_ohms[pulse_link]    = BLOWN_OHMS;

@@ -45,6 +45,10 @@ module efuse_sequencer (
   localparam logic [2:0] PROGRAM    = 3'd5;
 
   localparam logic [6:0] SETTLE_CYCLES = 7'd40;
+  // PGM stays low for REST_CYCLES + 1 cycles after it falls: 300 ns at 20 MHz. After a pulse the
+  // SL of its column takes up to 169 ns to fall under 0.1 V (slow, 85 C; program path page), and
+  // a word line of another row that rose sooner would stress the link of that row in that column.
+  localparam logic [2:0] REST_CYCLES = 3'd5;
   localparam logic [1:0] RETRIES_FLAGGED = 2'd3;
 
   // reset release
@@ -88,6 +92,8 @@ module efuse_sequencer (
   logic        error_next;
   logic        request_last, pending, pending_next;
   logic        pgm_last;
+  logic [2:0]  rest_count;
+  logic        resting;
   logic        switch_on, switch_next;
   logic        ready_next, busy_next;
   logic        pre_next, rd_next, bl_loadb_next, saen_next, pvr_next;
@@ -270,7 +276,10 @@ module efuse_sequencer (
         // A test_pgm left high after program mode ends is ignored, so the switch comes back. A
         // pulse starts only on an edge of test_pgm seen with the pad driven, so an open pad is
         // never pulsed and a test_pgm that was high before the pad came up is not cut short.
-        pgm_next = pgm_s & pgm_en_s & vpgm_hi_s & (pgm | ~pgm_last);
+        // In the rest after a pulse, also one that began before program mode was left and
+        // entered again, pgm_last keeps its level, so an edge of test_pgm that comes in the rest
+        // starts its pulse as the rest ends.
+        pgm_next = pgm_s & pgm_en_s & vpgm_hi_s & (pgm | (~pgm_last & ~resting));
         if (!pgm_en_s && !pgm) begin
           count_next = 7'd0;
           ca_next    = 4'd0;
@@ -301,7 +310,6 @@ module efuse_sequencer (
       retries      <= 2'd0;
       load_error   <= 1'b0;
       request_last <= 1'b0;
-      pgm_last     <= 1'b0;
       pending      <= 1'b0;
       switch_on    <= 1'b0;
       ready        <= 1'b0;
@@ -321,7 +329,6 @@ module efuse_sequencer (
       retries      <= retries_next;
       load_error   <= error_next;
       request_last <= request_s;
-      pgm_last     <= pgm_s;
       pending      <= pending_next;
       switch_on    <= switch_next;
       ready        <= ready_next;
@@ -335,6 +342,19 @@ module efuse_sequencer (
       din          <= din_next;
       ra           <= ra_next;
       ca           <= ca_next;
+    end
+
+  // the rest: rest_count is held at REST_CYCLES while pgm is high and runs down to 0 once it falls,
+  // whatever the state, so a program mode left and entered again keeps the rest
+  assign resting = (rest_count != 3'd0) & ~pgm;
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      rest_count  <= 3'd0;
+      pgm_last    <= 1'b0;
+    end else begin
+      rest_count  <= pgm ? REST_CYCLES : rest_count - {2'd0, rest_count != 3'd0};
+      if (!resting) pgm_last <= pgm_s;
     end
 
   // captured data

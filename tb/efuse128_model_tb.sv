@@ -254,7 +254,19 @@ module efuse128_model_tb #(parameter LINKS_FILE = "");
     check(macro.link_damaged[2 * 16 + 10], "pulse from a pad under 4.6 V leaves a damaged link");
     macro.pad_volts = 4.6;
 
-    violations_before = macro.violations;
+    // A pulse on another row that starts less than RELEASE_NS after a pulse with data one damages
+    // the link of its row in that pulse's column. The pulse task leaves PGM low for 150 ns.
+    #100 violations_before = macro.violations;
+    pulse(3'd6, 4'd1, 1'b1, 200.0);
+    pulse(3'd7, 4'd2, 1'b1, 200.0);
+    check(macro.violations == violations_before + 1 && macro.link_damaged[7 * 16 + 1] &&
+          macro.link_ohms[7 * 16 + 2] == 20000.0, "pulse on another row 150 ns after a pulse damages a link");
+    #100 violations_before = macro.violations;
+    pulse(3'd5, 4'd3, 1'b1, 200.0);
+    check(macro.violations == violations_before && !macro.link_damaged[5 * 16 + 2] &&
+          macro.link_ohms[5 * 16 + 3] == 20000.0, "pulse on another row 250 ns after a pulse");
+
+    #100 violations_before = macro.violations;
     ra = 3'd3;
     ca = 4'd3;
     din = 1'b1;

@@ -89,7 +89,7 @@ module efuse_sequencer_logic_tb;
 
   int          read_step = -1, switch_cycles = 0, start_switch_cycles = 0;
   int          load_reads = 0, rows_loaded = 0, repeats = 0, disagreements = 0, load_row_last = -1;
-  int          cycle_count = 0, test_pgm_cycle = 0, test_pgm_end_cycle = 0;
+  int          cycle_count = 0, test_pgm_cycle = 0, test_pgm_end_cycle = 0, pgm_fall_cycle = -1000;
   logic        test_pgm_last = 1'b0;
   logic [2:0]  reading_row, next_row, asked_row = 3'd0, asked_before = 3'd0, asked_at_start = 3'd0;
   logic [2:0]  row_first = 3'd0, row_second = 3'd0, taken_row = 3'd0;
@@ -286,15 +286,20 @@ module efuse_sequencer_logic_tb;
       error_message = $sformatf("load_error %b after %0d disagreements", load_error, disagreements);
       if (ready && !ready_last && !load_done) fault("ready rose without the load of row 7");
 
-      // pgm follows test_pgm two to three cycles late
+      // pgm follows test_pgm two to three cycles late, or rises as the rest of six cycles low
+      // after the last pulse ends when test_pgm rose in that rest
       cycle_count++;
       if (test_pgm && !test_pgm_last) test_pgm_cycle = cycle_count;
       if (!test_pgm && test_pgm_last) test_pgm_end_cycle = cycle_count;
       if (pgm && !pgm_last) begin
         pgm_rises++;
-        if (cycle_count - test_pgm_cycle < 2 || cycle_count - test_pgm_cycle > 3)
+        if (cycle_count - pgm_fall_cycle < 6)
+          fault($sformatf("pgm rose %0d cycles after it fell", cycle_count - pgm_fall_cycle));
+        else if ((cycle_count - test_pgm_cycle < 2 || cycle_count - test_pgm_cycle > 3) &&
+                 !(cycle_count - pgm_fall_cycle == 6 && cycle_count - test_pgm_cycle > 3))
           fault($sformatf("pgm rose %0d cycles after test_pgm", cycle_count - test_pgm_cycle));
       end
+      if (!pgm && pgm_last) pgm_fall_cycle = cycle_count;
       if (!pgm && pgm_last && test_pgm_end_cycle > test_pgm_cycle &&
           (cycle_count - test_pgm_end_cycle < 2 || cycle_count - test_pgm_end_cycle > 3))
         fault($sformatf("pgm fell %0d cycles after test_pgm", cycle_count - test_pgm_end_cycle));
@@ -374,6 +379,33 @@ module efuse_sequencer_logic_tb;
   task automatic program_links(input logic [2:0] row, input logic [3:0] column, input logic data);
     program_pulse(row, column, data);
     if (data) blown[16 * row + column] = 1'b1;
+  endtask
+
+  // two pulses with data one and test_pgm low at two clock edges between them, the fewest at
+  // which the sequencer takes a new address
+  task automatic program_back_to_back(input logic [2:0] row_a, input logic [3:0] column_a,
+                                      input logic [2:0] row_b, input logic [3:0] column_b);
+    test_row = row_a;
+    test_col = column_a;
+    test_din = 1'b1;
+    cycles(4);
+    test_pgm = 1'b1;
+    #1000;
+    cycles(1);
+    test_pgm = 1'b0;
+    #8;
+    test_row = row_b;
+    test_col = column_b;
+    cycles(2);
+    test_pgm = 1'b1;
+    #1000;
+    test_pgm = 1'b0;
+    test_row = ~row_b;
+    test_col = ~column_b;
+    test_din = 1'b0;
+    cycles(4);
+    blown[16 * row_a + column_a] = 1'b1;
+    blown[16 * row_b + column_b] = 1'b1;
   endtask
 
   task automatic wait_loaded(input string what, input int limit = 300);
@@ -635,6 +667,10 @@ module efuse_sequencer_logic_tb;
     program_links(3'd4, 4'd9, 1'b0);
     check(pgm_rises == count_before + 6, $sformatf("%0d pulses for 6 requests", pgm_rises - count_before));
     check(links_match(), "pulses blew exactly the links with data one");
+    count_before = pgm_rises;
+    program_back_to_back(3'd2, 4'd3, 3'd5, 4'd12);
+    check(pgm_rises == count_before + 2, $sformatf("%0d pulses for 2 requests back to back", pgm_rises - count_before));
+    check(links_match(), "back-to-back pulses blew exactly their two links");
 
     // a verify asked for with the pad driven waits for its release
     pvr_request(3'd1);

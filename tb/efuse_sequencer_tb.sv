@@ -93,6 +93,8 @@ module efuse_sequencer_tb;
   logic [7:0]  address_last;
   logic [7:0]  pulse_address, last_pulse_address;
   int          pulse_cycles = 0, last_pulse_cycles = 0, pulses_done = 0;
+  // cycles with pgm low since the last pulse, and before the pulse that started last
+  int          low_cycles = 1000, gap_cycles = 1000, rest_before;
 
   // cycle 0 has the idle controls, so a read is seen from its preset strobe in cycle 1
   function automatic logic [3:0] expected_controls(input int step);
@@ -189,6 +191,12 @@ module efuse_sequencer_tb;
       if (pgm && !pgm_last) begin
         pulse_address = {ra, ca, din};
         pulse_cycles  = 1;
+        gap_cycles    = low_cycles;
+        // the SL of the last pulse's column needs the rest of six cycles to fall
+        if (low_cycles < 6) begin
+          protocol_violations++;
+          $display("PROGRAM at %t: pgm low for %0d cycles between pulses", $time, low_cycles);
+        end
         if ({ra, ca, din} !== address_last) begin
           protocol_violations++;
           $display("PROGRAM at %t: address not set a cycle ahead of pgm", $time);
@@ -208,6 +216,7 @@ module efuse_sequencer_tb;
         last_pulse_cycles  = pulse_cycles;
         pulses_done++;
       end
+      low_cycles = pgm ? 0 : low_cycles + 1;
 
       switch_cycles = pwsw_en ? switch_cycles + 1 : 0;
     end
@@ -406,6 +415,58 @@ module efuse_sequencer_tb;
 
     program_pulse(3'd1, 4'd15, 1'b1);
     check(pulses_done == count_before + 4, "no pulse outside program mode");
+
+    // the rest after a pulse, in a program mode of its own with the pad driven
+    test_pgm_en = 1'b1;
+    vpgm_hi = 1'b1;
+    repeat (8) @(posedge clk);
+    // back to back: test_pgm low at two edges, the fewest at which the address can move, gives
+    // the next pulse after the rest
+    rest_before = pulses_done;
+    test_row = 3'd2;
+    test_col = 4'd4;
+    test_din = 1'b1;
+    repeat (2) @(posedge clk);
+    #2;
+    test_pgm = 1'b1;
+    repeat (20) @(posedge clk);
+    #2;
+    test_pgm = 1'b0;
+    #8;
+    test_row = 3'd5;
+    test_col = 4'd11;
+    repeat (2) @(posedge clk);
+    #2;
+    test_pgm = 1'b1;
+    repeat (20) @(posedge clk);
+    #2;
+    test_pgm = 1'b0;
+    repeat (8) @(posedge clk);
+    #2;
+    check(pulses_done == rest_before + 2 && last_pulse_address == {3'd5, 4'd11, 1'b1},
+          "second pulse on row 5 column 11 with test_pgm low at two edges");
+    check(gap_cycles == 6, $sformatf("pgm low for %0d cycles between pulses", gap_cycles));
+    check(last_pulse_cycles >= 15 && last_pulse_cycles <= 17,
+          $sformatf("second pulse %0d cycles, shortened by the rest", last_pulse_cycles));
+
+    // a test_pgm that rises and falls within the rest gives no pulse
+    rest_before = pulses_done;
+    test_pgm = 1'b1;
+    repeat (10) @(posedge clk);
+    #2;
+    test_pgm = 1'b0;
+    repeat (3) @(posedge clk);
+    #2;
+    test_pgm = 1'b1;
+    @(posedge clk);
+    #2;
+    test_pgm = 1'b0;
+    repeat (10) @(posedge clk);
+    #2;
+    check(pulses_done == rest_before + 1, $sformatf("%0d pulses for a pulse and a blip in its rest", pulses_done - rest_before));
+
+    test_pgm_en = 1'b0;
+    repeat (4) @(posedge clk);
     set_patterns(16'h3c96);
     count_before = verifies_done;
     pvr_request(3'd1, PERIOD);

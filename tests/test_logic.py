@@ -127,4 +127,4 @@ def test_macro_model(tmp_path):
     summary = re.findall(r"(?m)^model test: (\d+) checks, (\d+) failed$", done.stdout)
     assert summary, done.stdout[-2000:]
     checks, failed = map(int, summary[-1])
-    assert failed == 0 and checks == 43, done.stdout[-2000:]
+    assert failed == 0 and checks == 45, done.stdout[-2000:]
