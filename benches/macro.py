@@ -122,6 +122,24 @@ def tester_sources(run, waves):
     return [f"v{name} {name} 0 {pwl([(time, value * run.vcore) for time, value in points])}" for name, points in waves.items()]
 
 
+def program_sources(run, netlist, waves):
+    """The macro and its sequencer with the tester's waves on the test port, the supplies up in
+    100 ns, and the pad driven to 4.6 V through the tester's 2 Ohm before reset is released."""
+    nodes = {name: name.replace("[", "").replace("]", "") for name in waves}
+    lines = common(run, netlist, {name: nodes[name] for name in waves})
+    lines += tester_sources(run, {nodes[name]: points for name, points in waves.items()})
+    return lines + [
+        "vvdd vdd 0 pwl(0 0 100n {vdd})",
+        "vvcore vcore 0 pwl(0 0 100n {vcore})",
+        "vvcoreseq vcoreseq 0 pwl(0 0 100n {vcore})",
+        "* tester at the pad: 4.6 V through its own 2 ohm, before reset is released",
+        "vtester tester 0 pwl(0 0 100n 0 300n {vpgm})",
+        "rtester tester pad 2",
+        f"vrst rst_n 0 {pwl([(0, 0), (500 * NS, 0), (501 * NS, run.vcore)])}",
+        f"vgood vdd_good 0 {pwl([(0, 0), (500 * NS, 0), (501 * NS, run.vcore)])}",
+    ]
+
+
 def program_deck(run):
     netlist = macro_netlist(run)
     waves = {"test_pgm_en": step(PROGRAM_ENABLE, 0, 1), "test_pvr_read": [(0, 0)], "test_din": [(0, 0)],
@@ -135,20 +153,8 @@ def program_deck(run):
         waves["test_din"] += [(start, waves["test_din"][-1][1]), (start + NS, 1)]
         rise = start + PULSE_DELAY
         waves["test_pgm"] += [(rise, 0), (rise + NS, 1), (rise + PULSE, 1), (rise + PULSE + NS, 0)]
-    nodes = {name: name.replace("[", "").replace("]", "") for name in waves}
-    lines = common(run, netlist, {name: nodes[name] for name in waves})
-    lines += tester_sources(run, {nodes[name]: points for name, points in waves.items()})
+    lines = program_sources(run, netlist, waves)
     stop = PROGRAM_START + len(PATTERN) * PROGRAM_SLOT + 200 * NS
-    lines += [
-        "vvdd vdd 0 pwl(0 0 100n {vdd})",
-        "vvcore vcore 0 pwl(0 0 100n {vcore})",
-        "vvcoreseq vcoreseq 0 pwl(0 0 100n {vcore})",
-        "* tester at the pad: 4.6 V through its own 2 ohm, before reset is released",
-        "vtester tester 0 pwl(0 0 100n 0 300n {vpgm})",
-        "rtester tester pad 2",
-        f"vrst rst_n 0 {pwl([(0, 0), (500 * NS, 0), (501 * NS, run.vcore)])}",
-        f"vgood vdd_good 0 {pwl([(0, 0), (500 * NS, 0), (501 * NS, run.vcore)])}",
-    ]
     # The sequencer's bridges are XSPICE devices, for which ngspice lowers trtol from 7 to 1 for the
     # whole circuit; xtrtol keeps the 7 of every other bench. At tt the figures moved by 0.03% at
     # most and the run took 7.5 minutes against 12.9.

@@ -220,10 +220,10 @@ def deck(run):
                       bench.kit_cells("sky130_fd_sc_hd__buf_2"), CONTROL])
 
 
-# Back to back: two pulses at the shortest spacing that the sequencer allows a tester, through
-# the whole macro. test_pgm falls just after a clock edge, the tester moves the address 10 ns
-# later, and test_pgm rises again after the second edge, so the sequencer sees it low at two
-# edges. Each pulse moves both the row and the column, with DIN high.
+# Back to back: two pulses through the whole macro, with test_pgm low at two clock edges between
+# them, the fewest at which the sequencer takes a new address. test_pgm falls just after a clock
+# edge, the tester moves the address 10 ns later, and test_pgm rises again after the second edge.
+# The second pulse moves both the row and the column, and DIN is high in both.
 FIRST = (5, 10)
 SECOND = (0, 15)
 PULSE_START = macro.PROGRAM_START + 51 * macro.NS
@@ -243,19 +243,7 @@ def back_to_back_deck(run):
         for k in range(bits):
             waves[f"{name}[{k}]"] = [(0, (first >> k) & 1), (move, (first >> k) & 1), (move + macro.NS, (second >> k) & 1)]
     waves["test_din"] = [(0, 1)]
-    nodes = {name: name.replace("[", "").replace("]", "") for name in waves}
-    lines = macro.common(run, macro.macro_netlist(run), {name: nodes[name] for name in waves})
-    lines += macro.tester_sources(run, {nodes[name]: points for name, points in waves.items()})
-    lines += [
-        "vvdd vdd 0 pwl(0 0 100n {vdd})",
-        "vvcore vcore 0 pwl(0 0 100n {vcore})",
-        "vvcoreseq vcoreseq 0 pwl(0 0 100n {vcore})",
-        "* tester at the pad: 4.6 V through its own 2 ohm, before reset is released",
-        "vtester tester 0 pwl(0 0 100n 0 300n {vpgm})",
-        "rtester tester pad 2",
-        f"vrst rst_n 0 {macro.pwl([(0, 0), (500 * macro.NS, 0), (501 * macro.NS, run.vcore)])}",
-        f"vgood vdd_good 0 {macro.pwl([(0, 0), (500 * macro.NS, 0), (501 * macro.NS, run.vcore)])}",
-    ]
+    lines = macro.program_sources(run, macro.macro_netlist(run), waves)
     half = run.vcore / 2
     links = [(row, col) for row in range(macro.ROWS) for col in range(macro.COLUMNS)]
     control = [".control", "set num_threads=1", "set xtrtol=7",
@@ -264,8 +252,7 @@ def back_to_back_deck(run):
                f"meas tran pgm_first_fall when v(pgm)={half:.4g} fall=1",
                f"meas tran pgm_second_rise when v(pgm)={half:.4g} rise=2",
                "let back_pgm_low_ns = (pgm_second_rise - pgm_first_fall) * 1e9",
-               "echo \"back_pgm_low_ns = $&back_pgm_low_ns\"",
-               "let unselected = 0"]
+               "echo \"back_pgm_low_ns = $&back_pgm_low_ns\""]
     for row, col in links:
         fn, sl = macro.link(run, row, col)
         control.append(f"let link_{row}_{col} = abs({sl} - {fn})")

@@ -764,9 +764,11 @@ CPU time by bench
     signoff/pending.
 
 Fifth round of cuts
-    The macro's program run now starts at 800 ns in slots of 350 ns (test_pgm 50 ns into the
+    The macro's program run then started at 800 ns in slots of 350 ns (test_pgm 50 ns into the
     slot) in place of 1000 ns and 450 ns, 7.3 us against 9.3 us; the macro bench at slow met
-    every row with it, with the selected link at 0.887 of the pad. The standby bench's transient
+    every row with it, with the selected link at 0.887 of the pad. The sequencer's rest after a
+    pulse (Program path, Pulses back to back) brought the slots back to 450 ns, from 800 ns, so
+    that test_pgm is low at six clock edges: 9.1 us. The standby bench's transient
     has a largest step of 10 ns in place of 1 ns: 90 s of CPU at fast against 300 s, and
     0.35676 against 0.35709 uA. The switch bench's 160 us ramps have a largest step of 100 ns in
     place of 10 ns: 72 s of CPU at slow against 160 to 290 s a corner with the new VDD_OK

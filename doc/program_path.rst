@@ -174,13 +174,28 @@ bit lines                              500 Ohm to VSS, 100 fF
 FORCE load of the other shifters       200 fF
 =====================================  ================================
 
+A second run gives two pulses back to back through the whole macro (efuse128 with
+its sixteen extracted columns) and the sequencer RTL, co-simulated in Icarus, as
+the macro bench places them: 4.6 V at the pad through 2 Ohm, controls through
+kit buffers on VCORE, and test_pgm from the tester. The first pulse is on row 5,
+column 10, and the second on row 0, column 15, both with DIN high. test_pgm is
+high for 300 ns each time and low at two clock edges between them, the fewest at
+which the sequencer takes a new address, and the tester moves the address 10 ns
+after test_pgm falls. The run fails unless both selected links see 60% of VPGM.
+
 selected_link_fraction is the lowest link voltage over the pad voltage at the
-middle of the pulse. unselected_link_max_mv is the largest absolute voltage
-across any of the fifteen other links over the whole run. The bench also
+middle of the pulse. unselected_link_max_mv is the larger of two peaks: the
+largest absolute voltage across any of the fifteen other links over the whole
+first run, and across any of the 126 links that neither pulse addresses in the
+back-to-back run, from the first fall of PGM to 600 ns after the second pulse
+was asked to end. The bench prints the second peak as back_to_back_unselected_mv
+and the time that PGM was low between the pulses as back_to_back_pgm_low_ns. The bench also
 prints the series resistance of the program path from the pad (series_ohm)
 and the shortest SL edges (sl_rise_ns, sl_fall_ns). The figures below come
 from ``signoff sim signoff/efuse128.toml program --corner CORNER --at temp=T
---samples 0 -j 1`` at commit d138412, one run for each row. The clean-clone CI
+--samples 0 -j 1`` at commit d138412, one run for each row; the same runs at
+commit 6fb4e3f gave the same figures, the back-to-back peak included, since it
+stayed under the single pulse's. The clean-clone CI
 run at commit 16e13dd runs the bench at slow for the three temperatures, and
 its worst figures there were the same (0.809 and 16.3 mV).
 
@@ -202,6 +217,42 @@ Ohm at slow and 85 C). The unselected peak is set by the cell on the same row
 in the other column, which sees the 1.5 Ohm VSS estimate times the program
 current across its link, MP and the SL pull-down.
 
+Pulses back to back
+-------------------
+
+After PGM falls, SL of the pulse's column stays near VPGM until the starved gate
+of the pull-up has crossed its Miller plateau and the pull-down's gate stack has
+risen. A word line of another row that rises in that time turns on the cell of
+its row in the old column, and SL's charge passes through that link. The
+sequencer therefore keeps PGM low for six cycles, 300 ns at 20 MHz, after every
+pulse (sequencer page, Program mode). The table gives the back-to-back run of
+the program bench at each corner before the rest, at commit 4111161, where PGM
+was low for 100 ns, and with it, at commit 6fb4e3f (``signoff sim
+signoff/efuse128.toml program --corner CORNER --at temp=T --samples 0``). The
+release is the time from the fall of PGM at the macro's pin to SL of the old
+column under 0.1 V, from scratch copies of the 4111161 run with test_pgm low at
+four edges (200 ns of PGM low), where no word line rose before it; it was not
+taken at fast and fs at -40 C.
+
+======  =====  ===================================  =========  ==================
+Corner  Temp   PGM low 100 ns: peak, link           Release    PGM low 300 ns
+======  =====  ===================================  =========  ==================
+slow    -40    603 mV, row 0 column 10              114 ns     11.7 mV
+slow    27     894 mV, row 0 column 10              145 ns     10.2 mV
+slow    85     933 mV, row 0 column 10              169 ns     10.4 mV
+tt      27     817 mV, row 0 column 10              127 ns     9.9 mV
+fast    85     667 mV, row 0 column 10              135 ns     8.5 mV
+fast    -40    9.4 mV, row 0 column 3               not taken  9.5 mV
+sf      85     755 mV, row 0 column 10              150 ns     9.2 mV
+fs      -40    11.2 mV, row 0 column 10             not taken  11.1 mV
+======  =====  ===================================  =========  ==================
+
+Row 0, column 10 is the new row in the old column. With the rest, the largest
+peak is on a link of row 0 in another column, as in the single pulse, and PGM
+was low for 300.2 to 300.4 ns. In the same scratch copies, 150 ns of PGM low
+still gave 587 mV at slow and 85 C. The rest is 1.8 times the longest release.
+The SL driver, its edges and the drawn column are unchanged.
+
 Supply sequences
 ----------------
 
@@ -220,7 +271,8 @@ Decks derived from the program bench also checked, at ss (-40 and 85 C), ff
 Not run
 -------
 
-The shifters and detector were not run under mismatch. The startup bench and
+The shifters and detector were not run under mismatch, nor was the
+back-to-back run. The startup bench and
 the macro bench belong to other parts of the project and were not run here.
 The crossing decks of the shifter, detector and drivers were scratch decks and
 are not kept in the project, and so is the 200 us pulse of the datasheet
