@@ -293,7 +293,7 @@ extracted column.
 =====  ================================================================================================
 Run    Command and commit
 =====  ================================================================================================
-CI     ``signoff run signoff/efuse128.toml`` in the clean-clone CI run at commit 16e13dd, eight cores
+CI     ``signoff run signoff/efuse128.toml`` in the clean-clone CI run at commit 85a1e0d, eight cores
 CI-X   ``signoff run signoff/crossings.toml``, same CI run
 CI-C   ``signoff run signoff/efuse_column.toml``, same CI run (the drawn column alone)
 PLOT   the spec folders of run CI and CI-X, from which ``make datasheet-plots`` made the plots of
@@ -359,7 +359,9 @@ Trips                                   link of row 0 in one column with its dri
 Read trip over unblown link             read trip over the product link at the same corner
 Selected and unselected link            one row driver and two SL drivers with sixteen cells, a 1 us pulse
                                         from 4.6 V through 2 Ohm, slow at -40, 27 and 85 C, selected link at
-                                        0.779, 1 and 1.221 of the product link
+                                        0.779, 1 and 1.221 of the product link; the unselected link also in
+                                        two pulses back to back through the whole macro and its sequencer,
+                                        test_pgm low at two clock edges between them (at most 11.7 mV)
 Standby current                         whole macro with the pad open, VDD and VCORE pins together, averaged
                                         over 4 to 5 us after a read of row 0 at 2 us
 Cross-conduction                        power switch in each state with the pad driven at 4.6 V

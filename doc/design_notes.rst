@@ -792,12 +792,20 @@ Fifth round of cuts
     looked into. The wall time ended with the startup bench at sf alone for several minutes.
     The CPU time stands on signoff/pending.
 
+    The clean-clone CI run at commit 85a1e0d was green but took 69.4 minutes and 381.5
+    CPU-minutes. Two benches changed: the program bench gained its back-to-back run through the
+    whole macro (7.4 CPU-minutes at slow for three temperatures), and the macro's program run
+    grew from 7.3 to 9.1 us for the sequencer's rest; the macro bench took 164.6 CPU-minutes
+    against 133.7. The unchanged benches took more too: trip 59.3 against 38.8, startup 40.7
+    against 29.2, switch 21.8 against 14.4, the two planted faults on the column 36.7 against
+    20.2. Nothing else ran on the machine, and the kernel counted almost no stolen time. Why
+    the same decks took up to half as much CPU time again as in the run before was not looked
+    into. The CPU time stands on signoff/pending.
+
 Open failures
 ~~~~~~~~~~~~~
 
-signoff/pending holds four open items with their reasons: the CI time, VDD_OK's level, the PVR
-trip under mismatch at the slow, resistors-low crossing, and the architecture's five-cycle read
-against the sequencer's seven. One part that the design review asked for is neither built nor on
-that list: the VDD, VPGM and VSS straps on the upper metals with their resistance in the macro's
-netlist (R33), where the netlist still carries plain estimates (0.5 Ohm from the pad to VPGM and
-0.3 Ohm of ground strap to each column).
+signoff/pending holds six open items with their reasons: the CI time, the PVR trip under
+mismatch at the slow, resistors-low crossing, the architecture's five-cycle read against the
+sequencer's seven, the drawn macro with its supply straps (R33), the model's read offset at sf,
+and the sequencer's cell count against the architecture's budget.

@@ -103,8 +103,8 @@ and names its row on signoff/pending.
      - breaks the CI aim
      - Trip search as one .dc sweep and two confirming transients; two macro runs a corner
        with 1 us program pulses.
-     - CI time of a clean clone: 45.6 minutes and 270.1 CPU-minutes on eight cores at commit
-       16e13dd, against the aims of 30 minutes and 130 CPU-minutes, 133.7 CPU-minutes of it in
+     - CI time of a clean clone: 69.4 minutes and 381.5 CPU-minutes on eight cores at commit
+       85a1e0d, against the aims of 30 minutes and 130 CPU-minutes, 164.6 CPU-minutes of it in
        the macro bench (README, Time). Both stand on signoff/pending (ci_time).
    * - R12
      - The VDD_OK detector can rise at about 1.45 V, below the 1.62 V to which reads are
@@ -329,7 +329,7 @@ and names its row on signoff/pending.
        silicon (200 us in the reference document), verify in PVR after the reload, another round
        for a bit that verifies 0; pad current and the time for 128 bits. Absolute maximum ratings
        from the 5 V devices' gate rating. The power-up time with the pad open. Pages mended to
-       name the clean-clone CI run (now the one at 16e13dd) or the run that made each figure.
+       name the clean-clone CI run (now the one at 85a1e0d) or the run that made each figure.
      - runs LONG and OPEN of the datasheet (a 200 us pulse at slow, 85 C and fast, -40 C, commit
        d138412; a power-up with the pad open at tt, commit f297dfc); the program bench at eight
        corner and temperature pairs at commit d138412 (program path page)

@@ -48,7 +48,7 @@ The floorplan is set by a core utilisation of 40% with an aspect ratio of 1 and 
 Results
 -------
 
-The bench runs in CI. In the clean-clone CI run at commit 16e13dd it printed a setup slack of 0.415 ns, a hold slack of 0.113 ns and no route violation. The figures below, each corner's slack among them, are from one run of ``signoff sim signoff/efuse128.toml flow`` on this machine with two threads, on commit 54d3551 with the binary state register of Sequencer (Size), the RTL that commit 2b7e770 committed (git blob 4f5ef51). The same run on commit 54d3551 itself, with the one-hot state, gave a setup slack of 0.2642 ns at slow and a hold slack of 0.1169 ns at fast.
+The bench runs in CI. In the clean-clone CI run at commit 85a1e0d, whose sequencer has the rest after a program pulse (Sequencer, Program mode), it printed a setup slack of 0.758 ns at slow (3.642 ns at fast), a hold slack of 0.112 ns at fast (0.333 ns at slow) and no route violation, and the flow's Yosys script mapped the sequencer to 731 instances in 9,291 um2. The run at commit 16e13dd, before the rest, had printed 0.415 ns and 0.113 ns. The figures below, each corner's slack among them, are from an earlier run, before the rest, of ``signoff sim signoff/efuse128.toml flow`` on this machine with two threads, on commit 54d3551 with the binary state register of Sequencer (Size), the RTL that commit 2b7e770 committed (git blob 4f5ef51). The same run on commit 54d3551 itself, with the one-hot state, gave a setup slack of 0.2642 ns at slow and a hold slack of 0.1169 ns at fast.
 
 =====================  ==========  ==========  ==============
 Figure                 Slow        Fast        Bench figure

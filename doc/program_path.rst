@@ -196,8 +196,9 @@ from ``signoff sim signoff/efuse128.toml program --corner CORNER --at temp=T
 --samples 0 -j 1`` at commit d138412, one run for each row; the same runs at
 commit 6fb4e3f gave the same figures, the back-to-back peak included, since it
 stayed under the single pulse's. The clean-clone CI
-run at commit 16e13dd runs the bench at slow for the three temperatures, and
-its worst figures there were the same (0.809 and 16.3 mV).
+run at commit 85a1e0d runs the bench at slow for the three temperatures, and
+its worst figures there were the same (0.809 and 16.3 mV, with 11.7 mV in the
+back-to-back run).
 
 ======  =====  =======================  ======================  ==========  =========  =========
 Corner  Temp   selected_link_fraction   unselected_link_max_mv  series_ohm  SL rise    SL fall

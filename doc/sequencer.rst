@@ -89,7 +89,7 @@ The flow's own Yosys script, which buffers for timing, counts 740 cells (9,231 u
 
 The entries into program mode and into a verify read are the tasks ``enter_program`` and ``enter_verify``. Program mode is entered from the wait and idle states by one test ahead of the state case.
 
-The stock OpenROAD flow (Sequencer flow) runs in CI as the command bench ``flow`` (benches/flow.py). In the clean-clone CI run at commit 16e13dd it routed the sequencer with no violation and gave a setup slack of 0.415 ns at slow and a hold slack of 0.113 ns at fast (rows flow_route, flow_setup_slack and flow_hold_slack). The slack of each corner below comes from an earlier run of ``signoff sim signoff/efuse128.toml flow`` on commit 54d3551 with the binary state register, the RTL that commit 2b7e770 then committed unchanged (git blob 4f5ef51). It gave the same bench figures in 212 s with two threads.
+The stock OpenROAD flow (Sequencer flow) runs in CI as the command bench ``flow`` (benches/flow.py). In the clean-clone CI run at commit 85a1e0d, with the rest after a program pulse, it routed the sequencer with no violation and gave a setup slack of 0.758 ns at slow and a hold slack of 0.112 ns at fast (rows flow_route, flow_setup_slack and flow_hold_slack). The slack of each corner below comes from an earlier run, before the rest, of ``signoff sim signoff/efuse128.toml flow`` on commit 54d3551 with the binary state register, the RTL that commit 2b7e770 then committed unchanged (git blob 4f5ef51). It gave the same bench figures in 212 s with two threads.
 
 =====================  ==========  ==========  ==============
 Figure                 Slow        Fast        Bench figure

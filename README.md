@@ -38,7 +38,7 @@ architecture's plan had one ninth row driver for both.
 
 ## Results
 
-Figures from `.ci/run` on a clean clone at commit 16e13dd (`signoff run` of each configuration in
+Figures from `.ci/run` on a clean clone at commit 85a1e0d (`signoff run` of each configuration in
 signoff/, eight cores), which ended in SIGNOFF PASS on all three with every planted fault caught.
 In every bench of signoff/efuse128.toml that holds the column, the column is Magic's extraction
 of the drawn layout, with the fingers of each transistor merged and every extracted capacitance
@@ -55,7 +55,7 @@ given. Rows not yet met or built, and the project's open items, stand in signoff
 | read_trip_over_link | 5 or more | 10.61 | sf | extracted | met |
 | read_trip_3sigma (stretch) | 2 to 5 kOhm | 2.90 to 3.38 | tt, 30 samples, seeds 1 to 30 | extracted | met |
 | program_selected | 0.6 or more | 0.809 | slow, 85 C | schematic (no column in the bench) | met |
-| program_unselected | under 50 mV | 16.3 mV | slow, -40 C | schematic (no column in the bench) | met |
+| program_unselected | under 50 mV | 16.3 mV (11.7 mV in two pulses back to back) | slow, -40 C | schematic for one pulse; extracted in the whole macro for two back to back | met |
 | standby_current | under 1 uA | 0.686 uA | fast | extracted | met |
 | switch_cross_program | under 1 uA | 0.00016 uA | sf | no column in the bench | met |
 | switch_cross_fallback | under 1 uA | 0.00028 uA | sf | no column in the bench | met |
@@ -65,11 +65,11 @@ given. Rows not yet met or built, and the project's open items, stand in signoff
 | startup_quiet | under 50 mV | 0.32 mV | fs | extracted | met |
 | read_access | under 200 ns | 55.7 ns | slow | extracted | met |
 | model_agreement | under 15% | 12.65% | sf | extracted | met |
-| logic_bench (logic.failures) | 0 | 0 of 383 checks | Icarus, no corner | RTL | met |
+| logic_bench (logic.failures) | 0 | 0 of 385 checks | Icarus, no corner | RTL | met |
 | logic_reset (reset.unknown_outputs) | 0 | 0 of 218 samples | Icarus, no corner | RTL | met |
 | flow_route | 0 | 0 | stock OpenROAD flow, sky130hd | routed sequencer | met |
-| flow_setup_slack | 0 ns or more | 0.415 ns | slow library, 5% derate | routed sequencer | met |
-| flow_hold_slack | 0 ns or more | 0.113 ns | fast library, 5% derate | routed sequencer | met |
+| flow_setup_slack | 0 ns or more | 0.758 ns | slow library, 5% derate | routed sequencer | met |
+| flow_hold_slack | 0 ns or more | 0.112 ns | fast library, 5% derate | routed sequencer | met |
 
 Rows of the project's own configuration, from the same run:
 
@@ -102,7 +102,7 @@ bench now takes it 20 ns after the strobe (doc/design_notes.rst).
 
 The drawn column (signoff/efuse_column.toml) passed DRC (the kit's KLayout deck and Magic's full
 rules) and LVS against its schematic, in 17501 um2 (doc/layout.png, made by layout/plot.py).
-The five planted faults were caught in the same run.
+The six planted faults were caught in the same run.
 
 The selected link saw at least 0.815 of the pad voltage in every program pulse of the macro
 bench (fast). The shadow registers were loaded 10.33 us (tt) to 10.78 us (fast) after the start
@@ -120,37 +120,37 @@ and the sense amplifier changed.
 
 ### Time
 
-The clean-clone CI run at commit 16e13dd took 45.6 minutes of wall time and 270.1 CPU-minutes
+The clean-clone CI run at commit 85a1e0d took 69.4 minutes of wall time and 381.5 CPU-minutes
 (user plus system, as ../shared/tools/clean-ci prints it) on eight cores with nothing else
 running. That is over the aims of 30 minutes and 130 CPU-minutes, and over the 150 CPU-minutes
 that the project allows itself; both stand on signoff/pending (ci_time). The run before, at
-commit 4f8f9a4, took 29.0 minutes and 181.2 CPU-minutes. CPU time of each bench in the run at
-16e13dd, from samples of /proc twice a second by tools/cpu_by_bench.py (267.7 of the 270.1
-minutes were seen), with the run at 4f8f9a4 beside it:
+commit 16e13dd, took 45.6 minutes and 270.1 CPU-minutes. CPU time of each bench in the run at
+85a1e0d, from samples of /proc twice a second by tools/cpu_by_bench.py (378.9 of the 381.5
+minutes were seen), with the run at 16e13dd beside it:
 
-| Bench or step | CPU-minutes at 16e13dd | at 4f8f9a4 |
+| Bench or step | CPU-minutes at 85a1e0d | at 16e13dd |
 |---|---|---|
-| macro (two runs at each of five corners) | 133.7 | 94.3 |
-| trip (five corners, 30 mismatch samples at tt) | 38.8 | 22.5 |
-| startup (five corners) | 29.2 | 21.0 |
-| switch (15 corner runs, 30 samples) | 14.4 | 14.8 |
-| planted faults read_reference_pvr_length and refcell_select_narrow | 20.2 | 10.0 |
-| planted fault read_reference_pvr_length_model | 7.2 | not in the run |
-| model (five corners) | 5.1 | 2.5 |
-| flow (stock OpenROAD flow) | 4.8 | 4.1 |
-| trip in signoff/crossings.toml (two corners) | 4.3 | 1.9 |
-| column (signoff/efuse_column.toml, five corners) | 2.2 | 1.4 |
-| access (slow) | 1.7 | 0.9 |
-| standby (fast) | 1.3 | 3.5 |
-| make test, make build, program, logic, reset, DRC, LVS, extraction, the other faults and the time no poll saw | 7.2 | 4.3 |
+| macro (two runs at each of five corners) | 164.6 | 133.7 |
+| trip (five corners, 30 mismatch samples at tt) | 59.3 | 38.8 |
+| startup (five corners) | 40.7 | 29.2 |
+| switch (15 corner runs, 30 samples) | 21.8 | 14.4 |
+| planted faults read_reference_pvr_length and refcell_select_narrow | 36.7 | 20.2 |
+| planted fault read_reference_pvr_length_model | 13.8 | 7.2 |
+| model (five corners) | 8.7 | 5.1 |
+| program (slow at three temperatures) | 7.4 | in the last row |
+| flow (stock OpenROAD flow) | 6.2 | 4.8 |
+| trip in signoff/crossings.toml (two corners) | 5.3 | 4.3 |
+| column (signoff/efuse_column.toml, five corners) | 3.8 | 2.2 |
+| access (slow) | 3.1 | 1.7 |
+| standby (fast) | 1.9 | 1.3 |
+| make test, make build, logic, reset, DRC, LVS, extraction, the other faults and the time no poll saw | 8.2 | 7.2 |
 
-Two causes add up. The new VDD_OK detector made the macro bench dearer: alone at tt after the
-run it took 26.0 CPU-minutes against 19.2 at commit d138412, although its program run is 22%
-shorter. And the machine ran slower with more benches side by side: the trip bench did not
-change between the two runs and took 72% more CPU time in the second, while its search at slow
-took 78.7 s alone against 73.0 s when it was last timed. Also added are the model built from its
-parts and one planted fault; cut are 22% of the macro's program run, 70% of the standby bench
-and most of the time points of the switch bench's ramps (doc/design_notes.rst, Sign-off time).
+Between the two runs the program bench gained its run of two pulses back to back through the
+whole macro, and the macro's program run grew from 7.3 to 9.1 us of simulated time, since its
+pulses now keep the sequencer's rest between them. The benches that did not change took more
+as well: trip 53%, startup 39% and switch 51% more than in the run before, on the same decks.
+Why the same work takes that much more CPU time from one clean-clone run to the next on this
+machine was not looked into (doc/design_notes.rst, Sign-off time).
 
 doc/datasheet.rst is the reference manual of the macro: pins and the Verilog model's ports, modes,
 sequences and their timing, the wafer-test procedure, absolute maximum ratings, the electrical
