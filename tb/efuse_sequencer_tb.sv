@@ -253,6 +253,19 @@ module efuse_sequencer_tb;
     test_pvr_read = 1'b0;
   endtask
 
+  // clock edges, then 2 ns
+  task automatic edges(input int count);
+    repeat (count) @(posedge clk);
+    #2;
+  endtask
+
+  // test_pgm high for a number of clock edges, falling 2 ns after the last
+  task automatic tester_pulse(input int count);
+    test_pgm = 1'b1;
+    edges(count);
+    test_pgm = 1'b0;
+  endtask
+
   task automatic program_pulse(input logic [2:0] row, input logic [3:0] column, input logic data);
     #(2 * PERIOD);
     test_row = row;
@@ -426,23 +439,14 @@ module efuse_sequencer_tb;
     test_row = 3'd2;
     test_col = 4'd4;
     test_din = 1'b1;
-    repeat (2) @(posedge clk);
-    #2;
-    test_pgm = 1'b1;
-    repeat (20) @(posedge clk);
-    #2;
-    test_pgm = 1'b0;
+    edges(2);
+    tester_pulse(20);
     #8;
     test_row = 3'd5;
     test_col = 4'd11;
-    repeat (2) @(posedge clk);
-    #2;
-    test_pgm = 1'b1;
-    repeat (20) @(posedge clk);
-    #2;
-    test_pgm = 1'b0;
-    repeat (8) @(posedge clk);
-    #2;
+    edges(2);
+    tester_pulse(20);
+    edges(8);
     check(pulses_done == rest_before + 2 && last_pulse_address == {3'd5, 4'd11, 1'b1},
           "second pulse on row 5 column 11 with test_pgm low at two edges");
     check(gap_cycles == 6, $sformatf("pgm low for %0d cycles between pulses", gap_cycles));
@@ -451,18 +455,10 @@ module efuse_sequencer_tb;
 
     // a test_pgm that rises and falls within the rest gives no pulse
     rest_before = pulses_done;
-    test_pgm = 1'b1;
-    repeat (10) @(posedge clk);
-    #2;
-    test_pgm = 1'b0;
-    repeat (3) @(posedge clk);
-    #2;
-    test_pgm = 1'b1;
-    @(posedge clk);
-    #2;
-    test_pgm = 1'b0;
-    repeat (10) @(posedge clk);
-    #2;
+    tester_pulse(10);
+    edges(3);
+    tester_pulse(1);
+    edges(10);
     check(pulses_done == rest_before + 1, $sformatf("%0d pulses for a pulse and a blip in its rest", pulses_done - rest_before));
 
     test_pgm_en = 1'b0;
