@@ -154,7 +154,10 @@ pulsed with the pad open. After each pulse the sequencer keeps PGM low for six c
 at 20 MHz: after PGM falls, SL of the pulse's column takes up to 169 ns to fall under 0.1 V
 (slow, 85 C), and a word line of another row that rose sooner would put up to 0.93 V on the
 link of its row in that column (program path page). A tester's pulse that starts in the rest
-begins as the rest ends and is shorter by that wait. A pulse with DIN high drives WWL of the
+begins as the rest ends and is shorter by that wait. A chip that drives PGM without the
+sequencer must keep it low at least as long before a pulse on another row: the Verilog model
+counts a pulse sooner than RELEASE_NS (170 ns) as a misuse and damages the link. A pulse with
+DIN high drives WWL of the
 row and SL of the column to VPGM, and the program NMOS pulls the link's other end to VSS. A
 pulse with the pad open or at the level of VDD blows nothing.
 

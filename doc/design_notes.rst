@@ -275,7 +275,9 @@ Pulses back to back
     pulse as the rest ends. The SL driver was left as it is, so its edges and the drawn column
     are unchanged. The macro model flags a pulse on another row within 170 ns of a pulse with
     DIN high and damages the link between them. The sequencer grew from 593 to 624 cells, over
-    the architecture's 600 (signoff/pending, sequencer_cells). Figures after the fix are on the
+    the architecture's 600 (signoff/pending, sequencer_cells); the rest written as the 7-bit read
+    counter shared, counting up or down, as a 3-bit count in the state logic or in a register of
+    its own, or as a five-stage history of PGM mapped to 612 to 668 cells. Figures after the fix are on the
     program path page, Pulses back to back.
 
 Power switch
